@@ -42,13 +42,13 @@ C {lab_pin.sym} 1000 -230 0 1 {name=l19 lab=GP}
 C {lab_pin.sym} 1000 -170 0 1 {name=l20 lab=AVSS}
 T {0.2 pF: opening trails the sink switch} 820 -140 0 0 0.2 0.2 {}
 T {switch} 0 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=M5 L=0.5 W=40 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=M5 L=0.5 W=16 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l21 lab=A}
 C {lab_pin.sym} -20 200 0 0 {name=l22 lab=GN}
 C {lab_pin.sym} 20 230 0 1 {name=l23 lab=B}
 C {lab_pin.sym} 20 200 0 1 {name=l24 lab=AVSS}
 T {mid-rail Ron at ss, 4.5 V, 0 C sets W} 60 215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 200 0 0 {name=M6 L=0.5 W=100 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 200 0 0 {name=M6 L=0.5 W=40 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 170 0 1 {name=l25 lab=A}
 C {lab_pin.sym} 380 200 0 0 {name=l26 lab=GP}
 C {lab_pin.sym} 420 230 0 1 {name=l27 lab=B}
