@@ -29,11 +29,18 @@ build/xschem/%.spice: xschem/%.sch
 # Sequencer
 # ------------------------------------------------------------------------------
 
+# The kit's clock gate is simulated from its own functional model, read as a
+# library so that only the cells in use are elaborated.
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+KIT_MODELS  := -DFUNCTIONAL -DUNIT_DELAY= \
+               -l $(KIT_VERILOG)/primitives.v -l $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
 rtl: build/rtl/sequencer_cosim.vvp
 
 build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ rtl/sequencer_cosim.sv rtl/sequencer.sv
+	iverilog -g2012 -s sequencer_cosim $(KIT_MODELS) -o $@ \
+	    rtl/sequencer_cosim.sv rtl/sequencer.sv
 
 logic: rtl
 	bash benches/logic.sh
@@ -42,9 +49,13 @@ logic: rtl
 # Tests
 # ------------------------------------------------------------------------------
 
+# Every configuration in signoff/ is judged; the limits files are included by
+# them, not run alone.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: all
 	python3 -m pytest -q tests
-	signoff run signoff/perigee.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

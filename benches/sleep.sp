@@ -1,0 +1,13 @@
+* sleep.sp    AVDD current in power-down after one short wake
+.param pair=0 short_cycles=26 trim=8 twake=25.2u twake_end=80u
+.include benches/include/whole_circuit.inc
+
+.tran 100n 400u
+.control
+run
+meas tran t_done when v(done)={vdl/2} rise=1
+meas tran idd avg i(vavdd) from=300u to=400u
+let idd_na = -idd * 1e9
+print idd_na
+.endc
+.end

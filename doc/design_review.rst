@@ -1,0 +1,104 @@
+==============================================================================
+perigee-balance design review
+==============================================================================
+
+1 Findings
+==========
+
+The plan was reviewed before any circuit existed, by reviewers who had no part
+in it and who were given only the requirements and the plan. Each finding was
+worked as a concrete case, and the architecture carries its fix. A second
+reading of the plan and the specification added cases S1 to S3; nothing was
+simulated for that reading, so each case was then run here as stated in the
+last column. The table below lists every finding with the case that fails, its
+severity, the fix, and the file or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - WAKE 0.2 µs before a rising edge passed through two flops, so CHECK read the third rising edge.
+     - high
+     - One rising-edge synchroniser, SLEEP to CHECK at the falling edge after it, CHECK reads the next rising edge.
+     - Logic bench cases with WAKE 0.2 µs before and after an edge; wake bench (first_valid_edge).
+   * - R2
+     - A pair left near AVDD lies outside the preamplifier input range and reads as inside, so DONE came with 25 nC left.
+     - high
+     - NMOS input pairs, and DONE never rests on a comparison made before the pair was connected to CM in the same wake.
+     - Logic bench case (inside at CHECK gives one short cycle). The whole-circuit run at slow_cold with E1 = 3.8 V and E2 = 3.3 V is pending.
+   * - R3
+     - Without DVDD the cross-coupled shifters keep a random state and can hold the H-bridge on.
+     - high
+     - Shifters that power up low, and dvdd_guard holding every shifter low while DVDD is absent.
+     - benches/shifter.sp (AVDD before DVDD, DVDD lost and restored). The whole-circuit supply-order runs are pending.
+   * - R4
+     - A clock stopped during PULSE left 300 µA flowing.
+     - high
+     - A one-shot in discharge opens the sink switches 11 to 15 µs after they close.
+     - benches/discharge_block.sp (one-shot time at every corner). The whole-circuit stopped-clock runs are pending.
+   * - R5
+     - The threshold budget gave mean + 3σ of 4.85 mV against 5 mV, and left out the ratio of the two pairs' transconductances.
+     - high
+     - Mean error at most 1.0 mV and σ at most 1.0 mV, NMOS inputs of about 450 µm², both tails from one common-centroid mirror.
+     - Rows threshold_high and threshold_low (window bench, 50 samples). The 200-sample target is pending.
+   * - R6
+     - Sleep shares of 30 nA for 21 instances added up to 630 nA.
+     - high
+     - A share for each instance, 148 nA in all, every large gate pulled off and no node floating.
+     - Row sleep_current (sleep bench at fast_hot). The leakage run of each cell is pending.
+   * - R7
+     - A WAKE low time shorter than the DONE clearing delay gave a stale DONE and a lost request.
+     - medium
+     - Four-phase handshake, and the sequencer re-arms only after it has seen WAKE low.
+     - Logic bench cases with request gaps of 5, 12 and 30 µs.
+   * - R8
+     - TIMEOUT counted from WAKE cut off valid SHORT_CYCLES settings.
+     - medium
+     - TIMEOUT counts 63 pulses.
+     - Logic bench cases at SHORT_CYCLES 0, 1 and 63. The model sweep of SHORT_CYCLES is pending.
+   * - R9
+     - The pair floated at an undefined common mode when compared, and a sink switch opening after its gate pulled it down.
+     - medium
+     - The top gate of the last pulse stays closed through the next comparison, and the gate closes before and opens after its sink switch.
+     - benches/discharge_block.sp (sink closes 64 to 99 ns after its command); benches/comparator.sp (common mode 0.4 V above CM).
+   * - R10
+     - Late in the loop the sink had almost no headroom.
+     - medium
+     - Compliance at most 0.9 V, CM droop below 0.15 V on a 300 µA step, and the model's charge from a pulse into a pair at 0.1 V.
+     - benches/discharge_block.sp at E1 = 0.5 V; benches/cmbuf_step.sp. The model's pulse at 0.1 V is pending.
+   * - R11
+     - The window bench lacked the shorting gate and electrode, and nothing extracted the comparator.
+     - medium
+     - The window bench holds short_switch and the electrode model; the drawn comparator gets a configuration of kind analog.
+     - Window bench. The analog configuration is pending with the layout.
+   * - R12
+     - CI would have taken about 46 minutes.
+     - medium
+     - Bisection inside one run, a trim code computed from one pulse, and a table of CPU time per bench.
+     - README, table of CPU time per bench.
+   * - R13
+     - The charge budget closed at 5.6 %.
+     - medium
+     - 16 codes from −16.7 % to +16.7 % in 2.2 % steps and a trim aimed 0.5 % high at 27 °C.
+     - Rows pulse_charge_pos and pulse_charge_neg at 12 points.
+   * - S1
+     - The threshold rows could pass on the schematic while the specification binds the extracted comparator.
+     - high
+     - A configuration of kind analog for the drawn comparator, with DRC, LVS and both threshold rows on the extracted netlist, and CI runs every configuration in signoff/.
+     - make test runs every configuration in signoff/. The thresholds are listed as pending until the drawn comparator passes.
+   * - S2
+     - The window bench retrimmed each mismatch sample at its own supply and temperature, which hid a step wider than the window.
+     - high
+     - One trim code for each process corner, found at 5 V and 27 °C without mismatch, applied unchanged to every sample.
+     - Window bench.
+   * - S3
+     - With SHORT_CYCLES = 0, DONE could follow a comparison made before the pair had been connected to CM.
+     - high
+     - A flag set when a gate first closes in each wake; an inside read with the flag clear gives one SHORT cycle and a new comparison.
+     - Logic bench case at SHORT_CYCLES = 0.

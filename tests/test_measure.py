@@ -1,0 +1,123 @@
+# ==============================================================================
+# test_measure.py    known answers for the waveform measurements
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from model import measure
+from model.measure import MeasureError
+
+
+def square(start, stop, amplitude, end=40e-6, points=4001):
+    time = np.linspace(0, end, points)
+    return time, np.where((time >= start) & (time < stop), amplitude, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Pulse charge
+# ------------------------------------------------------------------------------
+
+def test_charge_of_a_known_pulse():
+    time, current = square(10e-6, 20e-6, 300e-6)
+    assert measure.pulse_charge(time, current, 5e-6, 30e-6) == pytest.approx(3.0, rel=2e-3)
+
+
+def test_charge_scales_with_width_not_doubled():
+    time, current = square(10e-6, 15e-6, 300e-6)
+    assert measure.pulse_charge(time, current, 5e-6, 30e-6) == pytest.approx(1.5, rel=4e-3)
+
+
+def test_reversed_polarity_fails():
+    time, current = square(10e-6, 20e-6, -300e-6)
+    with pytest.raises(MeasureError):
+        measure.pulse_charge(time, current, 5e-6, 30e-6)
+    assert measure.pulse_charge(time, current, 5e-6, 30e-6, sign=-1) == pytest.approx(3.0, rel=2e-3)
+
+
+def test_truncated_waveform_fails():
+    time, current = square(10e-6, 20e-6, 300e-6, end=18e-6, points=1801)
+    with pytest.raises(MeasureError):
+        measure.pulse_charge(time, current, 5e-6, 30e-6)
+
+
+def test_garbled_time_fails():
+    time, current = square(10e-6, 20e-6, 300e-6)
+    with pytest.raises(MeasureError):
+        measure.pulse_charge(time[::-1], current, 5e-6, 30e-6)
+
+
+# ------------------------------------------------------------------------------
+# Trim
+# ------------------------------------------------------------------------------
+
+def test_trim_code_from_a_low_pulse():
+    # A pulse 10 % low at code 7 needs about 4.5 more steps of 2.2 %
+    charge = 3.0 * measure.trim_scale(7) * 0.9
+    assert measure.trim_code(charge, 7, 3.0) == 12
+
+
+def test_trim_code_from_a_high_pulse_both_orders():
+    high = measure.trim_code(3.0 * measure.trim_scale(7) * 1.1, 7, 3.0)
+    low = measure.trim_code(3.0 * measure.trim_scale(7) * 0.9, 7, 3.0)
+    assert high < 7 < low
+
+
+def test_trim_code_clamps():
+    assert measure.trim_code(1.0, 7, 3.0) == 15
+    assert measure.trim_code(9.0, 7, 3.0) == 0
+
+
+def test_nearest_picks_either_order():
+    assert measure.nearest({6: 2.95, 7: 3.02, 8: 3.09}, 3.015) == 7
+    assert measure.nearest({8: 3.09, 7: 3.02, 6: 2.95}, 3.015) == 7
+    assert measure.nearest({6: 3.01, 7: 3.08}, 3.015) == 6
+
+
+def test_trim_rejects_nonsense():
+    with pytest.raises(MeasureError):
+        measure.trim_code(-3.0, 7, 3.0)
+    with pytest.raises(MeasureError):
+        measure.nearest({}, 3.0)
+
+
+# ------------------------------------------------------------------------------
+# Balance
+# ------------------------------------------------------------------------------
+
+def balance_waveform(done_at=455e-6, residual=0.02, end=700e-6):
+    time = np.linspace(0, end, 7001)
+    done = np.where(time >= done_at, 1.8, 0.0)
+    e1 = 2.5 + residual / 2 + 0 * time
+    e2 = 2.5 - residual / 2 + 0 * time
+    return time, done, e1, e2
+
+
+def test_balance_known_answer():
+    time, done, e1, e2 = balance_waveform()
+    done_us, residual_mv = measure.balance(time, done, e1, e2, 10e-6, 0.9)
+    assert done_us == pytest.approx(445, abs=0.2)
+    assert residual_mv == pytest.approx(20, abs=1e-6)
+
+
+def test_balance_reversed_polarity():
+    time, done, e1, e2 = balance_waveform()
+    assert measure.balance(time, done, e2, e1, 10e-6, 0.9)[1] == pytest.approx(-20, abs=1e-6)
+
+
+def test_balance_truncated_fails():
+    time, done, e1, e2 = balance_waveform(end=450e-6)
+    with pytest.raises(MeasureError):
+        measure.balance(time, done, e1, e2, 10e-6, 0.9)
+
+
+def test_balance_done_too_late_for_residual_fails():
+    time, done, e1, e2 = balance_waveform(done_at=698e-6)
+    with pytest.raises(MeasureError):
+        measure.balance(time, done, e1, e2, 10e-6, 0.9)
+
+
+def test_read_values_requires_every_name():
+    assert measure.read_values("q = 3.0e-9\nx = 1", ["q"]) == {"q": 3.0e-9}
+    with pytest.raises(MeasureError):
+        measure.read_values("q = 3.0e-9", ["q", "r"])
