@@ -5,7 +5,7 @@
 * Supplies: AVDD ramps first, DVDD follows, then drops and returns
 * ------------------------------------------------------------------------------
 vavdd avdd 0 pwl(0 0 100u {vdd})
-vdvdd dvdd_s 0 pwl(0 0 200u 0 210u {vdl} 600u {vdl} 601u 0 700u 0 710u {vdl})
+vdvdd dvdd_s 0 pwl(0 0 200u 0 236u {vdl} 600u {vdl} 601u 0 700u 0 710u {vdl})
 rdvdd dvdd_s dvdd 10
 vin in_s 0 pwl(0 0 300u 0 300.02u {vdl} 400u {vdl} 400.02u 0 500u 0 500.02u {vdl})
 rin in_s in 1k
@@ -20,6 +20,7 @@ run
 meas tran out_powerup max v(out) from=10u to=200u
 meas tran hold_powerup min v(hold) from=50u to=200u
 meas tran hold_on max v(hold) from=250u to=600u
+meas tran dvdd_clear find v(dvdd) when v(hold)=2.2 fall=1
 meas tran t_in when v(in)=0.9 rise=1 from=290u
 meas tran t_out when v(out)=2 rise=1 from=290u
 let delay_ns = (t_out - t_in) * 1e9

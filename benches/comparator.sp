@@ -1,0 +1,168 @@
+Window comparator thresholds and supply current
+* ==============================================================================
+* comparator.sp    window comparator thresholds and supply current
+* ==============================================================================
+
+.include $ROOT/spice/window_comparator.spice
+
+.param vdiff = 0
+.param vstep = 0
+.param vpair = 0
+
+* ------------------------------------------------------------------------------
+* Supplies and bias
+* ------------------------------------------------------------------------------
+
+vavdd   avdd    0       {vdd}
+vdvdd   dvdd    0       {vdl}
+
+* Bias currents come from their own rail, so that AVDD carries the comparator
+* alone. The ladder source is referred to CM to keep its 2 uA exact at the tap.
+vbias   vbias   0       {vdd}
+iladder vbias   ilad    2u
+rladder ilad    cmsrc   100meg
+itail1  vbias   itail1  10u
+rtail1  itail1  0       100meg
+itail2  vbias   itail2  10u
+rtail2  itail2  0       100meg
+
+* ------------------------------------------------------------------------------
+* CM line and electrodes
+* ------------------------------------------------------------------------------
+
+vcm     cmsrc   0       {vdd/2}
+rcm     cmsrc   cm      1k
+
+* E2 sits vpair above CM. E1 steps by vstep onto E2 + vdiff 5 us before the
+* second strobe edge, as after a pulse, so that each trial starts from the
+* opposite decision.
+vpair   e2src   cm      {vpair}
+re2     e2src   e2      1k
+ve1     e1src   e2src   pwl(0 {vdiff-vstep} 5u {vdiff-vstep} 6u {vdiff})
+re1     e1src   e1      1k
+
+* ------------------------------------------------------------------------------
+* Strobe and loads
+* ------------------------------------------------------------------------------
+
+vstrobe stb     0       pulse(0 {vdd} 1u 20n 20n 4.98u 10u)
+rstrobe stb     strobe  1k
+cabove  above   0       10f
+cbelow  below   0       10f
+
+xdut    avdd 0 dvdd e1 e2 cm ilad itail1 itail2 strobe above below
++       window_comparator
+
+.control
+set num_threads=1
+save v(above) v(below) v(dvdd) v(ilad) v(cm) i(vavdd) i(vdvdd)
+
+* ------------------------------------------------------------------------------
+* Supply current with the strobe running
+* ------------------------------------------------------------------------------
+
+tran 50n 31u
+meas tran idd avg i(vavdd) from=11u to=31u
+meas tran idvdd avg i(vdvdd) from=11u to=31u
+meas tran vlogic find v(dvdd) at=1u
+meas tran vtap find v(ilad) at=1u
+meas tran vcm find v(cm) at=1u
+let idd_ua = -idd*1e6
+let idd_dvdd_ua = -idvdd*1e6
+let itotal_ua = idd_ua + 22
+let ladder_mv = (vtap - vcm)*1000
+print idd_ua idd_dvdd_ua itotal_ua ladder_mv
+set ladder = $&ladder_mv
+let threshold = vlogic/2
+set half = $&threshold
+
+* ------------------------------------------------------------------------------
+* Threshold searches
+* ------------------------------------------------------------------------------
+
+* Searches 1 to 4: upper, lower, then both again with the pair 0.4 V above CM.
+* Each bisects vdiff over 0 to 80 mV (mirrored for the lower threshold) once
+* the two ends are seen to give opposite decisions. State is kept in shell
+* variables because every tran opens a new plot.
+foreach search 1 2 3 4
+  set sign = 1
+  set output = above
+  if $search = 2 or $search = 4
+    set sign = -1
+    set output = below
+  end
+  set pair = 0
+  if $search > 2
+    set pair = 0.4
+  end
+  alterparam vpair = $pair
+  let step = 60m*$sign
+  alterparam vstep = $&step
+  set inside = 0
+  set outside = 80m
+  set valid = 1
+  foreach bound 0 80m
+    let trial = $bound*$sign
+    alterparam vdiff = $&trial
+    reset
+    tran 50n 12.5u
+    meas tran decision find v($output) at=12.5u
+    if ($bound = 0 and decision > $half) or ($bound > 0 and decision < $half)
+      set valid = 0
+    end
+    destroy all
+  end
+  if $valid > 0
+    let width = $outside - $inside
+    while width > 0.1m
+      let middle = ($inside + $outside)/2
+      let trial = middle*$sign
+      set middle = $&middle
+      alterparam vdiff = $&trial
+      reset
+      tran 50n 12.5u
+      meas tran decision find v($output) at=12.5u
+      if decision > $half
+        set outside = $middle
+      else
+        set inside = $middle
+      end
+      destroy all
+      let width = $outside - $inside
+    end
+    let result = $sign*($inside + $outside)/2*1000
+    set result_$search = $&result
+  else
+    echo "search $search: the threshold lies outside 0 to 80 mV"
+  end
+end
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+
+* The errors take out the ladder, whose 2 uA comes from a bench source here
+* and so does not follow the resistor corner.
+if $?result_1
+  let high_mv = $result_1
+  let high_error_mv = $result_1 - $ladder
+  print high_mv high_error_mv
+end
+if $?result_2
+  let low_mv = $result_2
+  let low_error_mv = $result_2 + $ladder
+  print low_mv low_error_mv
+end
+if $?result_1 and $?result_3
+  let high_cm_mv = $result_3
+  let shift_high_mv = $result_3 - $result_1
+  print high_cm_mv shift_high_mv
+end
+if $?result_2 and $?result_4
+  let low_cm_mv = $result_4
+  let shift_low_mv = $result_4 - $result_2
+  print low_cm_mv shift_low_mv
+end
+.endc
+
+.end
