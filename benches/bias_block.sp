@@ -15,7 +15,7 @@ vs_cmb avdd avdd_cm 0
 ven    en_s 0 pwl(0 0 5u {vdd} 90u {vdd} {90u+te} 0)
 ren    en_s en 1k
 
-* bits 0 to 2 are low, high, low, high; bit 3 is low, low, high, high
+* bits 0 to 2 go low, high, low, high and bit 3 low, low, high, high
 vtr012 t012_s 0 pwl(0 0 5u 0 30u 0 {30u+te} {vdd} 50u {vdd} {50u+te} 0 70u 0 {70u+te} {vdd})
 vtr3   t3_s 0 pwl(0 0 5u 0 50u 0 {50u+te} {vdd})
 rtrim0 t012_s trim0 1k
@@ -39,8 +39,8 @@ cw_cm  cm 0 2p
 * Loads, each behind an ammeter
 * ------------------------------------------------------------------------------
 * The ladder is 20 kOhm into the CM line, so ILAD works at CM + 40 mV. The
-* preamp tails and the sink input are NMOS diodes, IOS charges nothing here
-* and sees 1.5 V through 1.5 MOhm.
+* preamp tails and the sink input are NMOS diodes. IOS sees 1.5 V through
+* 1.5 MOhm, the middle of the one-shot ramp.
 vm_lad ilad ilad_b 0
 rlad   ilad_b cm 20k
 vm_tl1 itail1 itail1_b 0
@@ -56,13 +56,13 @@ rios   ios_b 0 1.5meg
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-* Currents are averages over the last 5 us of each trim code, from a
-* transient because a failed operating point would pass silently. With code 8,
-* bias_supply_ua is the AVDD current of bias_amp and bias_core with the output
-* currents they deliver, bias_own_ua the same less those outputs, and
-* cmbuf_supply_ua that of cm_buffer with its divider. Sleep currents are
-* averages over 190 to 200 us, 100 us after EN fell. I0 itself is not
-* probed: ITAIL1 is 30 units of the 30-unit reference, so it reads I0.
+* Every figure is an average from the transient, because a failed operating
+* point would pass silently. Currents are taken over the last 5 us of each
+* trim code. With code 8, bias_supply_ua is the AVDD current of bias_amp and
+* bias_core with the output currents they deliver, bias_own_ua the same less
+* those outputs, and cmbuf_supply_ua that of cm_buffer with its divider. Sleep
+* currents are taken over 190 to 200 us, 100 us after EN fell. ITAIL1 has as
+* many units as the reference, so it stands for I0.
 .control
 set num_threads=1
 save i(vs_amp) i(vs_cor) i(vs_cmb) i(vm_lad) i(vm_tl1) i(vm_tl2) i(vm_icm)

@@ -45,11 +45,11 @@ rios  ios 0 1.5meg
 * ------------------------------------------------------------------------------
 * Loop gain and margins
 * ------------------------------------------------------------------------------
-* Run 1 injects voltage, run 2 current. T is the return ratio of the closed
-* loop, positive at DC; pm_deg is 180 degrees plus its phase where |T| = 1, and
-* gm_db is -|T| in dB where its phase reaches -180 degrees. Should the phase
-* never reach -180 degrees below 1 GHz, gm_db reads -|T| at 1 GHz, which the
-* true margin exceeds.
+* Run 1 injects voltage and run 2 current. T is the return ratio, positive at
+* DC. pm_deg is 180 degrees plus its phase where |T| = 1, and gm_db is -|T| in
+* dB where its phase reaches -180 degrees. Should the phase never reach -180
+* degrees below 1 GHz, gm_db reads -|T| at 1 GHz, which the true margin
+* exceeds.
 .control
 set num_threads=1
 ac dec 40 1 1g

@@ -46,16 +46,16 @@ xtl2  itail2 itail2 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=10 nf=1
 xidis idis idis 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=20 nf=2
 rios  ios 0 1.5meg
 
-* Ladder on the CM line: ILAD through 20 kOhm into CM
+* ladder, ILAD through 20 kOhm into CM
 rlad  ilad cm 20k
 
 * ------------------------------------------------------------------------------
 * Shorting gates, electrodes and sink
 * ------------------------------------------------------------------------------
-* A double layer cannot pass DC, so the operating point of the pulse case
-* would have no pulse current. A 1 MH inductor across each 0.1 uF carries it
-* at the operating point, as it does in mid-pulse; its reactance exceeds
-* 6 GOhm at 1 kHz, so it leaves the loop gain untouched where margins are read.
+* A double layer passes no DC, so the operating point of the pulse case would
+* carry no pulse current. A 1 MH inductor across each 0.1 uF carries it at the
+* operating point, as the capacitor does in mid-pulse. Its reactance exceeds
+* 6 GOhm at 1 kHz, which leaves the loop gain untouched where margins are read.
 xtg1   avdd 0 tg1 e1 cm short_switch
 xtg2   avdd 0 tg2 e2 cm short_switch
 rs1    e1 h1 1k
@@ -81,10 +81,10 @@ vsinkm sk_src sd 0
 * Loop gain and margins
 * ------------------------------------------------------------------------------
 * For each case run 1 injects voltage and run 2 current. T is the return
-* ratio, positive at DC. pm is 180 degrees plus its phase where |T| = 1, gm is
-* -|T| in dB where its phase reaches -180 degrees. Where the phase stays above
-* -180 degrees up to 1 GHz, gm reads -|T| at 1 GHz, which the true margin
-* exceeds.
+* ratio, positive at DC. pm is 180 degrees plus its phase where |T| = 1, and
+* gm is -|T| in dB where its phase reaches -180 degrees. Where the phase stays
+* above -180 degrees up to 1 GHz, gm reads -|T| at 1 GHz, which the true
+* margin exceeds.
 .control
 set num_threads=1
 
@@ -115,8 +115,7 @@ alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec 40 1 1g
 
-* return ratios, idle from ac1 and ac2, short from ac3 and ac4, pulse from
-* ac5 and ac6
+* return ratios from plots ac1 to ac6
 let tv_idle  = -ac1.v(cm)/ac1.v(inn)
 let tv_short = -ac3.v(cm)/ac3.v(inn)
 let tv_pulse = -ac5.v(cm)/ac5.v(inn)

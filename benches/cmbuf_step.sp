@@ -1,4 +1,4 @@
-* cmbuf_step.sp    CM droop on a 300 uA pulse through a shorting gate
+* cmbuf_step.sp    CM droop on a 300 uA load through a shorting gate
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -38,15 +38,14 @@ xtl2  itail2 itail2 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=10 nf=1
 xidis idis idis 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=20 nf=2
 rios  ios 0 1.5meg
 
-* Ladder on the CM line: ILAD through 20 kOhm into CM
+* ladder, ILAD through 20 kOhm into CM
 rlad  ilad cm 20k
 
 * ------------------------------------------------------------------------------
 * Shorting gate, electrodes and sink
 * ------------------------------------------------------------------------------
-* E2 is tied to CM by the gate while 300 uA is drawn from E1 through the pair.
-* The load is a bench current source with 10 ns edges, which stands for the
-* sink at its output impedance.
+* E2 is tied to CM by the gate while 300 uA is drawn from E1 through the pair,
+* by a bench current source with 10 ns edges in place of the cascoded sink.
 xtg2   avdd 0 tg e2 cm short_switch
 rs2    e2 h2 1k
 ch2    h2 tissue 0.1u
@@ -64,10 +63,10 @@ isink  e1 0 pwl(0 0 13u 0 13.01u 300u 23u 300u 23.01u 0)
 * Droop and idle current
 * ------------------------------------------------------------------------------
 * droop_mv is V(CM) just before the load step less its lowest value while
-* the 300 uA flows. overshoot_mv is the rise of CM above that level after the
+* the 300 uA flows, and overshoot_mv the rise of CM above that level after the
 * load is released. cm_wake_us is the time from the EN edge until CM stays
-* within 1 % of its value at 11.9 us. cmbuf_idle_ua is the AVDD current of cm_buffer, divider
-* included, with the gate open.
+* within 1 % of its value at 11.9 us. cmbuf_idle_ua is the AVDD current of
+* cm_buffer, divider included, with the gate open.
 .control
 set num_threads=1
 save v(cm) i(vcmsup)

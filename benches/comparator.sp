@@ -80,20 +80,24 @@ set half = $&threshold
 * Threshold searches
 * ------------------------------------------------------------------------------
 
-* Searches 1 to 4: upper, lower, then both again with the pair 0.4 V above CM.
+* Searches 1 and 2 give the upper and lower thresholds, 3 and 4 repeat them
+* with the pair 0.4 V above CM, and 5 and 6 with the pair 0.4 V below it.
 * Each bisects vdiff over 0 to 80 mV (mirrored for the lower threshold) once
 * the two ends are seen to give opposite decisions. State is kept in shell
 * variables because every tran opens a new plot.
-foreach search 1 2 3 4
+foreach search 1 2 3 4 5 6
   set sign = 1
   set output = above
-  if $search = 2 or $search = 4
+  if $search = 2 or $search = 4 or $search = 6
     set sign = -1
     set output = below
   end
   set pair = 0
-  if $search > 2
+  if $search = 3 or $search = 4
     set pair = 0.4
+  end
+  if $search > 4
+    set pair = -0.4
   end
   alterparam vpair = $pair
   let step = 60m*$sign
@@ -153,15 +157,19 @@ if $?result_2
   let low_error_mv = $result_2 + $ladder
   print low_mv low_error_mv
 end
-if $?result_1 and $?result_3
-  let high_cm_mv = $result_3
-  let shift_high_mv = $result_3 - $result_1
-  print high_cm_mv shift_high_mv
+if $?result_1 and $?result_3 and $?result_5
+  let high_up_mv = $result_3
+  let high_down_mv = $result_5
+  let shift_high_up_mv = $result_3 - $result_1
+  let shift_high_down_mv = $result_5 - $result_1
+  print high_up_mv high_down_mv shift_high_up_mv shift_high_down_mv
 end
-if $?result_2 and $?result_4
-  let low_cm_mv = $result_4
-  let shift_low_mv = $result_4 - $result_2
-  print low_cm_mv shift_low_mv
+if $?result_2 and $?result_4 and $?result_6
+  let low_up_mv = $result_4
+  let low_down_mv = $result_6
+  let shift_low_up_mv = $result_4 - $result_2
+  let shift_low_down_mv = $result_6 - $result_2
+  print low_up_mv low_down_mv shift_low_up_mv shift_low_down_mv
 end
 .endc
 

@@ -43,15 +43,15 @@ save v(clk) v(out) v(avdd) v(dvdd) i(vavdd) i(vdvdd)
 tran 1n 24u
 
 * ------------------------------------------------------------------------------
-* Decision times from the start of the strobe edge
+* Decision times from the strobe crossing half supply
 * ------------------------------------------------------------------------------
 
 meas tran vsupply find v(avdd) at=1u
 meas tran vlogic find v(dvdd) at=1u
-let clk_start = vsupply/10
+let clk_half = vsupply/2
 let out_half = vlogic/2
-meas tran edge_rise when v(clk)=clk_start rise=2
-meas tran edge_fall when v(clk)=clk_start rise=3
+meas tran edge_rise when v(clk)=clk_half rise=2
+meas tran edge_fall when v(clk)=clk_half rise=3
 meas tran out_rise when v(out)=out_half rise=1 from=10u
 meas tran out_fall when v(out)=out_half fall=1 from=20u
 let decide_rise_ns = (out_rise - edge_rise)*1e9

@@ -5,7 +5,8 @@
 .tran 100n 400u
 .control
 run
-meas tran t_done when v(done)={vdl/2} rise=1
+meas tran t_done when v(done)=0.8 rise=1
+meas tran t_wake_low when v(wake)=0.8 fall=1
 meas tran idd avg i(vavdd) from=300u to=400u
 let idd_na = -idd * 1e9
 print idd_na

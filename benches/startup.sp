@@ -4,8 +4,8 @@
 * ------------------------------------------------------------------------------
 * Supplies, reference and controls
 * ------------------------------------------------------------------------------
-* AVDD ramps from 0 to vdd over 1 ms. EN and TRIM3 are 5 V logic that follow
-* AVDD; EN then sleeps from 1.05 ms to 1.10 ms and wakes with a 20 ns edge.
+* AVDD ramps from 0 to vdd over 1 ms, and EN and TRIM3 follow it as 5 V
+* logic. EN then sleeps from 1.05 ms to 1.10 ms and wakes with a 20 ns edge.
 .param tramp  = 1m
 .param tsleep = 1.05m
 .param twake  = 1.10m
@@ -38,8 +38,8 @@ cw_vbp vbp 0 30f
 * ------------------------------------------------------------------------------
 * Loads at their working voltages
 * ------------------------------------------------------------------------------
-* Ladder: 20 kOhm to a CM held at vdd/2. Preamp tails, CM buffer bias and sink
-* input are NMOS diodes of the size the next stages use.
+* The ladder is 20 kOhm to a CM line held at vdd/2. The preamp tails, the CM
+* buffer bias and the sink input are NMOS diodes.
 vcm   cm 0 pwl(0 0 {tramp} {vdd/2})
 rlad  ilad cm 20k
 xtl1  itail1 itail1 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=10 nf=1

@@ -35,10 +35,16 @@ while len(edges) < 3:
     edges.append(measure.edge_time(time, table["clk"], level, after))
     after = edges[-1] + 1e-6
 
-# First rising edge whose comparison reads the pair (+60 mV) as above
-reads = [float(np.interp(edge + 4e-6, time, table["above"])) > level for edge in edges]
-first = next((n + 1 for n, high in enumerate(reads) if high), len(edges) + 1)
+bias = settled(time, table["vs"], wake, wake + REFERENCE, 0.01)
+preamp = settled(time, table["preamp"], wake, wake + REFERENCE, 0.05, edges)
+
+# A comparison counts as valid once the bias and the preamplifier feeding it
+# have settled and it reads the pair (+60 mV) as above. An earlier edge can
+# read above by chance from an unbiased front end, so it does not count.
+ready = wake + max(bias, preamp)
+reads = [edge >= ready and float(np.interp(edge + 4e-6, time, table["above"])) > level for edge in edges]
+first = next((n + 1 for n, valid in enumerate(reads) if valid), len(edges) + 1)
 
 print(f"first_valid_edge = {first}")
-print(f"bias_settle_us = {settled(time, table['vs'], wake, wake + REFERENCE, 0.01) * 1e6:.3f}")
-print(f"preamp_settle_us = {settled(time, table['preamp'], wake, wake + REFERENCE, 0.05, edges) * 1e6:.3f}")
+print(f"bias_settle_us = {bias * 1e6:.3f}")
+print(f"preamp_settle_us = {preamp * 1e6:.3f}")

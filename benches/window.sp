@@ -15,8 +15,8 @@ Window thresholds over mismatch
 vavdd   avdd    0       {vdd}
 vdvdd   dvdd    0       {vdl}
 
-* Bias currents come from their own rail, so that AVDD carries the comparator
-* alone. The ladder source is referred to CM to keep its 2 uA exact at the tap.
+* Bench sources stand in for bias_core until the window bench holds it. The
+* ladder source is referred to CM to keep its 2 uA exact at the tap.
 vbias   vbias   0       {vdd}
 iladder vbias   ilad    2u
 rladder ilad    cmsrc   100meg

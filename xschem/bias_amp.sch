@@ -31,7 +31,7 @@ C {lab_pin.sym} 420 70 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 380 100 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 420 130 0 1 {name=l11 lab=OUT}
 C {lab_pin.sym} 420 100 0 1 {name=l12 lab=AVDD}
-T {matched to M2} 460 85 0 0 0.2 0.2 {}
+T {same as M2 for offset} 460 85 0 0 0.2 0.2 {}
 T {load} 0 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 400 0 0 {name=M4 L=20 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l13 lab=MIR}
@@ -44,9 +44,9 @@ C {lab_pin.sym} 420 370 0 1 {name=l17 lab=OUT}
 C {lab_pin.sym} 380 400 0 0 {name=l18 lab=MIR}
 C {lab_pin.sym} 420 430 0 1 {name=l19 lab=AVSS}
 C {lab_pin.sym} 420 400 0 1 {name=l20 lab=AVSS}
-T {matched to M4} 460 385 0 0 0.2 0.2 {}
+T {same as M4 for offset} 460 385 0 0 0.2 0.2 {}
 T {compensation} 800 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 370 0 1 {name=l21 lab=OUT}
 C {lab_pin.sym} 800 430 0 1 {name=l22 lab=AVSS}
-T {dominant pole of the loop} 820 440 0 0 0.2 0.2 {}
+T {1.25 pF: 80 degrees of margin} 820 440 0 0 0.2 0.2 {}

@@ -28,10 +28,12 @@ C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=R2 W=0.69 L=211.2 model=res_hig
 C {lab_pin.sym} 0 170 0 1 {name=l8 lab=D0}
 C {lab_pin.sym} 0 230 0 1 {name=l9 lab=D1}
 C {lab_pin.sym} -20 200 0 0 {name=l10 lab=AVSS}
+T {100k segment of the divider} 20 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=R3 W=0.69 L=211.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 370 0 1 {name=l11 lab=D1}
 C {lab_pin.sym} 0 430 0 1 {name=l12 lab=D2}
 C {lab_pin.sym} -20 400 0 0 {name=l13 lab=AVSS}
+T {100k segment of the divider} 20 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=R4 W=0.69 L=211.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 570 0 1 {name=l14 lab=D2}
 C {lab_pin.sym} 0 630 0 1 {name=l15 lab=VCAS}
@@ -46,22 +48,27 @@ C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=R6 W=0.69 L=211.2 model=res_hig
 C {lab_pin.sym} 200 -30 0 1 {name=l20 lab=INP}
 C {lab_pin.sym} 200 30 0 1 {name=l21 lab=D5}
 C {lab_pin.sym} 180 0 0 0 {name=l22 lab=AVSS}
+T {100k segment of the divider} 220 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=R7 W=0.69 L=211.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 170 0 1 {name=l23 lab=D5}
 C {lab_pin.sym} 200 230 0 1 {name=l24 lab=D6}
 C {lab_pin.sym} 180 200 0 0 {name=l25 lab=AVSS}
+T {100k segment of the divider} 220 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 400 0 0 {name=R8 W=0.69 L=211.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 370 0 1 {name=l26 lab=D6}
 C {lab_pin.sym} 200 430 0 1 {name=l27 lab=D7}
 C {lab_pin.sym} 180 400 0 0 {name=l28 lab=AVSS}
+T {100k segment of the divider} 220 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 600 0 0 {name=R9 W=0.69 L=211.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 570 0 1 {name=l29 lab=D7}
 C {lab_pin.sym} 200 630 0 1 {name=l30 lab=D8}
 C {lab_pin.sym} 180 600 0 0 {name=l31 lab=AVSS}
+T {100k segment of the divider} 220 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 800 0 0 {name=R10 W=0.69 L=211.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 770 0 1 {name=l32 lab=D8}
 C {lab_pin.sym} 200 830 0 1 {name=l33 lab=AVSS}
 C {lab_pin.sym} 180 800 0 0 {name=l34 lab=AVSS}
+T {100k segment of the divider} 220 840 0 0 0.2 0.2 {}
 T {bias and first stage} 600 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 600 0 0 {name=M2 L=4 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l35 lab=ICM}
@@ -86,7 +93,7 @@ C {lab_pin.sym} 1420 370 0 1 {name=l47 lab=X5}
 C {lab_pin.sym} 1380 400 0 0 {name=l48 lab=INN}
 C {lab_pin.sym} 1420 430 0 1 {name=l49 lab=TAIL}
 C {lab_pin.sym} 1420 400 0 1 {name=l50 lab=AVSS}
-T {matched to M4} 1460 385 0 0 0.2 0.2 {}
+T {same as M4 for offset} 1460 385 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 200 0 0 {name=M6 L=0.5 W=20 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 1 {name=l51 lab=G2}
 C {lab_pin.sym} 980 200 0 0 {name=l52 lab=VCAS}
@@ -98,25 +105,26 @@ C {lab_pin.sym} 1420 170 0 1 {name=l55 lab=MIR}
 C {lab_pin.sym} 1380 200 0 0 {name=l56 lab=VCAS}
 C {lab_pin.sym} 1420 230 0 1 {name=l57 lab=X5}
 C {lab_pin.sym} 1420 200 0 1 {name=l58 lab=AVSS}
-T {matched to M6} 1460 185 0 0 0.2 0.2 {}
+T {same as M6 for balance} 1460 185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 0 0 0 {name=M8 L=0.5 W=33 nf=3 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l59 lab=AVDD}
 C {lab_pin.sym} 980 0 0 0 {name=l60 lab=MIR}
 C {lab_pin.sym} 1020 30 0 1 {name=l61 lab=G2}
 C {lab_pin.sym} 1020 0 0 1 {name=l62 lab=AVDD}
-T {a third of M10 density} 1060 -15 0 0 0.2 0.2 {}
+T {a third of M10} 1060 -15 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 0 0 0 {name=M9 L=0.5 W=33 nf=3 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l63 lab=AVDD}
 C {lab_pin.sym} 1380 0 0 0 {name=l64 lab=MIR}
 C {lab_pin.sym} 1420 30 0 1 {name=l65 lab=MIR}
 C {lab_pin.sym} 1420 0 0 1 {name=l66 lab=AVDD}
+T {mirror diode, same as M8} 1460 -15 0 0 0.2 0.2 {}
 T {output stage} 1900 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 0 0 0 {name=M10 L=0.5 W=200 nf=20 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 0 0 0 {name=M10 L=0.5 W=100 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1920 -30 0 1 {name=l67 lab=AVDD}
 C {lab_pin.sym} 1880 0 0 0 {name=l68 lab=G2}
 C {lab_pin.sym} 1920 30 0 1 {name=l69 lab=OUT}
 C {lab_pin.sym} 1920 0 0 1 {name=l70 lab=AVDD}
-T {wide: 300 uA on 0.2 V swing} 1960 -15 0 0 0.2 0.2 {}
+T {three M8: 15 uA, small gate for speed} 1960 -15 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 600 0 0 {name=M11 L=4 W=12 nf=3 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1920 570 0 1 {name=l71 lab=OUT}
 C {lab_pin.sym} 1880 600 0 0 {name=l72 lab=ICM}
@@ -139,6 +147,7 @@ C {lab_pin.sym} 620 1170 0 1 {name=l81 lab=ENB}
 C {lab_pin.sym} 580 1200 0 0 {name=l82 lab=EN}
 C {lab_pin.sym} 620 1230 0 1 {name=l83 lab=AVSS}
 C {lab_pin.sym} 620 1200 0 1 {name=l84 lab=AVSS}
+T {inverter, least size in bin} 660 1185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 1000 0 0 {name=M14 L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1020 970 0 1 {name=l85 lab=AVDD}
 C {lab_pin.sym} 980 1000 0 0 {name=l86 lab=EN}
