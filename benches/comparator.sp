@@ -55,7 +55,7 @@ xdut    avdd 0 dvdd e1 e2 cm ilad itail1 itail2 strobe above below
 
 .control
 set num_threads=1
-save v(above) v(below) v(dvdd) v(ilad) v(cm) i(vavdd) i(vdvdd)
+save v(above) v(below) v(dvdd) v(ilad) v(cm) i(vavdd) i(vdvdd) i(vbias)
 
 * ------------------------------------------------------------------------------
 * Supply current with the strobe running
@@ -64,12 +64,13 @@ save v(above) v(below) v(dvdd) v(ilad) v(cm) i(vavdd) i(vdvdd)
 tran 50n 31u
 meas tran idd avg i(vavdd) from=11u to=31u
 meas tran idvdd avg i(vdvdd) from=11u to=31u
+meas tran ibias avg i(vbias) from=11u to=31u
 meas tran vlogic find v(dvdd) at=1u
 meas tran vtap find v(ilad) at=1u
 meas tran vcm find v(cm) at=1u
 let idd_ua = -idd*1e6
 let idd_dvdd_ua = -idvdd*1e6
-let itotal_ua = idd_ua + 22
+let itotal_ua = -(idd + ibias)*1e6
 let ladder_mv = (vtap - vcm)*1000
 print idd_ua idd_dvdd_ua itotal_ua ladder_mv
 set ladder = $&ladder_mv
@@ -110,7 +111,8 @@ foreach search 1 2 3 4 5 6
     alterparam vdiff = $&trial
     reset
     tran 50n 12.5u
-    meas tran decision find v($output) at=12.5u
+    let last = length(time) - 1
+    let decision = v($output)[last]
     if ($bound = 0 and decision > $half) or ($bound > 0 and decision < $half)
       set valid = 0
     end
@@ -125,7 +127,8 @@ foreach search 1 2 3 4 5 6
       alterparam vdiff = $&trial
       reset
       tran 50n 12.5u
-      meas tran decision find v($output) at=12.5u
+      let last = length(time) - 1
+      let decision = v($output)[last]
       if decision > $half
         set outside = $middle
       else

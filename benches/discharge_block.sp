@@ -10,6 +10,8 @@ idis avdd idis 30u
 ridis avdd idis 100meg
 ios avdd ios 1u
 rios avdd ios 100meg
+vvs vs_s 0 1.2
+rvs vs_s vs 10k
 
 * ------------------------------------------------------------------------------
 * Commands: a 10 us pulse on SK1, then SK2 held 40 us for the one-shot
@@ -21,7 +23,7 @@ rsk2 sk2_s sk2 200
 ve1 e1 0 {ve}
 ve2 e2 0 {ve}
 
-xdut avdd 0 en idis ios sk1 sk2 e1 e2 discharge
+xdut avdd 0 en idis ios vs sk1 sk2 e1 e2 discharge
 
 .tran 10n 100u
 .control

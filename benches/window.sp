@@ -84,7 +84,8 @@ foreach search 1 2
     alterparam vdiff = $&trial
     reset
     tran 50n 12.5u
-    meas tran decision find v($output) at=12.5u
+    let last = length(time) - 1
+    let decision = v($output)[last]
     if ($bound = 0 and decision > $half) or ($bound > 0 and decision < $half)
       set valid = 0
     end
@@ -99,7 +100,8 @@ foreach search 1 2
       alterparam vdiff = $&trial
       reset
       tran 50n 12.5u
-      meas tran decision find v($output) at=12.5u
+      let last = length(time) - 1
+      let decision = v($output)[last]
       if decision > $half
         set outside = $middle
       else

@@ -31,6 +31,22 @@ The delayed close of each sink switch, a slow falling inverter loaded with
 raised to 14 µm × 14 µm (about 0.4 pF), which gave 64 ns at fast_hot, 78 ns at
 typical and 99 ns at slow_cold.
 
+1.3 One-shot cut normal pulses at fast_hot and 4.5 V
+----------------------------------------------------
+
+With the real bias, the pulse bench at fast_hot, 4.5 V and 0 °C gave 2.87 nC
+against 3.04 nC at 5.5 V, because the one-shot opened the sink 9.5 µs after it
+closed. The timer ran on IOS, which follows 1/R0 and so rose 14 % at the
+low-resistance corner, and it tripped at an inverter point that fell with
+AVDD. The timer now charges from a copy of the trimmed sink current (one finger
+of a sink mirror unit, cascoded like it, through a 15:2 PMOS mirror, 0.5 µA),
+and a comparator biased by IOS trips it at VS (1.2 V). A first copy through a
+narrow, shorter device of its own moved by ±8 % against the sink over the
+corners; matching the mirror unit's finger removed that. What remains is the
+MIM capacitor's ±11.5 % corner. With ideal 30 µA in benches/discharge_block.sp
+the one-shot is 11.2 µs at fast_hot, 12.9 µs at typical and 14.8 µs at
+slow_cold. discharge gained the port VS for this.
+
 2 Shorting gate (short_switch)
 ==============================
 
@@ -55,16 +71,77 @@ at every corner that the shifters stay low while AVDD ramps without DVDD, that
 HOLD rises and forces them low when DVDD drops in 1 µs, and that both draw
 1.2 nA at fast_hot with DVDD present.
 
-4 Sequencer
+5 Bias (bias_amp, bias_core)
+============================
+
+5.1 Mirror ratios off by a model bin
+------------------------------------
+
+The first IOS branch, a single narrow device, came out 9 % off its ratio. The
+kit selects a model bin by total width, so a device under about 7 µm wide fell
+into another bin than its reference. Every mirror device now has a total width
+of at least 8 µm, built from 2 µm fingers.
+
+5.2 Outputs 32 % high at fast_hot
+---------------------------------
+
+ITAIL read 14.9 µA against 11.3 µA at fast_hot (benches/bias_block.sp). The
+pfet bins between 1 µm and 4 µm long model a large substrate current, 35 % to
+54 % of the drain current at 4 V across a 1.5 µm device. The output cascodes
+were moved to L = 0.7 µm and the amplifier's input pair to L = 5 µm, which
+brought every output within its R0 scaling.
+
+5.3 Start-up latch powered up in the running state
+--------------------------------------------------
+
+During the 1 ms AVDD ramp the node RUN coupled up through a gate capacitance,
+so the kick never fired and the bias took 12 µs to settle at slow_cold
+(benches/startup.sp). Two 0.2 pF MIM capacitors now preset the latch to the
+kick state.
+
+5.4 Start-up detector drew 4 µA
+-------------------------------
+
+A weak pull-up for the start-up detector (W 0.42 µm, L 20 µm) drew 4 µA. It was
+replaced by the latch, which draws nothing once the bias runs.
+
+6 CM buffer
 ===========
 
-4.1 A reserved word as a signal name
+6.1 Droop of 360 mV with plain Miller compensation
+--------------------------------------------------
+
+With the Miller capacitor from the output to the first-stage output and 25 µA in
+all, a 300 µA step drooped the CM line by 360 mV (benches/cmbuf_step.sp), and a
+wider output device made it worse. The capacitor now returns through the
+first stage's cascode (indirect Miller compensation), which moves the
+non-dominant pole out and lets the output stage respond at once. That first gave
+only 8 dB to 9 dB of gain margin. A first-stage pair in strong inversion, to
+keep its transconductance low, and a 100 µm output device restored it. The
+droop is now 84 mV to 98 mV and the gain margin at least 14.7 dB. The amplifier
+draws 28 µA with its 5 µA divider.
+
+6.2 CM transient at sink closure
+--------------------------------
+
+Between pulses the sink node of discharge rests at AVSS, so closing a sink
+switch pulls the electrode pin down until the node has charged, and the pair
+carries about 0.77 mA for some 100 ns. The CM line dips by up to 0.5 V for that
+time, and it rises by about 0.45 V when a shorting gate closes, from the gate's
+own charge. Both recover within 0.5 µs, long before the comparison made 5 µs
+later, and the extra charge, about 25 pC, is part of the pulse that the trim
+sets. A slower sink gate edge would reduce the spike.
+
+7 Sequencer
+===========
+
+7.1 A reserved word as a signal name
 ------------------------------------
 
 A signal named ``inside`` is a keyword of SystemVerilog, and Icarus stopped
 with syntax errors. It was renamed ``in_window``.
 
-4.2 Double clocking through the input bridges
+7.2 Double clocking through the input bridges
 ---------------------------------------------
 
 The adc_bridge reads x between its thresholds, and Icarus took 0 to x and x to
@@ -72,7 +149,7 @@ The adc_bridge reads x between its thresholds, and Icarus took 0 to x and x to
 co-simulation wrapper now holds the last known level of each input, as a
 Schmitt input would.
 
-4.3 Late DONE after a withdrawn request
+7.3 Late DONE after a withdrawn request
 ---------------------------------------
 
 If WAKE fell in the high half of the clock before a deciding edge, DONE could

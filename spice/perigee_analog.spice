@@ -37,7 +37,7 @@ xcore AVDD AVSS EN_H VG VS VBP ILAD ITAIL1 ITAIL2 ICM IDIS IOS
 xcmbuf AVDD AVSS EN_H ICM CM CM                             cm_buffer
 xwin   AVDD AVSS DVDD E1 E2 CM ILAD ITAIL1 ITAIL2 STROBE_H ABOVE BELOW
 +      window_comparator
-xsink  AVDD AVSS EN_H IDIS IOS SK1_H SK2_H E1 E2            discharge
+xsink  AVDD AVSS EN_H IDIS IOS VS SK1_H SK2_H E1 E2         discharge
 xtg1   AVDD AVSS TG1_H E1 CM                                short_switch
 xtg2   AVDD AVSS TG2_H E2 CM                                short_switch
 

@@ -163,12 +163,12 @@ C {lab_pin.sym} 1780 100 0 0 {name=l94 lab=XR}
 C {lab_pin.sym} 1820 130 0 1 {name=l95 lab=AVSS}
 C {lab_pin.sym} 1820 100 0 1 {name=l96 lab=AVSS}
 T {minimum} 1860 115 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 240 0 0 {name=M18 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 240 0 0 {name=M18 L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 210 0 1 {name=l97 lab=LQ}
 C {lab_pin.sym} 1780 240 0 0 {name=l98 lab=LQB}
 C {lab_pin.sym} 1820 270 0 1 {name=l99 lab=AVSS}
 C {lab_pin.sym} 1820 240 0 1 {name=l100 lab=AVSS}
-T {minimum} 1860 255 0 0 0.2 0.2 {}
+T {double: no symmetric metastable start} 1860 255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -200 0 0 {name=M19 L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2220 -230 0 1 {name=l101 lab=AVDD}
 C {lab_pin.sym} 2180 -200 0 0 {name=l102 lab=XS}
