@@ -17,9 +17,9 @@ vdvdd   dvdd    0       {vdl}
 * Inputs
 * ------------------------------------------------------------------------------
 
-* The preamplifier output is stood in for by 1 MOhm and 0.2 pF on each side at
-* its common mode. The input flips sign between the edges at 11 us and 21 us,
-* so that both decisions start from the opposite state.
+* The preamplifier output is stood in for by 1 MOhm and 0.2 pF on each side,
+* at its common mode of AVDD less 2.1 V. The input changes sign before the
+* edges at 11 us and 21 us, so that each decision starts from the other state.
 vinn    innsrc  0       {vmid}
 vinp    inpsrc  innsrc  pwl(0 {-vin} 5u {-vin} 5.1u {vin} 15u {vin} 15.1u {-vin})
 rinp    inpsrc  inp     1meg

@@ -19,7 +19,7 @@ C {sky130_fd_pr/res_high_po.sym} 300 -200 0 0 {name=R1 W=1.41 L=20.5 mult=1 mode
 C {lab_pin.sym} 300 -230 0 1 {name=l4 lab=VT}
 C {lab_pin.sym} 300 -170 0 1 {name=l5 lab=N1}
 C {lab_pin.sym} 280 -200 0 0 {name=l6 lab=AVSS}
-T {5 kOhm, 29 um2 for 0.3 % match} 360 -185 0 0 0.2 0.2 {}
+T {29 um2 each, 0.2 % string match} 360 -185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 -200 0 0 {name=R2 W=1.41 L=20.5 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 600 -230 0 1 {name=l7 lab=N1}
 C {lab_pin.sym} 600 -170 0 1 {name=l8 lab=N2}

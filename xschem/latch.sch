@@ -25,7 +25,7 @@ C {lab_pin.sym} -280 810 0 1 {name=l5 lab=CLKB}
 C {lab_pin.sym} -320 840 0 0 {name=l6 lab=CLK}
 C {lab_pin.sym} -280 870 0 1 {name=l7 lab=AVSS}
 C {lab_pin.sym} -280 840 0 1 {name=l8 lab=AVSS}
-T {minimum} -240 855 0 0 0.2 0.2 {}
+T {minimum size, drives one inverter} -240 855 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 700 0 0 {name=M27 L=0.5 W=6 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 120 670 0 1 {name=l9 lab=AVDD}
 C {lab_pin.sym} 80 700 0 0 {name=l10 lab=CLKB}
@@ -94,13 +94,13 @@ C {lab_pin.sym} 20 310 0 1 {name=l49 lab=P}
 C {lab_pin.sym} -20 340 0 0 {name=l50 lab=INP}
 C {lab_pin.sym} 20 370 0 1 {name=l51 lab=TAIL}
 C {lab_pin.sym} 20 340 0 1 {name=l52 lab=AVSS}
-T {8 um2, offset below 9 mV} 60 355 0 0 0.2 0.2 {}
+T {8 um2 keeps latch sigma near 3 mV} 60 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 340 0 0 {name=M2 L=1 W=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 310 0 1 {name=l53 lab=Q}
 C {lab_pin.sym} 380 340 0 0 {name=l54 lab=INN}
 C {lab_pin.sym} 420 370 0 1 {name=l55 lab=TAIL}
 C {lab_pin.sym} 420 340 0 1 {name=l56 lab=AVSS}
-T {8 um2, offset below 9 mV} 460 355 0 0 0.2 0.2 {}
+T {8 um2 keeps latch sigma near 3 mV} 460 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 340 0 0 {name=MK1 L=1 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 310 0 1 {name=l57 lab=Q}
 C {lab_pin.sym} 780 340 0 0 {name=l58 lab=INP}
@@ -131,7 +131,7 @@ C {lab_pin.sym} 1020 -90 0 1 {name=l73 lab=XS}
 C {lab_pin.sym} 980 -60 0 0 {name=l74 lab=OM}
 C {lab_pin.sym} 1020 -30 0 1 {name=l75 lab=AVSS}
 C {lab_pin.sym} 1020 -60 0 1 {name=l76 lab=AVSS}
-T {minimum} 1060 -45 0 0 0.2 0.2 {}
+T {minimum size suffices} 1060 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -200 0 0 {name=M13 L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 -230 0 1 {name=l77 lab=AVDD}
 C {lab_pin.sym} 1380 -200 0 0 {name=l78 lab=OP}
@@ -143,7 +143,7 @@ C {lab_pin.sym} 1420 -90 0 1 {name=l81 lab=XR}
 C {lab_pin.sym} 1380 -60 0 0 {name=l82 lab=OP}
 C {lab_pin.sym} 1420 -30 0 1 {name=l83 lab=AVSS}
 C {lab_pin.sym} 1420 -60 0 1 {name=l84 lab=AVSS}
-T {minimum} 1460 -45 0 0 0.2 0.2 {}
+T {minimum size suffices} 1460 -45 0 0 0.2 0.2 {}
 T {set-reset hold} 1800 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -200 0 0 {name=M15 L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 -230 0 1 {name=l85 lab=AVDD}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 1820 70 0 1 {name=l93 lab=LQ}
 C {lab_pin.sym} 1780 100 0 0 {name=l94 lab=XR}
 C {lab_pin.sym} 1820 130 0 1 {name=l95 lab=AVSS}
 C {lab_pin.sym} 1820 100 0 1 {name=l96 lab=AVSS}
-T {minimum} 1860 115 0 0 0.2 0.2 {}
+T {minimum size suffices} 1860 115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 240 0 0 {name=M18 L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 210 0 1 {name=l97 lab=LQ}
 C {lab_pin.sym} 1780 240 0 0 {name=l98 lab=LQB}
@@ -186,13 +186,13 @@ C {lab_pin.sym} 2220 70 0 1 {name=l109 lab=LQB}
 C {lab_pin.sym} 2180 100 0 0 {name=l110 lab=XS}
 C {lab_pin.sym} 2220 130 0 1 {name=l111 lab=AVSS}
 C {lab_pin.sym} 2220 100 0 1 {name=l112 lab=AVSS}
-T {minimum} 2260 115 0 0 0.2 0.2 {}
+T {minimum size suffices} 2260 115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 240 0 0 {name=M22 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2220 210 0 1 {name=l113 lab=LQB}
 C {lab_pin.sym} 2180 240 0 0 {name=l114 lab=LQ}
 C {lab_pin.sym} 2220 270 0 1 {name=l115 lab=AVSS}
 C {lab_pin.sym} 2220 240 0 1 {name=l116 lab=AVSS}
-T {minimum} 2260 255 0 0 0.2 0.2 {}
+T {minimum size suffices} 2260 255 0 0 0.2 0.2 {}
 T {1.8 V output} 2600 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 -200 0 0 {name=M23 L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2620 -230 0 1 {name=l117 lab=DVDD}
@@ -205,4 +205,4 @@ C {lab_pin.sym} 2620 -90 0 1 {name=l121 lab=OUT}
 C {lab_pin.sym} 2580 -60 0 0 {name=l122 lab=LQB}
 C {lab_pin.sym} 2620 -30 0 1 {name=l123 lab=AVSS}
 C {lab_pin.sym} 2620 -60 0 1 {name=l124 lab=AVSS}
-T {minimum} 2660 -45 0 0 0.2 0.2 {}
+T {minimum size, light logic load} 2660 -45 0 0 0.2 0.2 {}
