@@ -46,10 +46,13 @@ rios  ios 0 1.5meg
 * Loop gain and margins
 * ------------------------------------------------------------------------------
 * Run 1 injects voltage and run 2 current. T is the return ratio, positive at
-* DC. pm_deg is 180 degrees plus its phase where |T| = 1, and gm_db is -|T| in
-* dB where its phase reaches -180 degrees. Should the phase never reach -180
-* degrees below 1 GHz, gm_db reads -|T| at 1 GHz, which the true margin
-* exceeds.
+* DC in a negative-feedback loop. Its phase is unwrapped from 0 at DC. pm_deg is
+* 180 degrees less the distance of the phase from 0, wrapped to +-180, where
+* |T| = 1. gm_db is -|T| in dB where the phase first reaches -180 or +180
+* degrees; should it never get there below 1 GHz, gm_db reads -|T| at 1 GHz,
+* which the true margin exceeds. A return ratio negative at DC is positive
+* feedback, which no margin makes stable: pm_deg then reads 0 and gm_db
+* -|T| at DC.
 .control
 set num_threads=1
 ac dec 40 1 1g
@@ -64,19 +67,31 @@ let t   = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 
+let tph = tph - 360*floor(tph[0]/360 + 0.5)
+let phase_dc = tph[0]
+
 meas ac dc_gain_db find tdb at=1
 meas ac ugf_hz when tdb=0
 meas ac phase_ugf find tph when tdb=0
-let pm_deg = 180 + phase_ugf
-print pm_deg
+let wrapped = phase_ugf - 360*floor(phase_ugf/360 + 0.5)
+let pm_deg = 180 - abs(wrapped)
 
-let reach = vecmin(tph)
-if reach le -180
-  meas ac gain_180 find tdb when tph=-180
-  let gm_db = -gain_180
-else
-  let gm_db = -tdb[length(tdb) - 1]
+let gm_db = -tdb[length(tdb) - 1]
+if vecmin(tph) le -180
+  meas ac gain_lag find tdb when tph=-180
+  let gm_db = -gain_lag
 end
+if vecmax(tph) ge 180
+  meas ac gain_lead find tdb when tph=180
+  if -gain_lead < gm_db
+    let gm_db = -gain_lead
+  end
+end
+if abs(phase_dc) > 90
+  let pm_deg = 0
+  let gm_db = -tdb[0]
+end
+print pm_deg
 print gm_db
 .endc
 

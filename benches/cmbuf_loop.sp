@@ -80,11 +80,13 @@ vsinkm sk_src sd 0
 * ------------------------------------------------------------------------------
 * Loop gain and margins
 * ------------------------------------------------------------------------------
-* For each case run 1 injects voltage and run 2 current. T is the return
-* ratio, positive at DC. pm is 180 degrees plus its phase where |T| = 1, and
-* gm is -|T| in dB where its phase reaches -180 degrees. Where the phase stays
-* above -180 degrees up to 1 GHz, gm reads -|T| at 1 GHz, which the true
-* margin exceeds.
+* For each case run 1 injects voltage and run 2 current. T is the return ratio,
+* positive at DC in a negative-feedback loop, and its phase is unwrapped from 0
+* at DC. pm is 180 degrees less the distance of the phase from 0, wrapped to
+* +-180, where |T| = 1. gm is -|T| in dB where the phase first reaches -180 or
+* +180 degrees; where it never does up to 1 GHz, gm reads -|T| at 1 GHz, which
+* the true margin exceeds. A return ratio negative at DC is positive feedback,
+* which no margin makes stable: pm then reads 0 and gm -|T| at DC.
 .control
 set num_threads=1
 
@@ -127,16 +129,26 @@ foreach case idle short pulse
   let t_{$case} = (tv_{$case}*ti_{$case} - 1)/(tv_{$case} + ti_{$case} + 2)
   let tdb = db(t_{$case})
   let tph = 180/pi*cph(t_{$case})
+  let tph = tph - 360*floor(tph[0]/360 + 0.5)
   meas ac ugf_hz when tdb=0
   meas ac phase_ugf find tph when tdb=0
   let ugf_{$case}_mhz = ugf_hz/1e6
-  let pm_{$case}_deg = 180 + phase_ugf
-  let reach = vecmin(tph)
-  if reach le -180
-    meas ac gain_180 find tdb when tph=-180
-    let gm_{$case}_db = -gain_180
-  else
-    let gm_{$case}_db = -tdb[length(tdb) - 1]
+  let wrapped = phase_ugf - 360*floor(phase_ugf/360 + 0.5)
+  let pm_{$case}_deg = 180 - abs(wrapped)
+  let gm_{$case}_db = -tdb[length(tdb) - 1]
+  if vecmin(tph) le -180
+    meas ac gain_lag find tdb when tph=-180
+    let gm_{$case}_db = -gain_lag
+  end
+  if vecmax(tph) ge 180
+    meas ac gain_lead find tdb when tph=180
+    if -gain_lead < gm_{$case}_db
+      let gm_{$case}_db = -gain_lead
+    end
+  end
+  if abs(tph[0]) > 90
+    let pm_{$case}_deg = 0
+    let gm_{$case}_db = -tdb[0]
   end
 end
 
