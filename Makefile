@@ -7,7 +7,7 @@ CELLS    := bias_amp bias_core ladder preamp latch discharge short_switch \
             cm_buffer level_shifter dvdd_guard
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists rtl test logic clean
+.PHONY: all netlists rtl test logic blocks cpu clean
 
 all: netlists rtl
 
@@ -53,9 +53,24 @@ logic: rtl
 # them, not run alone.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# Block benches of the project's own, with no locked row; signoff run leaves
+# them out, so they run here and a crash fails the target.
+BLOCK_BENCHES := tg_ron shifter discharge_block comparator latch_decide \
+                 bias_block cmbuf_step cosim_smoke
+
+blocks: all
+	signoff sim signoff/perigee.toml $(BLOCK_BENCHES)
+
+CPU_RUNS = build/signoff/perigee $(wildcard build/signoff/perigee.sim.tg_ron*)
+
+cpu:
+	python3 tools/cpu_table.py $(CPU_RUNS)
+
 test: all
 	python3 -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	$(MAKE) blocks
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(MAKE) -s cpu; exit $$status
 
 clean:
 	rm -rf build

@@ -21,12 +21,14 @@ def minutes(folder):
     return total / 60
 
 
-def main(run):
-    spec = Path(run) / "spec"
-    if not spec.is_dir():
-        raise SystemExit(f"cpu_table: no spec folder in {run}")
-    rows = sorted(((bench.name, minutes(bench), sum(1 for _ in bench.glob("*/"))) for bench in spec.iterdir() if bench.is_dir()),
-                  key=lambda row: -row[1])
+def main(runs):
+    rows = []
+    for run in runs:
+        spec = Path(run) / "spec"
+        if not spec.is_dir():
+            raise SystemExit(f"cpu_table: no spec folder in {run}")
+        rows += [(bench.name, minutes(bench), sum(1 for _ in bench.glob("*/"))) for bench in spec.iterdir() if bench.is_dir()]
+    rows.sort(key=lambda row: -row[1])
     total = sum(row[1] for row in rows)
     print(f"| {'Bench':<16} | {'Runs':>4} | {'CPU min':>7} |")
     print(f"|{'-' * 18}|{'-' * 6}|{'-' * 9}|")
@@ -38,4 +40,4 @@ def main(run):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/perigee")
+    main(sys.argv[1:] or ["build/signoff/perigee"])
