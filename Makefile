@@ -56,12 +56,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Block benches of the project's own, with no locked row; signoff run leaves
 # them out, so they run here and a crash fails the target.
 BLOCK_BENCHES := tg_ron shifter discharge_block comparator latch_decide \
-                 bias_block cmbuf_step cosim_smoke
+                 bias_block cmbuf_step
 
+# cosim_smoke has no AVDD, so it runs at one corner; its logic supply is the
+# corner's only condition.
 blocks: all
-	signoff sim signoff/perigee.toml $(BLOCK_BENCHES)
+	signoff sim signoff/perigee.toml $(BLOCK_BENCHES) --out build/signoff/blocks
+	signoff sim signoff/perigee.toml cosim_smoke --corner typical --out build/signoff/cosim
 
-CPU_RUNS = build/signoff/perigee $(wildcard build/signoff/perigee.sim.tg_ron*)
+CPU_RUNS = build/signoff/perigee build/signoff/blocks build/signoff/cosim
 
 cpu:
 	python3 tools/cpu_table.py $(CPU_RUNS)

@@ -71,6 +71,51 @@ at every corner that the shifters stay low while AVDD ramps without DVDD, that
 HOLD rises and forces them low when DVDD drops in 1 µs, and that both draw
 1.2 nA at fast_hot with DVDD present.
 
+4 Window comparator
+===================
+
+4.1 Latch repeated its previous answer
+--------------------------------------
+
+The first SR latch, a NAND pair hung directly on the StrongARM outputs OM and
+OP, loaded them differently in each of its states, so inputs of ±1 mV always
+returned the previous answer. Inverters now buffer OM and OP, and a NOR latch
+sits behind them.
+
+4.2 Shared node name
+--------------------
+
+A first netlist gave the StrongARM drain and the hold latch the same node name,
+which shorted them and drew 280 µA. The hold nodes are now LQ and LQB.
+
+4.3 Preamplifier gain near its limit
+------------------------------------
+
+With 1 MΩ common-mode resistors the preamplifier gain was 33 at fast_hot,
+against at least 30. The resistors were raised to 2 MΩ, which gives 62 to 85.
+
+4.4 Kickback moved both thresholds outward
+------------------------------------------
+
+The strobe put a common-mode kick of 0.47 V on the preamplifier outputs. It
+coupled back through the large input devices more strongly into the 20 kΩ
+ladder tap than into the electrodes, and the preamplifier amplified the
+difference while the latch was still turning on, so both thresholds moved out
+by 0.12 mV to 0.33 mV. The cross-coupled neutralisation cancels only the
+differential kick, and a capacitor from the tap to CM helped only partly. A
+strobe buffer of two inverters inside the latch brought the error to at most
+0.06 mV plus about 0.09 mV of body effect on the lower threshold
+(benches/comparator.sp).
+
+4.5 Hold latch metastable at the operating point
+------------------------------------------------
+
+The symmetric NOR latch solved at mid-rail and drew 285 µA per latch when the
+strobe never ran. One pull-down of the latch was made twice as wide, after which
+the operating point was stable in the seven supply and corner cases tried. The
+state at power-up is still undefined, and the first strobe sets it; the wake
+bench starts both latches at inside so that a stale answer cannot pass.
+
 5 Bias (bias_amp, bias_core)
 ============================
 
@@ -155,3 +200,37 @@ Schmitt input would.
 If WAKE fell in the high half of the clock before a deciding edge, DONE could
 rise for one period after the request was gone. DONE and TIMEOUT are now set
 only while WAKE is still high, so a withdrawn request never reports a result.
+
+8 Benches
+=========
+
+8.1 A read at the first edge counted as valid
+---------------------------------------------
+
+The first wake bench took the first rising edge whose comparison read the pair
+as above, and gave 1: at that edge, 0.2 µs after WAKE, the bias had not started
+and the latch decided on 20 mV of unbiased preamplifier output that happened to
+point the right way. A comparison now counts as valid only at an edge after
+both the bias and the preamplifier have settled, which gives 2 at every corner.
+
+8.2 Phase margin read from the unwrapped phase
+----------------------------------------------
+
+The loop benches took the phase margin as 180° plus the phase at unity gain.
+A planted slip in cm_buffer (the Miller capacitor returned to the other
+cascode) gave a phase that rose to +92° at unity gain, which read as 272° of
+margin. The margin is now 180° less the distance of the phase from 0, wrapped
+to ±180°, the gain margin is taken where the phase first reaches either -180°
+or +180°, and a return ratio negative at DC, which is positive feedback, gives
+0° and the gain margin at DC.
+
+8.3 Window bench too slow and too coarse
+----------------------------------------
+
+The first complete window bench took 100 s of CPU for each sample, which put
+the 50 samples at about 85 CPU minutes. A run with reltol = 1e-3 halved that
+but moved a threshold by 10 mV, so reltol stays at 1e-4. Each trial now starts
+from the settled operating point with the bias on and the gate of the low
+electrode closed, and only the two electrode capacitors are set, so a trial
+needs 2.8 µs of transient in place of 10 µs. That gave 47 s a sample with the
+thresholds within one bisection step (0.08 mV) of the slower form.
