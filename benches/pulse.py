@@ -83,8 +83,7 @@ def simulate(tag, code, pair, conditions):
     folder = Path(os.environ["SIGNOFF_DIR"])
     table = folder / f"{tag}.dat"
     table.unlink(missing_ok=True)
-    bits = "\n".join(f"vtrim{bit} trim{bit}_s 0 {{{{vdl}}}}" if code >> bit & 1 else f"vtrim{bit} trim{bit}_s 0 0" for bit in range(4))
-    bits = bits.replace("{{vdl}}", "{vdl}")
+    bits = "\n".join(f"vtrim{bit} trim{bit}_s 0 " + ("{vdl}" if code >> bit & 1 else "0") for bit in range(4))
     above = pair > 0
     deck = DECK.format(
         tag=tag, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
