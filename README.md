@@ -111,21 +111,23 @@ signoff/pending lists every row, part and planted fault of the specification tha
 
 ## 7 CPU time
 
-CI must finish in 30 minutes on 8 cores, a budget of 200 CPU minutes (design review R12). The table below is from the run of `make test` named in section 4, by `make cpu` (tools/cpu_table.py, which takes each single-threaded simulation's time from its command file to its last log write). Planted-fault runs are not counted.
+CI must finish in 30 minutes on 8 cores, a budget of 200 CPU minutes (design review R12). The table below is from a run of .ci/run in a fresh clone with an empty HOME, whose figures equal those of section 4. `make test` prints it at the end of every run (`make cpu`, tools/cpu_table.py, which takes each single-threaded simulation's time from its command file to its last log write). Planted-fault runs are not counted.
 
 | Bench | Runs | CPU min |
 |---|---|---|
-| window | 50 | 48.9 |
-| pulse | 12 | 13.6 |
-| balance_neg | 3 | 9.2 |
-| balance_pos | 3 | 9.1 |
-| wake | 3 | 1.8 |
-| comparator | 3 | 1.7 |
-| active | 1 | 1.7 |
-| startup | 3 | 1.3 |
-| sleep | 1 | 0.7 |
-| cmbuf_step, shifter, bias_block, latch_decide, discharge_block, cmbuf_loop, cosim_smoke, bias_loop, tg_ron, logic | 24 | 1.0 |
-| total | | 89.2 |
+| window | 50 | 45.3 |
+| pulse | 12 | 12.6 |
+| balance_pos | 3 | 9.5 |
+| balance_neg | 3 | 9.0 |
+| comparator | 3 | 1.8 |
+| active | 1 | 1.6 |
+| wake | 3 | 1.3 |
+| startup | 3 | 1.2 |
+| sleep | 1 | 0.5 |
+| cmbuf_step, latch_decide, bias_block, shifter, discharge_block, cosim_smoke, cmbuf_loop, bias_loop, tg_ron, logic | 24 | 1.2 |
+| total | | 84.1 |
+
+That run took 23 minutes of wall time.
 
 ## 8 Repository
 
