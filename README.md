@@ -127,7 +127,7 @@ CI must finish in 30 minutes on 8 cores, a budget of 200 CPU minutes (design rev
 | cmbuf_step, latch_decide, bias_block, shifter, discharge_block, cosim_smoke, cmbuf_loop, bias_loop, tg_ron, logic | 24 | 1.2 |
 | total | | 84.1 |
 
-That run took 23 minutes of wall time.
+That run took 12 minutes of wall time.
 
 ## 8 Repository
 
