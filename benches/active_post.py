@@ -18,12 +18,12 @@ wake = measure.edge_time(time, table["wake"], level, 0.0)
 
 # Five whole compare and pulse cycles, from the first compare on
 start, stop = wake + 40e-6, wake + 140e-6
-if table["done"][(time >= start) & (time <= stop)].max() > level:
-    raise SystemExit("active: DONE rose inside the window, so the loop did not run throughout")
 inside = (time >= start) & (time <= stop)
+if table["done"][inside].max() > level:
+    raise SystemExit("active: DONE rose inside the window, so the loop did not run throughout")
 grid = time[inside]
-supply = -table["avdd"][inside]
-sourced = np.clip(table["e1"][inside], 0, None) + np.clip(table["e2"][inside], 0, None)
-average = float(np.trapezoid(supply - sourced, grid) / (grid[-1] - grid[0]))
-print(f"idd_ua = {average * 1e6:.3f}")
-print(f"electrode_ua = {float(np.trapezoid(sourced, grid) / (grid[-1] - grid[0])) * 1e6:.3f}")
+span = grid[-1] - grid[0]
+supply = float(np.trapezoid(-table["avdd"][inside], grid)) / span
+sourced = float(np.trapezoid(np.clip(table["e1"][inside], 0, None) + np.clip(table["e2"][inside], 0, None), grid)) / span
+print(f"idd_ua = {(supply - sourced) * 1e6:.3f}")
+print(f"electrode_ua = {sourced * 1e6:.3f}")

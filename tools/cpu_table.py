@@ -32,8 +32,8 @@ def main(runs):
     total = sum(row[1] for row in rows)
     print(f"| {'Bench':<16} | {'Runs':>4} | {'CPU min':>7} |")
     print(f"|{'-' * 18}|{'-' * 6}|{'-' * 9}|")
-    for name, used, runs in rows:
-        print(f"| {name:<16} | {runs:>4} | {used:>7.1f} |")
+    for name, used, count in rows:
+        print(f"| {name:<16} | {count:>4} | {used:>7.1f} |")
     print(f"| {'total':<16} | {'':>4} | {total:>7.1f} |")
     verdict = "within" if total <= BUDGET_MINUTES else "OVER"
     print(f"CPU time {total:.1f} min, {verdict} the budget of {BUDGET_MINUTES} min")
