@@ -7,9 +7,11 @@ CELLS    := bias_amp bias_core ladder preamp latch discharge short_switch \
             cm_buffer level_shifter dvdd_guard
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists rtl test logic blocks cpu clean
+.PHONY: all netlists rtl layout test logic blocks cpu crossings threshold200 leakage clean
 
-all: netlists rtl
+JOBS ?= 4
+
+all: netlists rtl layout
 
 # ------------------------------------------------------------------------------
 # Leaf netlists
@@ -24,6 +26,39 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) \
 	    -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+# The drawn comparator's configuration lists its leaves only, so its bench takes
+# the bias cells from these netlists, which xschem writes as true subcircuits in
+# its LVS format (no junction areas).
+SUBCKTS := $(patsubst %,build/xschem_subckt/%.spice,bias_amp bias_core)
+
+netlists: $(SUBCKTS)
+
+build/xschem_subckt/%.spice: xschem/%.sch
+	@mkdir -p build/xschem_subckt $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory; set lvs_netlist 1' --rcfile $(XSCHEMRC) \
+	    -o build/xschem_subckt -N $*.spice $< > build/xschem_subckt/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { cat build/xschem_subckt/$*.log; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Drawn window comparator
+# ------------------------------------------------------------------------------
+
+# Each leaf script draws one cell and writes its GDS; the assembly reads the
+# leaves' GDS and places one ladder, two preamplifiers and two latches.
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEAVES   := ladder preamp latch
+LAYOUTS  := $(patsubst %,build/layout/%.gds,$(LEAVES) window_comparator)
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 \
+	    || { cat build/layout/$*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; exit 1; }
+
+build/layout/window_comparator.gds: $(patsubst %,build/layout/%.gds,$(LEAVES))
 
 # ------------------------------------------------------------------------------
 # Sequencer
@@ -65,6 +100,30 @@ blocks: all
 	signoff sim signoff/perigee.toml cosim_smoke --corner typical --out build/signoff/cosim
 
 CPU_RUNS = build/signoff/perigee build/signoff/blocks build/signoff/cosim
+
+# ------------------------------------------------------------------------------
+# Runs outside CI
+# ------------------------------------------------------------------------------
+
+# Each block's shortest bench at the crossings of the ranges.
+CROSSING_CORNERS := slow_cold_high,fast_hot_low,slow_passives_low,fast_passives_high
+CROSSING_BENCHES := tg_ron shifter discharge_block bias_block startup bias_loop \
+                    cmbuf_loop cmbuf_step comparator latch_decide pulse
+
+crossings: all
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	    -j $(JOBS) --out build/signoff/crossings | tee build/crossings.log
+
+# The window bench over 200 mismatch samples at 4.5 V.
+threshold200: all
+	signoff sim signoff/perigee.toml window --corner typical --samples 200 \
+	    -j $(JOBS) --out build/signoff/threshold200 | tee build/threshold200.log
+	python3 tools/window_stats.py build/signoff/threshold200 | tee -a build/threshold200.log
+
+# AVDD leakage of each cell in power-down at fast_hot.
+leakage: all
+	signoff sim signoff/perigee.toml leakage --corner fast_hot \
+	    --out build/signoff/leakage | tee build/leakage.log
 
 cpu:
 	python3 tools/cpu_table.py $(CPU_RUNS)

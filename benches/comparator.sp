@@ -13,18 +13,36 @@ Window comparator thresholds and supply current
 * Supplies and bias
 * ------------------------------------------------------------------------------
 
+* The ladder and tail currents come from the macro's own bias cells, so that
+* the ladder current follows R0 through the resistor corner as in the macro.
+.include $ROOT/build/xschem_subckt/bias_amp.spice
+.include $ROOT/build/xschem_subckt/bias_core.spice
+
 vavdd   avdd    0       {vdd}
 vdvdd   dvdd    0       {vdl}
+vref    vref_s  0       1.2
+rref    vref_s  vref    10k
+ven     en_s    0       {vdd}
+ren     en_s    en      1k
+vtrimhi trim_hi 0       {vdd}
 
-* Bias currents come from their own rail, so that AVDD carries the comparator
-* alone. The ladder source is referred to CM to keep its 2 uA exact at the tap.
-vbias   vbias   0       {vdd}
-iladder vbias   ilad    2u
-rladder ilad    cmsrc   100meg
-itail1  vbias   itail1  10u
-rtail1  itail1  0       100meg
-itail2  vbias   itail2  10u
-rtail2  itail2  0       100meg
+xamp    avdd 0 vref vs vg vbp                               bias_amp
+xcore   avdd 0 en vg vs vbp ilad itail1 itail2 icm idis ios
++       0 0 0 trim_hi                                       bias_core
+
+* The outputs that feed the CM buffer and the sink end in a diode's voltage.
+vload   vload   0       1.0
+vicm    icm     vload   0
+vidis   idis    vload   0
+vios    ios     vload   0
+
+* Estimated wire loads of the macro's bias nets
+cw_vg     vg     0  10f
+cw_vs     vs     0  10f
+cw_vbp    vbp    0  30f
+cw_ilad   ilad   0  30f
+cw_itail1 itail1 0  30f
+cw_itail2 itail2 0  30f
 
 * ------------------------------------------------------------------------------
 * CM line and electrodes
@@ -55,24 +73,22 @@ xdut    avdd 0 dvdd e1 e2 cm ilad itail1 itail2 strobe above below
 
 .control
 set num_threads=1
-save v(above) v(below) v(dvdd) v(ilad) v(cm) i(vavdd) i(vdvdd) i(vbias)
+save v(above) v(below) v(dvdd) v(ilad) v(cm) i(vavdd) i(vdvdd)
 
 * ------------------------------------------------------------------------------
-* Supply current with the strobe running
+* Supply current with the strobe running, bias included
 * ------------------------------------------------------------------------------
 
 tran 50n 31u
 meas tran idd avg i(vavdd) from=11u to=31u
 meas tran idvdd avg i(vdvdd) from=11u to=31u
-meas tran ibias avg i(vbias) from=11u to=31u
 meas tran vlogic find v(dvdd) at=1u
 meas tran vtap find v(ilad) at=1u
 meas tran vcm find v(cm) at=1u
 let idd_ua = -idd*1e6
 let idd_dvdd_ua = -idvdd*1e6
-let itotal_ua = -(idd + ibias)*1e6
 let ladder_mv = (vtap - vcm)*1000
-print idd_ua idd_dvdd_ua itotal_ua ladder_mv
+print idd_ua idd_dvdd_ua ladder_mv
 set ladder = $&ladder_mv
 let threshold = vlogic/2
 set half = $&threshold
@@ -148,8 +164,7 @@ end
 * Figures
 * ------------------------------------------------------------------------------
 
-* The errors take out the ladder, whose 2 uA comes from a bench source here
-* and so does not follow the resistor corner.
+* The errors take out the ladder drop, which sets the threshold by design.
 if $?result_1
   let high_mv = $result_1
   let high_error_mv = $result_1 - $ladder

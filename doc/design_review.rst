@@ -102,3 +102,56 @@ severity, the fix, and the file or run that covers it.
      - high
      - A flag set when a gate first closes in each wake; an inside read with the flag clear gives one SHORT cycle and a new comparison.
      - Logic bench case at SHORT_CYCLES = 0.
+
+2 Review of the first cut and of the layout, model and flow plans
+==================================================================
+
+The landed first cut was read as at a design review (leaf netlists, parents,
+decks and the waveforms of its CI run), and a reviewer with no part in them read
+the plans for the layout, the model and the flow against the specification and
+the landed design. The table below lists the seven findings in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The balance benches fired every corner at trim code 8, so at fast_hot the steps were 67 mV to 69 mV against a window that may be 70 mV wide.
+     - medium
+     - Each balance run finds its process corner's code at 5 V and 27 °C (one untrimmed pulse, its neighbours checked) and balances at the run's supply with it.
+     - Rows balance_pos_* and balance_neg_* at every corner (benches/balance.py).
+   * - F2
+     - The comparator bench fed the ladder a fixed 2 µA, so its thresholds read 44.6 mV at slow_cold and 35.2 mV at fast_hot.
+     - medium
+     - The comparator bench takes ILAD, ITAIL1 and ITAIL2 from the macro's bias_amp and bias_core, with VREF through 10 kΩ.
+     - Row threshold_high_drawn at every corner (benches/comparator.sp in the window_comparator configuration).
+   * - F3
+     - The leaf schematics were grids of devices joined by labels and showed no topology.
+     - low
+     - ladder, preamp and latch are redrawn with wires, their netlists unchanged apart from device order.
+     - Sorted netlists compared before and after the redraw (design notes).
+   * - F4
+     - The shorting gate measures 124 Ω to 205 Ω against about 600 Ω.
+     - low
+     - Kept, because it shortens the short phase (τ about 113 µs against 160 µs) for a gate charge and leakage that the budgets hold; the figure and the reason are stated.
+     - benches/tg_ron.sp; README and design notes.
+   * - R14
+     - The model bench and whole-circuit runs would push CI past 30 minutes, and fault runs were not counted.
+     - high
+     - Whole-circuit runs stop 10 µs after DONE (never before 625 µs without DONE), mismatch points of the model are operating points, and the CPU table counts fault runs.
+     - README, CPU table from the final CI run (tools/cpu_table.py).
+   * - R15
+     - The drawn comparator's bench could not reach the bias cells, since an unlisted xschem netlist is a top level.
+     - medium
+     - The build writes bias_amp and bias_core as true subcircuits (build/xschem_subckt), which the comparator bench includes.
+     - Row threshold_high_drawn.
+   * - R16
+     - End dummies of the input array sharing diffusion with an active finger would extract as devices of three nets and fail LVS.
+     - medium
+     - Each such dummy is tied wholly to the tail net it abuts; any other dummy also stands in the schematic.
+     - LVS of preamp in the window_comparator configuration.

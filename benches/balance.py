@@ -1,0 +1,42 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# balance.py    whole-circuit balance of a 120 nC residual
+# ==============================================================================
+
+import sys
+
+import runs
+from runs import measure
+
+SHORT_CYCLES = 26
+TWAKE = 25.2e-6     # 0.2 us after a rising edge, the late case that costs a period
+TSTOP = 630e-6      # past the 625 us that a late DONE needs
+
+
+def main(polarity):
+    pair = {"pos": 2.4, "neg": -2.4}[polarity]
+    vdd, temp, vdl = runs.corner()
+    code, _ = runs.corner_code()
+
+    table = runs.folder() / "balance.dat"
+    table.unlink(missing_ok=True)
+    body = (f".param pair={pair} short_cycles={SHORT_CYCLES} trim={code} twake={TWAKE} twake_end=1\n"
+            + runs.whole_circuit()
+            + ".control\n"
+            + runs.stop_after_done(vdl, TSTOP)
+            + f"wrdata {table} v(wake) v(done) v(e1) v(e2) v(timeout)\n.endc\n.end\n")
+    runs.simulate("balance", body, runs.here())
+
+    data = measure.read_table(table, ["wake", "done", "e1", "e2", "timeout"])
+    level = vdl / 2
+    if data["timeout"].max() > level:
+        raise SystemExit("balance: TIMEOUT rose before DONE")
+    wake = measure.edge_time(data["time"], data["wake"], level, 0.0)
+    done_us, residual_mv = measure.balance(data["time"], data["done"], data["e1"], data["e2"], wake, level)
+    print(f"trim_code = {code}")
+    print(f"done_us = {done_us:.3f}")
+    print(f"residual_mv = {residual_mv:.3f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])

@@ -1,0 +1,245 @@
+# ==============================================================================
+# runs.py    ngspice runs shared by the command benches
+# ==============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import measure  # noqa: E402
+
+TARGET_NC = 3.0 * 1.005   # aimed 0.5 % high at 27 C, so the drift to 0 C and 70 C splits evenly
+UNTRIMMED = 8             # first code above the centre of the trim range
+PULSE = (12e-6, 22e-6)    # command window of a single pulse
+WINDOW = (11e-6, 26e-6)   # charge integration window
+WHOLE_CIRCUIT_CELLS = ["bias_amp", "bias_core", "ladder", "preamp", "latch", "discharge", "short_switch",
+                       "cm_buffer", "level_shifter", "dvdd_guard", "sky130_fd_sc_hd__buf_2"]
+
+
+# ------------------------------------------------------------------------------
+# Corner and deck
+# ------------------------------------------------------------------------------
+
+def folder():
+    return Path(os.environ["SIGNOFF_DIR"])
+
+
+def corner():
+    """(vdd, temp, vdl) of the run."""
+    return tuple(float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VDL"))
+
+
+def conditions(vdd, temp, vdl):
+    return f".param vdd={vdd} vdl={vdl}\n.temp {temp}"
+
+
+def here():
+    vdd, temp, vdl = corner()
+    return conditions(vdd, temp, vdl)
+
+
+def source(relative):
+    """A bench include with its own includes dropped and $ROOT resolved.
+
+    signoff inlines includes and supplies kit cells for plain decks only, so a
+    command deck takes the macro from its absolute path and the kit buffers
+    from $SIGNOFF_NETLIST."""
+    text = (ROOT / relative).read_text()
+    lines = [line for line in text.splitlines() if not line.lower().startswith(".include")]
+    return "\n".join(lines).replace("$ROOT", str(ROOT)) + "\n"
+
+
+def whole_circuit(pair_state=None):
+    """The macro, the sequencer in d_cosim and the electrode pair.
+
+    The pair is charged as whole_circuit.inc charges it, unless pair_state
+    gives .ic lines of its own."""
+    return (f'.include "{ROOT}/spice/perigee_analog.spice"\n'
+            + source("benches/include/sequencer_cosim.inc")
+            + source("benches/include/macro_pair.inc")
+            + (pair_state or source("benches/include/whole_circuit.inc")))
+
+
+def simulate(tag, body, where):
+    """Run one deck under the corner's models; where sets supply and temperature."""
+    path = folder() / f"{tag}.sp"
+    deck = (f"* {tag}\n"
+            f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
+            f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
+            f"{where}\n{body}")
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder(), capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder() / f"{tag}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
+        raise SystemExit(f"{tag}: ngspice failed, see {folder() / (tag + '.log')}")
+    wanted = float(where.split(".temp")[1])
+    if f"TEMP = {wanted:.6f}" not in log:
+        raise SystemExit(f"{tag}: did not run at {wanted:g} C")
+    return log
+
+
+def stop_after_done(vdl, tstop, settle=10e-6, step="50n"):
+    """Control lines that end a whole-circuit run settle after DONE, or at tstop."""
+    return f"""stop when v(done) > {vdl / 2}
+tran {step} {tstop}
+let last = length(time) - 1
+if time[last] < {tstop}
+  let tend = time[last] + {settle}
+  set tend = $&tend
+  delete all
+  stop when time > $tend
+  resume
+end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Single pulse into the pair
+# ------------------------------------------------------------------------------
+
+PULSE_DECK = """.include "{root}/spice/perigee_analog.spice"
+.options method=gear
+
+* Supplies and reference
+vavdd avdd 0 {{vdd}}
+vdvdd dvdd 0 {{vdl}}
+vref vref_s 0 1.2
+rref vref_s vref 10k
+
+* Commands through kit buffers, 1.8 V logic
+ven en_s 0 pwl(0 0 1u 0 1.02u {{vdl}})
+vtgon tgon_s 0 pwl(0 0 {start} 0 {start_edge} {{vdl}} {stop} {{vdl}} {stop_edge} 0)
+vlow low_s 0 0
+{trim_sources}
+xb_en     en_s    0 0 dvdd dvdd en     sky130_fd_sc_hd__buf_2
+xb_strobe low_s   0 0 dvdd dvdd strobe sky130_fd_sc_hd__buf_2
+xb_tg1    {tg1}   0 0 dvdd dvdd tg1    sky130_fd_sc_hd__buf_2
+xb_tg2    {tg2}   0 0 dvdd dvdd tg2    sky130_fd_sc_hd__buf_2
+xb_sk1    {sk1}   0 0 dvdd dvdd sk1    sky130_fd_sc_hd__buf_2
+xb_sk2    {sk2}   0 0 dvdd dvdd sk2    sky130_fd_sc_hd__buf_2
+xb_trim0  trim0_s 0 0 dvdd dvdd trim0  sky130_fd_sc_hd__buf_2
+xb_trim1  trim1_s 0 0 dvdd dvdd trim1  sky130_fd_sc_hd__buf_2
+xb_trim2  trim2_s 0 0 dvdd dvdd trim2  sky130_fd_sc_hd__buf_2
+xb_trim3  trim3_s 0 0 dvdd dvdd trim3  sky130_fd_sc_hd__buf_2
+
+xmacro avdd 0 dvdd e1 e2 vref en strobe tg1 tg2 sk1 sk2 trim0 trim1 trim2 trim3
++ above below perigee_analog
+cabove above 0 5f
+cbelow below 0 5f
+
+* Electrode pair at {pair:+.2f} V, tissue returned to AVDD/2
+vme1 e1m e1 0
+vme2 e2m e2 0
+rs1 e1m n1 1k
+rs2 e2m n2 1k
+ch1 n1 tissue 100n
+ch2 n2 tissue 100n
+rf1 n1 tissue 1meg
+rf2 n2 tissue 1meg
+rbody tissue mid 10meg
+vmid mid 0 {{vdd/2}}
+.ic v(n1)={{vdd/2+{half}}} v(n2)={{vdd/2-{half}}} v(tissue)={{vdd/2}}
+
+.tran 20n {end}
+.control
+run
+wrdata {table} i(vme1) i(vme2)
+.endc
+.end
+"""
+
+
+def pulse_charge(tag, code, pair, where):
+    """Charge in nC of one pulse that lowers the pair toward zero, at a trim code."""
+    table = folder() / f"{tag}.dat"
+    table.unlink(missing_ok=True)
+    bits = "\n".join(f"vtrim{bit} trim{bit}_s 0 " + ("{vdl}" if code >> bit & 1 else "0") for bit in range(4))
+    above = pair > 0
+    body = PULSE_DECK.format(
+        root=ROOT, trim_sources=bits, pair=pair, half=pair / 2, table=table,
+        start=PULSE[0], start_edge=PULSE[0] + 20e-9, stop=PULSE[1], stop_edge=PULSE[1] + 20e-9, end=WINDOW[1],
+        tg1="low_s" if above else "tgon_s", tg2="tgon_s" if above else "low_s",
+        sk1="tgon_s" if above else "low_s", sk2="low_s" if above else "tgon_s")
+    simulate(tag, body, where)
+    data = measure.read_table(table, ["e1", "e2"])
+    current = data["e1"] if above else data["e2"]
+    return measure.pulse_charge(data["time"], current, *WINDOW)
+
+
+def corner_code():
+    """(trim code, untrimmed charge): the process corner's code, found at 5 V and 27 C.
+
+    One untrimmed pulse gives the nearest code, and its neighbours are checked."""
+    nominal = conditions(5.0, 27, 1.8)
+    first = pulse_charge("trim_untrimmed", UNTRIMMED, 1.2, nominal)
+    guess = measure.trim_code(first, UNTRIMMED, TARGET_NC)
+    charges = {UNTRIMMED: first}
+    for code in (guess - 1, guess, guess + 1):
+        if 0 <= code < measure.TRIM_CODES and code not in charges:
+            charges[code] = pulse_charge(f"trim_code{code}", code, 1.2, nominal)
+    return measure.nearest(charges, TARGET_NC), first
+
+
+# ------------------------------------------------------------------------------
+# Mode changes
+# ------------------------------------------------------------------------------
+
+CLOCK_HALF = 5e-6         # every clock edge starts at a multiple of this
+EDGE = 20e-9
+REQUEST_LIMIT = 605e-6    # a request whose DONE never comes runs this long, past the 600 us budget
+PAIR_FARAD = 50e-9        # the two 0.1 uF electrodes in series
+
+
+def pair_at(e1, e2):
+    """.ic line for an electrode pair at rest, its tissue node midway."""
+    return f".ic v(n1)={e1:g} v(n2)={e2:g} v(tissue)={(e1 + e2) / 2:g}\n"
+
+
+def alter_pwl(name, points):
+    """Control line that makes a bench source piecewise linear through (time, value) points."""
+    values = " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+    return f"alter @{name}[pwl] = [ {values} ]\n"
+
+
+def clock_through(last_edge, vdl):
+    """PWL points of the bench clock, held at its level after the edge that starts at last_edge."""
+    count = round(last_edge / CLOCK_HALF)
+    if count < 1 or abs(count * CLOCK_HALF - last_edge) > 1e-9:
+        raise ValueError(f"no clock edge starts at {last_edge:g} s")
+    points, level = [(0.0, 0.0)], 0.0
+    for k in range(1, count + 1):
+        following = vdl if k % 2 else 0.0
+        points += [(k * CLOCK_HALF, level), (k * CLOCK_HALF + EDGE, following)]
+        level = following
+    return points
+
+
+def resume_until(limit, condition=None):
+    """Control lines that continue a stopped run past limit (seconds, or a control expression), or until condition holds."""
+    limit = limit if isinstance(limit, str) else f"{limit:.9g}"
+    until = f"stop when {condition}\n" if condition else ""
+    return f"delete all\n{until}stop when time > {limit}\nresume\n"
+
+
+def now(name):
+    """Control lines that keep the time at which a run stopped, as vector and variable name."""
+    return f"let {name} = time[length(time) - 1]\nset {name} = $&{name}\n"
+
+
+def request(table, columns, vdl, wake_after=0.0):
+    """(DONE time after WAKE in us, residual in mV) of the first request after wake_after.
+
+    TIMEOUT or a missing edge is an error."""
+    data = measure.read_table(table, columns)
+    level = vdl / 2
+    wake = measure.edge_time(data["time"], data["wake"], level, wake_after)
+    if "timeout" in data and np.any((data["timeout"] > level) & (data["time"] > wake)):
+        raise measure.MeasureError("TIMEOUT rose after WAKE")
+    return measure.balance(data["time"], data["done"], data["e1"], data["e2"], wake, level)

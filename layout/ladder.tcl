@@ -1,0 +1,123 @@
+# ==============================================================================
+# ladder.tcl    threshold ladder, four units and two dummies
+# ==============================================================================
+
+# ------------------------------------------------------------------------------
+# Drawing helpers (um)
+# ------------------------------------------------------------------------------
+
+proc rect {layer x0 y0 x1 y1} {
+    box values {*}[lmap v [list $x0 $y0 $x1 $y1] {format %.3fum $v}]
+    paint $layer
+}
+
+proc measure {types} {
+    select top cell
+    select clear
+    select area $types
+    set scale [cif scale out]
+    return [lmap v [select bbox] {expr {$v * $scale}}]
+}
+
+proc tap_ring {x0 y0 x1 y1 width} {
+    set inset [expr {($width - 0.17) / 2}]
+    foreach {layer grow} [list psd 0 psc $inset li 0 mcon $inset m1 0] {
+        set a [expr {$x0 - $width + $grow}]
+        set b [expr {$y0 - $width + $grow}]
+        set c [expr {$x1 + $width - $grow}]
+        set d [expr {$y1 + $width - $grow}]
+        rect $layer $a $b $c [expr {$y0 - $grow}]
+        rect $layer $a [expr {$y1 + $grow}] $c $d
+        rect $layer $a $b [expr {$x0 - $grow}] $d
+        rect $layer [expr {$x1 + $grow}] $b $c $d
+    }
+}
+
+proc port_label {name layer x0 y0 x1 y1 index} {
+    box values {*}[lmap v [list $x0 $y0 $x1 $y1] {format %.3fum $v}]
+    label $name c $layer
+    port make $index
+}
+
+# ------------------------------------------------------------------------------
+# Resistor row
+# ------------------------------------------------------------------------------
+
+# six units centred on the origin, XR0 and XR5 the dummies
+set width  1.41
+set length 20.5
+set units  6
+
+cellname rename (UNNAMED) ladder_units
+load ladder_units
+sky130::sky130_fd_pr__res_high_po_1p41_draw [dict merge \
+    [sky130::sky130_fd_pr__res_high_po_1p41_defaults] \
+    [list w $width l $length nx $units guard 0]]
+lassign [measure ppolyres] body_x0 body_y0 body_x1 body_y1
+lassign [measure xpolycontact] - head_y0 - head_y1
+set pitch [expr {($body_x1 - $body_x0 - $width) / ($units - 1)}]
+
+load ladder_draft
+box values 0 0 0 0
+getcell ladder_units child 0 0 parent 0 0
+
+# contact head of one unit, covered in metal 1
+proc head {index side} {
+    set x0 [expr {$::body_x0 + $index * $::pitch}]
+    set x1 [expr {$x0 + $::width}]
+    if {$side eq "top"} { return [list $x0 $::body_y1 $x1 $::head_y1] }
+    return [list $x0 $::head_y0 $x1 $::body_y0]
+}
+
+for {set index 0} {$index < $units} {incr index} {
+    rect m1 {*}[head $index top]
+    rect m1 {*}[head $index bottom]
+}
+
+# ------------------------------------------------------------------------------
+# Guard ring on AVSS
+# ------------------------------------------------------------------------------
+
+set gap    0.6
+set ring   0.41
+set ring_x [expr {$body_x1 + $gap}]
+set ring_y [expr {$head_y1 + $gap}]
+tap_ring -$ring_x -$ring_y $ring_x $ring_y $ring
+
+# ------------------------------------------------------------------------------
+# Series straps and dummy ties
+# ------------------------------------------------------------------------------
+
+# string VT-N1-N2-N3-CM
+foreach {left right side} {1 2 bottom  2 3 top  3 4 bottom} {
+    lassign [head $left $side] x0 y0
+    lassign [head $right $side] - - x1 y1
+    rect m1 $x0 $y0 $x1 $y1
+}
+
+# dummies to the ring
+set ring_m1 [expr {$ring_x + $ring / 2}]
+foreach side {top bottom} {
+    lassign [head 0 $side] - y0 x1 y1
+    rect m1 -$ring_m1 $y0 $x1 $y1
+    lassign [head [expr {$units - 1}] $side] x0 y0 - y1
+    rect m1 $x0 $y0 $ring_m1 $y1
+}
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+
+port_label AVSS m1 -1.0 -[expr {$ring_y + $ring}] 1.0 -$ring_y 1
+port_label VT   m1 {*}[head 1 top] 2
+port_label CM   m1 {*}[head 4 top] 3
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+flatten ladder
+load ladder
+gds write build/layout/ladder.gds
+save build/layout/ladder.mag
+quit -noprompt
