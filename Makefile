@@ -7,7 +7,7 @@ CELLS    := bias_amp bias_core ladder preamp latch discharge short_switch \
             cm_buffer level_shifter dvdd_guard
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists rtl layout test logic blocks cpu crossings threshold200 leakage clean
+.PHONY: all netlists rtl layout test logic blocks cpu crossings threshold200 leakage plots clean
 
 JOBS ?= 4
 
@@ -119,6 +119,12 @@ threshold200: all
 	signoff sim signoff/perigee.toml window --corner typical --samples 200 \
 	    -j $(JOBS) --out build/signoff/threshold200 | tee build/threshold200.log
 	python3 tools/window_stats.py build/signoff/threshold200 | tee -a build/threshold200.log
+
+# Layout plot for the documents, from the built assembly.
+PYTHON_EXE ?= /opt/eda/bin/python
+
+plots: build/layout/window_comparator.gds
+	$(PYTHON_EXE) tools/plot_layout.py
 
 # AVDD leakage of each cell in power-down at fast_hot.
 leakage: all

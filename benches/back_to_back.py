@@ -13,7 +13,8 @@ SECOND = 0.5            # pair that the bench's stimulation pulse leaves for the
 SHORT_CYCLES = 12
 TWAKE = 25.2e-6
 REACTION = 1e-6         # host's delay from DONE to the fall of WAKE
-STIMULUS = (2e-6, 25e-6)   # start after DONE has fallen, and length
+CLEAR_LIMIT = 40e-6     # DONE clears within 15 us of the fall of WAKE
+STIMULUS = 2e-6, 25e-6  # start after DONE has fallen, and length
 GAP = 30e-6             # from the fall of DONE to the second request
 SETTLE = 10e-6
 COLUMNS = ["wake", "done", "e1", "e2", "timeout", "n1", "n2"]
@@ -39,7 +40,7 @@ if v(done)[length(time) - 1] > {level}
   let fallen = fall + {runs.EDGE}
   set fallen = $&fallen
   alter @vwake[pwl] = [ {wake_rise} $fall {vdl} $fallen 0 ]
-  let limit = fall + 40u
+  let limit = fall + {CLEAR_LIMIT}
 {runs.resume_until("$&limit", low)}  if v(done)[length(time) - 1] < {level}
 {runs.now("cleared")}    let k = length(time) - 1
     let amplitude = ({SECOND} - (v(n1)[k] - v(n2)[k])) * {runs.PAIR_FARAD} / {STIMULUS[1]}

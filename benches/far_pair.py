@@ -14,7 +14,8 @@ E1, E2 = 3.8, 3.3
 SHORT_CYCLES = 26
 TWAKE = 25.2e-6
 CHECK_EDGE = 45e-6      # the second rising edge after WAKE, whose comparison CHECK reads
-COLUMNS = ["wake", "done", "e1", "e2", "timeout", "tg1", "tg2"]
+COLUMNS = ["wake", "done", "e1", "e2", "timeout"]
+VECTORS = "v(wake) v(done) v(e1) v(e2) v(timeout)"
 
 
 def main():
@@ -26,10 +27,10 @@ def main():
     body = (f".param short_cycles={SHORT_CYCLES} trim={code} twake={TWAKE} twake_end=1\n"
             + runs.whole_circuit(runs.pair_at(E1, E2))
             + ".control\n"
-            + "save v(wake) v(done) v(e1) v(e2) v(timeout) v(tg1_l) v(tg2_l)\n"
+            + f"save {VECTORS}\n"
             + f"alter @vmid[dc] = {(E1 + E2) / 2:g}\n"
             + runs.stop_after_done(vdl, TWAKE + runs.REQUEST_LIMIT)
-            + f"wrdata {table} v(wake) v(done) v(e1) v(e2) v(timeout) v(tg1_l) v(tg2_l)\n.endc\n.end\n")
+            + f"wrdata {table} {VECTORS}\n.endc\n.end\n")
     runs.simulate("far_pair", body, runs.here())
 
     done_us, residual_mv = runs.request(table, COLUMNS, vdl)

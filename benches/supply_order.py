@@ -10,7 +10,7 @@ import numpy as np
 import runs
 from runs import measure
 
-COLUMNS = ["wake", "done", "e1", "e2", "timeout", "n1", "n2", "sk1", "avdd"]
+COLUMNS = ["wake", "done", "e1", "e2", "timeout", "n1", "n2", "sk1", "supply"]
 VECTORS = "v(wake) v(done) v(e1) v(e2) v(timeout) v(n1) v(n2) v(sk1_l) i(vavdd)"
 
 # AVDD first: AVDD ramps, DVDD follows, then reset, clock and one request
@@ -24,7 +24,7 @@ PAIR = 1.0
 TWAKE = 25.2e-6
 PULSE_START = 60e-6
 DROP = 65e-6
-DROP_FALL = 1e-6
+DROP_FALL = 4e-6        # ends inside the pulse, and couples less into the guard than a fast fall
 
 ABSENT = 20e-6          # DVDD absent this long before the current is read
 AVERAGE = 10e-6
@@ -42,8 +42,8 @@ def supply_current(data, start):
     inside = (data["time"] >= start) & (data["time"] <= start + AVERAGE)
     if data["time"][-1] < start + AVERAGE or inside.sum() < 2:
         raise measure.MeasureError(f"the run ends before {(start + AVERAGE) * 1e6:.1f} us")
-    current = -np.trapezoid(data["avdd"][inside], data["time"][inside]) / (data["time"][inside][-1] - data["time"][inside][0])
-    return current * 1e6
+    time, current = data["time"][inside], -data["supply"][inside]
+    return np.trapezoid(current, time) / (time[-1] - time[0]) * 1e6
 
 
 def avdd_first(code, vdd, vdl):

@@ -56,6 +56,14 @@ reduced to 16 µm and 40 µm, which gives at most 205 Ω at slow_cold and 183 Ω
 typical over 0.5 V to 4 V (benches/tg_ron.sp). The lower resistance shortens
 the short phase's time constant to about 120 µs against the 160 µs of the plan.
 
+The gate is kept at this size. benches/tg_ron.sp gives 124 Ω to 183 Ω at
+typical and at most 205 Ω at slow_cold over 0.5 V to 4 V, and the crossings
+give at most 209 Ω (fast devices at 4.5 V and 70 °C). Against the specified
+600 Ω this shortens the short phase from about 160 µs to 113 µs, which leaves
+more of the 600 µs for pulses at slow_cold. The cost is gate charge, which the
+trim absorbs as part of the pulse (section 6.2), and leakage, which stays at
+0.66 nA a gate at fast_hot against a share of 25 nA (section 11).
+
 3 Level shifters and DVDD guard
 ===============================
 
@@ -234,3 +242,267 @@ from the settled operating point with the bias on and the gate of the low
 electrode closed, and only the two electrode capacitors are set, so a trial
 needs 2.8 µs of transient in place of 10 µs. That gave 47 s a sample with the
 thresholds within one bisection step (0.08 mV) of the slower form.
+
+8.4 Balance runs at the wrong trim code
+---------------------------------------
+
+The first balance benches fired every corner at trim code 8, so at fast_hot the
+steps between comparisons were 67 mV to 69 mV against a window that may be
+70 mV wide. benches/balance.py now finds the process corner's code inside its
+own run, from one untrimmed pulse at 5 V and 27 °C and its neighbours, as the
+pulse bench does (benches/runs.py holds both), and then balances at the run's
+supply with that code: 8 at typical, 14 at slow_cold and 1 at fast_hot. Each
+balance run stops 10 µs after DONE, or at 630 µs when DONE does not come.
+
+8.5 Comparator bench not ratiometric
+------------------------------------
+
+benches/comparator.sp fed the ladder a fixed 2 µA, so its thresholds read
+44.6 mV at slow_cold and 35.2 mV at fast_hot, while in the macro the ladder
+current and R0 follow the same resistor corner. The bench now takes ILAD,
+ITAIL1 and ITAIL2 from bias_amp and bias_core with VREF through 10 kΩ, which
+gave 39.96 mV at slow_cold on the schematic (``signoff sim
+signoff/perigee.toml comparator --corner slow_cold`` before the layout keys). The drawn comparator's
+configuration lists only its leaves, so the build writes the two bias cells as
+true subcircuits into build/xschem_subckt with xschem's LVS netlist format.
+That format carries no junction areas. The bias cells' output currents are set
+by their mirrors and R0, so the missing junction capacitance and leakage do not
+move the thresholds, but the bias in that bench is schematic without junctions
+and the figure says schematic bias.
+
+9 Drawn window comparator
+=========================
+
+9.1 Floorplans
+--------------
+
+The preamplifier's 40 input fingers (W 10 µm, L 6 µm) sit in five rows of
+eight in ABBA and BAAB order, A the input pair and B the reference pair, so
+both pairs and the two devices of each pair share one centroid in x and y
+(2,400 µm² of input gate). Each row ends in a dummy finger tied wholly to the
+tail net of the finger it abuts, so LVS drops it. The ten tail units are drawn
+as one column beside the array, in the order dummy, D, A, B, D, D, B, A, D,
+dummy, which is the interleaved row of the plan turned by 90°. A horizontal row
+would have made the cell about 210 µm wide and some 30 % larger. The two
+2000 µm common-mode resistors are interleaved as 30 straight segments each.
+The preamplifier measures 145.1 µm × 84.1 µm (12,203 µm²), the latch
+35.8 µm × 20.2 µm (723 µm²) and the ladder 13.1 µm × 26.9 µm (354 µm²).
+
+9.2 Cell renamed on save
+------------------------
+
+Saving a cell to a path before writing its GDS renamed the cell to the path
+(build/layout/ladder), so sign-off found no cell of the expected name. Each
+script now writes the GDS before it saves the .mag.
+
+9.3 Ladder dummies floating
+---------------------------
+
+The first ladder extraction gave 3 resistors and 7 nets against 1 and 3,
+because the metal 1 ties of the end dummies stopped at the guard ring's inner
+edge, 0.08 µm short of its metal. The ties now run to the ring's centre line.
+The ring's corners also failed li.5 and met1.5, since its local interconnect
+and metal 1 were only 0.04 µm wider than the contacts; they are now as wide as
+the tap.
+
+9.4 Latch-up spacing in the input array
+---------------------------------------
+
+Magic reported 52 LU.2 markers, because the middle of the 63 µm wide input
+array lay more than 15 µm from a substrate tap when the only taps were in the
+guard ring. Contacted substrate strips now run between the rows, under the
+bottom row and along both sides of the array. Their contacts stop 0.12 µm short
+of the strip ends, which cleared licon.7 and li.5 at the corners.
+
+9.5 Asymmetric wiring capacitance
+---------------------------------
+
+The first preamplifier extraction gave REFP and REFN 4.6 fF apart, and 6.35 fF
+from OUTP to VC against 2.84 fF from OUTN. The output bar of OUTP lay beside VC,
+and every gate stub entered from the top and crossed one output track. VC now
+runs between the two output bars, and the gates are contacted at both finger
+ends with mirrored tracks, which brought every pair within 1.7 % (INP 119.1 fF,
+INN 120.9 fF, OUTP 106.9 fF, OUTN 107.6 fF).
+
+9.6 Gate contacts in the latch
+------------------------------
+
+The kit's gate contact carries metal 1 as wide as the gate, 0.05 µm from the
+drain and source metal, so no stub could pass it. The latch's devices are drawn
+without it, and the script adds its own contact and a 0.23 µm stub on each
+gate. The kit also centres a PMOS 0.1775 µm off the origin, off the 5 nm grid,
+so device positions are read back from the drawn contacts.
+
+9.7 Schematics redrawn with wires
+---------------------------------
+
+ladder, preamp and latch were redrawn with wires, inputs on the left, outputs
+on the right and the supplies at top and bottom. xschem orders a subcircuit's
+ports as its pin instances stand in the file, and names an internal net from a
+label, not from a wire's attribute, so the pins keep their old order and each
+internal net carries a label. For each cell the netlist written before and after
+the redraw, less its comment lines and sorted, compared equal (``diff`` printed
+nothing), and the .subckt lines are identical.
+
+10 Mode changes
+===============
+
+Five whole-circuit runs cover the mode changes of the design review, each at
+slow_cold, the corner where its case is worst, and each after finding the
+corner's trim code (14) in its own run. They met every row at their first run,
+so no attempt is recorded. The figures below are from ``signoff sim
+signoff/perigee.toml BENCH --corner slow_cold``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Case
+     - Figures
+   * - far_pair
+     - E1 at 3.8 V and E2 at 3.3 V at wake
+     - DONE after 314.8 µs, residual −8.9 mV
+   * - supply_order
+     - AVDD ramped without DVDD, then DVDD; DVDD falling in 4 µs during a pulse
+     - 0.000 nC and 0.004 µA; 2.30 nC and 0.025 µA 20 µs after the loss
+   * - stopped_clock
+     - CLK stopped high and stopped low in a pulse
+     - 4.419 nC each, the sink cut 14.4 µs after it closed
+   * - late_pulse
+     - a pulse into a pair at +0.1 V and −0.1 V, 4.5 V
+     - 3.063 nC and 3.061 nC
+   * - back_to_back
+     - a second request 30 µs after DONE falls, the pair moved to +0.5 V
+     - DONE after 210.0 µs, residual −7.7 mV
+
+In far_pair the tissue node is held at the pair's mid-point, 3.55 V. Returned to
+AVDD/2 through 10 MΩ the floating pair's common mode falls within about 20 µs,
+since the tissue node sees only a few picofarads, and the pair would no longer
+be far from CM when CHECK compares it. back_to_back runs with SHORT_CYCLES = 12
+to keep its one run within 5 CPU minutes.
+
+10.1 Stopped-clock margin
+-------------------------
+
+The charge of a stopped pulse, 4.42 nC, lies 1.8 % under the 4.5 nC bound. The
+timer charges from a copy of the trimmed sink current, so the charge is set by
+the timer capacitor and the 1.2 V trip voltage and not by the trim. Timer
+capacitor mismatch or a higher MIM corner would move it toward the bound. No
+mismatch run of this case exists yet.
+
+10.2 CM pulled to AVSS at DONE
+------------------------------
+
+EN falls at the same clock edge at which the held top gate of the last pulse
+opens. The CM buffer's power-down device pulls CM from 2.25 V to 0.04 V within
+30 ns, while the gate's driver (L = 20 µm) keeps it closed for about 0.5 µs, so
+the electrode on that gate and with it the floating pair follow CM toward 0 V
+and recover over some 50 µs. The differential voltage does not change
+(−9.1 mV to −9.0 mV in back_to_back), and no row is missed, but the pair's
+common mode should not move. Opening the switches one edge before EN falls
+would remove it. The change is not made yet and stands in the pending list.
+
+10.3 Pair common mode at wake
+-----------------------------
+
+With every switch open, the floating pair's common mode swings by up to ±1.3 V
+for about 4 µs after WAKE, from about 2 µA coupled out of the macro as it
+starts, and it is still 0.3 V below its start at CHECK. The cause has not been
+traced. The comparison at CHECK is made with the pair inside the preamplifier's
+input range at every corner run, and DONE never rests on it.
+
+11 Leakage
+==========
+
+``make leakage`` runs benches/leakage.py at fast_hot, which meters the AVDD pin
+of every instance of the two parents in power-down from power-up, with the
+comparator's leaves extracted. The table below compares each instance with its
+share in the architecture. The ladder has no AVDD pin. The total, 15.7 nA,
+agrees with the sleep bench's 15.6 nA and leaves the 200 nA limit a wide margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Measured (nA)
+     - Share (nA)
+   * - short_switch ×2
+     - 0.66 each
+     - 25 each
+   * - cm_buffer
+     - 1.25
+     - 25
+   * - discharge
+     - 0.92
+     - 25
+   * - bias_amp
+     - 0.02
+     - 4
+   * - bias_core
+     - 0.97
+     - 4
+   * - preamp ×2
+     - 0.29 each
+     - 4 each
+   * - latch ×2
+     - 1.39 each
+     - 4 each
+   * - level_shifter ×10
+     - 0.72 each (0.99 for TRIM3, held high)
+     - 1.5 each
+   * - dvdd_guard
+     - 0.42
+     - 5
+   * - total
+     - 15.74
+     - 148
+
+12 Thresholds over 200 samples
+==============================
+
+``make threshold200`` runs the window bench over 200 mismatch samples at
+typical and 4.5 V with the comparator's leaves extracted, and
+tools/window_stats.py reads each sample's figures. The trim code was 8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - σ
+     - Mean − 3σ
+     - Mean + 3σ
+     - Least
+     - Greatest
+   * - Upper threshold (mV)
+     - 39.87
+     - 0.92
+     - 37.11
+     - 42.63
+     - 37.54
+     - 42.93
+   * - Lower threshold (mV)
+     - −39.91
+     - 1.05
+     - −43.06
+     - −36.76
+     - −42.38
+     - −36.76
+   * - Window margin (mV)
+     - 19.32
+     - 1.70
+     - 14.21
+     - 24.42
+     - 15.45
+     - 24.15
+
+Both thresholds meet 40 ± 5 mV as mean ± 3σ with 2.4 mV and 1.9 mV to spare.
+The lower threshold's σ, 1.05 mV, is just above the 1.0 mV of the budget, so
+the lower threshold carries the smaller margin. The least window margin is
+15.45 mV against the 5 mV stretch target.
+
+13 Crossings
+============
+
+doc/crossings.rst records each block's shortest bench at the four crossings of
+the ranges. No block stopped working and no row was missed there.

@@ -31,27 +31,27 @@ severity, the fix, and the file or run that covers it.
      - A pair left near AVDD lies outside the preamplifier input range and reads as inside, so DONE came with 25 nC left.
      - high
      - NMOS input pairs, and DONE never rests on a comparison made before the pair was connected to CM in the same wake.
-     - Logic bench case (inside at CHECK gives one short cycle). The whole-circuit run at slow_cold with E1 = 3.8 V and E2 = 3.3 V is pending.
+     - Logic bench case (inside at CHECK gives one short cycle); rows far_pair_residual and far_pair_done (benches/far_pair.py, slow_cold, E1 = 3.8 V, E2 = 3.3 V).
    * - R3
      - Without DVDD the cross-coupled shifters keep a random state and can hold the H-bridge on.
      - high
      - Shifters that power up low, and dvdd_guard holding every shifter low while DVDD is absent.
-     - benches/shifter.sp (AVDD before DVDD, DVDD lost and restored). The whole-circuit supply-order runs are pending.
+     - benches/shifter.sp (AVDD before DVDD, DVDD lost and restored); rows supply_order_* (benches/supply_order.py, whole circuit, slow_cold).
    * - R4
      - A clock stopped during PULSE left 300 µA flowing.
      - high
      - A one-shot in discharge opens the sink switches 11 to 15 µs after they close.
-     - benches/discharge_block.sp (one-shot time at every corner). The whole-circuit stopped-clock runs are pending.
+     - benches/discharge_block.sp (one-shot time at every corner); rows stopped_clock_high and stopped_clock_low (benches/stopped_clock.py, whole circuit, slow_cold).
    * - R5
      - The threshold budget gave mean + 3σ of 4.85 mV against 5 mV, and left out the ratio of the two pairs' transconductances.
      - high
      - Mean error at most 1.0 mV and σ at most 1.0 mV, NMOS inputs of about 450 µm², both tails from one common-centroid mirror.
-     - Rows threshold_high and threshold_low (window bench, 50 samples). The 200-sample target is pending.
+     - Rows threshold_high and threshold_low (window bench, 50 samples, extracted comparator); make threshold200, recorded in the design notes.
    * - R6
      - Sleep shares of 30 nA for 21 instances added up to 630 nA.
      - high
      - A share for each instance, 148 nA in all, every large gate pulled off and no node floating.
-     - Row sleep_current (sleep bench at fast_hot). The leakage run of each cell is pending.
+     - Row sleep_current (sleep bench at fast_hot); make leakage, recorded in the design notes.
    * - R7
      - A WAKE low time shorter than the DONE clearing delay gave a stale DONE and a lost request.
      - medium
@@ -71,12 +71,12 @@ severity, the fix, and the file or run that covers it.
      - Late in the loop the sink had almost no headroom.
      - medium
      - Compliance at most 0.9 V, CM droop below 0.15 V on a 300 µA step, and the model's charge from a pulse into a pair at 0.1 V.
-     - benches/discharge_block.sp at E1 = 0.5 V; benches/cmbuf_step.sp. The model's pulse at 0.1 V is pending.
+     - benches/discharge_block.sp at E1 = 0.5 V; benches/cmbuf_step.sp; rows late_pulse_pos and late_pulse_neg (benches/late_pulse.py, slow_cold, 4.5 V, pair at ±0.1 V). The model's pulse at 0.1 V is pending with the model.
    * - R11
      - The window bench lacked the shorting gate and electrode, and nothing extracted the comparator.
      - medium
      - The window bench holds short_switch and the electrode model; the drawn comparator gets a configuration of kind analog.
-     - Window bench. The analog configuration is pending with the layout.
+     - Window bench; the window_comparator configuration (DRC, LVS, extraction, threshold_high_drawn).
    * - R12
      - CI would have taken about 46 minutes.
      - medium
@@ -91,7 +91,7 @@ severity, the fix, and the file or run that covers it.
      - The threshold rows could pass on the schematic while the specification binds the extracted comparator.
      - high
      - A configuration of kind analog for the drawn comparator, with DRC, LVS and both threshold rows on the extracted netlist, and CI runs every configuration in signoff/.
-     - make test runs every configuration in signoff/. The thresholds are listed as pending until the drawn comparator passes.
+     - make test runs every configuration in signoff/; the threshold rows simulate the extracted leaves through their layout keys.
    * - S2
      - The window bench retrimmed each mismatch sample at its own supply and temperature, which hid a step wider than the window.
      - high

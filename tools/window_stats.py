@@ -3,30 +3,27 @@
 # window_stats.py    threshold statistics of a window run over samples
 # ==============================================================================
 
-import csv
 import sys
 from pathlib import Path
 
 import numpy as np
 
-ROWS = ["threshold_high", "threshold_low", "window_margin"]
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import measure  # noqa: E402
+
+FIGURES = ["high_mv", "low_mv", "margin_mv"]
 
 
 def main(run):
-    path = Path(run) / "spec" / "values.csv"
-    values = {row: [] for row in ROWS}
-    with open(path, newline="") as table:
-        for record in csv.DictReader(table):
-            if record["row"] in values:
-                values[record["row"]].append(float(record["value"]))
-    for row in ROWS:
-        samples = np.array(values[row])
-        if len(samples) < 2:
-            raise SystemExit(f"window_stats: {len(samples)} values of {row} in {path}")
+    logs = sorted((Path(run) / "spec" / "window").glob("*sample_*/run.log"))
+    if len(logs) < 2:
+        raise SystemExit(f"window_stats: {len(logs)} sample logs in {run}")
+    values = np.array([[measure.read_values(log.read_text(), FIGURES)[name] for name in FIGURES] for log in logs])
+    for name, samples in zip(FIGURES, values.T):
         mean, sigma = samples.mean(), samples.std(ddof=1)
-        print(f"{row}: {len(samples)} samples, mean {mean:.3f} mV, sigma {sigma:.3f} mV, "
-              f"mean - 3 sigma {mean - 3 * sigma:.3f} mV, mean + 3 sigma {mean + 3 * sigma:.3f} mV, "
-              f"least {samples.min():.3f} mV, greatest {samples.max():.3f} mV")
+        print(f"{name}: {len(samples)} samples, mean {mean:.3f}, sigma {sigma:.3f}, "
+              f"mean - 3 sigma {mean - 3 * sigma:.3f}, mean + 3 sigma {mean + 3 * sigma:.3f}, "
+              f"least {samples.min():.3f}, greatest {samples.max():.3f}")
 
 
 if __name__ == "__main__":

@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {ladder.sch    threshold resistor string above CM} -340 -560 0 0 0.4 0.4 {}
-T {5 kOhm unit, 29 um2, 0.2 % string match} 40 -415 0 0 0.2 0.2 {}
-T {5 kOhm unit} 40 -315 0 0 0.2 0.2 {}
-T {5 kOhm unit} 40 -215 0 0 0.2 0.2 {}
-T {5 kOhm unit} 40 -115 0 0 0.2 0.2 {}
+T {5 kOhm unit, 29 um2, 0.2 % string match} 110 -415 0 0 0.2 0.2 {}
+T {5 kOhm unit} 110 -315 0 0 0.2 0.2 {}
+T {5 kOhm unit} 110 -215 0 0 0.2 0.2 {}
+T {5 kOhm unit} 110 -115 0 0 0.2 0.2 {}
 T {end dummies, unit size} -300 -320 0 0 0.2 0.2 {}
 C {iopin.sym} -340 20 0 1 {name=p1 lab=AVSS}
 C {iopin.sym} -340 -460 0 1 {name=p2 lab=VT}
