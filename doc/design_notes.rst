@@ -286,7 +286,7 @@ dummy, which is the interleaved row of the plan turned by 90°. A horizontal row
 would have made the cell about 210 µm wide and some 30 % larger. The two
 2000 µm common-mode resistors are interleaved as 30 straight segments each.
 The preamplifier measures 145.1 µm × 84.1 µm (12,203 µm²), the latch
-35.8 µm × 20.2 µm (723 µm²) and the ladder 13.1 µm × 26.9 µm (354 µm²).
+37.0 µm × 23.7 µm (877 µm²) and the ladder 13.1 µm × 26.9 µm (354 µm²).
 
 9.2 Cell renamed on save
 ------------------------
@@ -333,7 +333,29 @@ without it, and the script adds its own contact and a 0.23 µm stub on each
 gate. The kit also centres a PMOS 0.1775 µm off the origin, off the 5 nm grid,
 so device positions are read back from the drawn contacts.
 
-9.7 Schematics redrawn with wires
+9.7 Extracted latch decided one way only
+---------------------------------------
+
+The first drawn latch passed DRC and LVS, but benches/latch_decide.sp failed on
+its extraction: for inputs of either sign up to at least 30 mV it always let OM
+fall, and it followed the input only at 100 mV, while the schematic decides on
+1 mV in 1.05 ns to 1.47 ns. Its channel tracks placed INN beside OM and CLKI
+beside OP, and the hold latch sat wholly on one side, so the clock and an input
+coupled onto one output only (CLKI to OP 2.21 fF against 1.20 fF to OM, INN to
+OM 1.07 fF against 0.02 fF from INP to OP, CLKI to XS 2.89 fF against 0.06 fF
+to XR). That acted as a systematic offset of tens of millivolts. The tracks are
+now mirror images about the axis, with OM and OP, INP and INN and LQ and LQB
+changing tracks at the axis and the metal 3 bridge alternating between the two
+nets, CLKI on a symmetric track of its own, and the hold latch split so that
+each half sits beside the output that drives it. Every coupling on OM/OP, P/Q
+and INP/INN now matches its mirror within 0.051 fF, and the extracted latch
+decides on 1 mV in 2.40 ns at typical, 2.67 ns at slow_cold and 2.64 ns at
+fast_hot, slower than the schematic because of about 14 fF of wiring on each
+output. The cell grew from 723 µm² to 877 µm², and the planted layout fault was
+regenerated against the new script. The wider lesson is that LVS and DRC do not
+show a broken comparator; only the block's own bench on its extraction did.
+
+9.8 Schematics redrawn with wires
 ---------------------------------
 
 ladder, preamp and latch were redrawn with wires, inputs on the left, outputs

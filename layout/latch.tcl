@@ -126,21 +126,67 @@ load latch_draft
 set spacing  0.6
 set n_base   0.0
 
-# metal 2 tracks, counted from each row into the channel
-set n_tracks {{P Q CLK LQ} {TAIL CLKB LQB} INP INN {OM OUT} OP {CLKI XR} XS}
-set p_tracks {{P Q CLK LQA OUT} {OM XR LQBA} {OP CLKB LQ} {CLKI LQB} XS}
+# Metal 2 tracks, counted from each row into the channel. A name ending in -
+# or + is the left or right half of a net that changes track at the axis,
+# where the two nets of a cross-coupled pair trade tracks and stay mirror
+# images. Tracks holding only outer nets keep the crossings apart in metal 3.
+set n_tracks {
+    {P Q OUT}  CLKI  {TAIL XS XR}  {INP- INN+}  {INN- INP+}  CLKB
+    {OM- OP+}  {OP- OM+}  CLK  {LQB- LQ+}  {LQ- LQB+}
+}
+set p_tracks {
+    {P Q LQBA LQA}  CLKI  {XS XR CLKB}  {OM- OP+}  {OP- OM+}  CLK
+    {LQB- LQ+}  {LQ- LQB+}  OUT
+}
 set pitch    0.5
 set n_track0 1.0
 set p_track0 [expr {$n_track0 + ([llength $n_tracks] + [llength $p_tracks] - 1) * $pitch}]
 set p_base   [expr {$p_track0 + 0.32 + 0.6}]
 
-proc track_y {row net} {
+# mirror partners, nets on the axis map to themselves
+set mirror {
+    P Q  Q P  XS XR  XR XS  LQA LQBA  LQBA LQA  INP INN  INN INP
+    OM OP  OP OM  LQ LQB  LQB LQ  TAIL TAIL  CLKI CLKI
+}
+# Crossings: row, bridging net, stepping net, and the track that the bridge
+# runs along. The bridging net alternates between the rows to load both nets
+# of a pair alike with metal 3.
+set crossings {
+    n  INP  INN  left
+    n  OM   OP   right
+    n  LQB  LQ   right
+    p  OP   OM   right
+    p  LQ   LQB  left
+}
+set cross_x 0.8
+
+# track name of a net at x, with the half suffix where the net is split
+proc track_name {row net x} {
+    set half [expr {$x < 0 ? "$net-" : "$net+"}]
+    foreach track [set ::${row}_tracks] {
+        if {$half in $track} { return $half }
+    }
+    return $net
+}
+
+proc track_y {row name} {
     set tracks [set ::${row}_tracks]
     for {set i 0} {$i < [llength $tracks]} {incr i} {
-        if {$net in [lindex $tracks $i]} { break }
+        if {$name in [lindex $tracks $i]} { break }
     }
     if {$row eq "n"} { return [expr {$::n_track0 + $i * $::pitch}] }
     return [expr {$::p_track0 - $i * $::pitch}]
+}
+
+proc mirror_name {name} {
+    set half [string index $name end]
+    if {$half in {- +}} {
+        set net [string range $name 0 end-1]
+        if {![dict exists $::mirror $net]} { return "" }
+        return [dict get $::mirror $net][expr {$half eq "-" ? "+" : "-"}]
+    }
+    if {![dict exists $::mirror $name]} { return "" }
+    return [dict get $::mirror $name]
 }
 
 # nmos row, mirrored about x = 0 with the tail on the axis
@@ -154,8 +200,9 @@ set n_left [half_row nfet -[expr {$tail_half + $spacing}] -1 $n_base {
     XMK2  4  1    1  {P P}                  INN
     XM3   4  1    1  {OM P}                 OP
     XM12  1  0.5  1  {AVSS XS}              OM
-    XM28  3  0.5  1  {AVSS CLKI}            CLKB
-    XM26  1  0.5  1  {AVSS CLKB}            CLK
+    XM21  1  0.5  1  {AVSS LQB}             XS
+    XM22  1  0.5  1  {LQB AVSS}             LQ
+    XM24  1  0.5  1  {OUT AVSS}             LQB
 }]
 set n_right [half_row nfet [expr {$tail_half + $spacing}] 1 $n_base {
     XM2   4  1    2  {Q TAIL Q}             INN
@@ -164,36 +211,37 @@ set n_right [half_row nfet [expr {$tail_half + $spacing}] 1 $n_base {
     XM14  1  0.5  1  {XR AVSS}              OP
     XM17  1  0.5  1  {LQ AVSS}              XR
     XM18  2  0.5  1  {AVSS LQ}              LQB
-    XM21  1  0.5  1  {LQB AVSS}             XS
-    XM22  1  0.5  1  {AVSS LQB}             LQ
-    XM24  1  0.5  1  {OUT AVSS}             LQB
+    XM28  3  0.5  1  {AVSS CLKI}            CLKB
+    XM26  1  0.5  1  {AVSS CLKB}            CLK
 }]
 
-# pmos row, mirrored about x = 0
-set p_left [half_row pfet -[expr {$spacing / 2}] -1 $p_base {
+# pmos row, mirrored about x = 0. The pair stands back from the axis to leave
+# room for the crossings of the output tracks.
+set p_axis 1.5
+set p_left [half_row pfet -$p_axis -1 $p_base {
     XM5   4  1    1  {AVDD OM}              OP
     XM9   1  0.5  1  {AVDD P}               CLKI
     XM7   1  0.5  1  {AVDD OM}              CLKI
     XM11  1  0.5  1  {AVDD XS}              OM
-    XM27  3  0.5  2  {AVDD CLKI AVDD}       CLKB
-    XM25  2  0.5  1  {AVDD CLKB}            CLK
+    XM19  2  0.5  1  {LQBA AVDD}            XS
+    XM20  2  0.5  1  {LQB LQBA}             LQ
 }]
-set p_right [half_row pfet [expr {$spacing / 2}] 1 $p_base {
+set p_right [half_row pfet $p_axis 1 $p_base {
     XM6   4  1    1  {OP AVDD}              OM
     XM10  1  0.5  1  {Q AVDD}               CLKI
     XM8   1  0.5  1  {OP AVDD}              CLKI
     XM13  1  0.5  1  {XR AVDD}              OP
     XM15  2  0.5  1  {AVDD LQA}             XR
     XM16  2  0.5  1  {LQA LQ}               LQB
-    XM19  2  0.5  1  {AVDD LQBA}            XS
-    XM20  2  0.5  1  {LQBA LQB}             LQ
+    XM27  3  0.5  2  {AVDD CLKI AVDD}       CLKB
+    XM25  2  0.5  1  {AVDD CLKB}            CLK
 }]
 
-# output pmos in its own DVDD well, past the nwell spacing
+# output pmos in its own DVDD well on the left, past the nwell spacing
 set well_gap 3.0
-set dvdd_left [expr {$p_right + $well_gap}]
-set p_end [half_row pfet $dvdd_left 1 $p_base {
-    XM23  2  0.5  1  {DVDD OUT}             LQB
+set dvdd_right [expr {$p_left - $well_gap}]
+set p_end [half_row pfet $dvdd_right -1 $p_base {
+    XM23  2  0.5  1  {OUT DVDD}             LQB
 }]
 
 # ------------------------------------------------------------------------------
@@ -213,8 +261,8 @@ set p_top    [expr {[extreme p 3 max] + 0.6}]
 set p_pads   [expr {[extreme p 2 min] - 0.5}]
 set avdd_x0  [expr {$p_left + $spacing - 0.8}]
 set avdd_x1  [expr {$p_right - $spacing + 0.8}]
-set dvdd_x0  [expr {$dvdd_left - 0.8}]
-set dvdd_x1  [expr {$p_end - $spacing + 0.8}]
+set dvdd_x0  [expr {$p_end + $spacing - 0.8}]
+set dvdd_x1  [expr {$dvdd_right + 0.8}]
 set well_top [expr {$p_top + 0.41 + 0.5}]
 
 rect nwell $avdd_x0 $p_pads $avdd_x1 $well_top
@@ -223,8 +271,8 @@ tap mvnsd mvnsc [expr {$avdd_x0 + 0.5}] $p_top [expr {$avdd_x1 - 0.5}] [expr {$p
 tap mvnsd mvnsc [expr {$dvdd_x0 + 0.5}] $p_top [expr {$dvdd_x1 - 0.5}] [expr {$p_top + 0.41}]
 
 # p tap ring on AVSS, its lower side doubling as the nmos source rail
-set ring_x0 [expr {min($n_left + $spacing, $avdd_x0) - 0.8}]
-set ring_x1 [expr {max($n_right - $spacing, $dvdd_x1) + 0.8}]
+set ring_x0 [expr {min($n_left + $spacing, $dvdd_x0) - 0.8}]
+set ring_x1 [expr {max($n_right - $spacing, $avdd_x1) + 0.8}]
 set ring_y0 [expr {$n_bottom - 0.13 - 0.6}]
 set ring_y1 [expr {$well_top + 0.8}]
 set ring    0.41
@@ -253,7 +301,8 @@ foreach pin $pins {
         AVDD -
         DVDD    { stub $x [expr {$far - 0.1}] [expr {$p_top + 0.2}]; continue }
     }
-    set y [track_y $row $net]
+    set name [track_name $row $net $x]
+    set y [track_y $row $name]
     if {$what eq "gate"} {
         rect mcon [expr {$x - 0.085}] [expr {$near - 0.085}] [expr {$x + 0.085}] [expr {$near + 0.085}]
         stub $x [expr {$near - $up * 0.145}] [expr {$y + $up * 0.16}]
@@ -261,40 +310,86 @@ foreach pin $pins {
         stub $x [expr {$near - $up * 0.1}] [expr {$y + $up * 0.16}]
     }
     via1 $x $y
-    dict lappend spans "$row $net" $x
+    dict lappend spans "$row $name" $x
 }
 
-# nets on both rows cross the channel in metal 3
+# nets on both rows cross the channel in metal 3, mirrored pairs at mirrored x
+# and the strobe at both
 set jumpers {
-    CLKB -12.0  CLK -10.6  XS -9.0  OM -6.0  CLKI -4.0  P -2.6
-    Q     2.6   OP    6.0  XR  8.0  LQ 11.0  LQB  14.0  OUT 18.0
+    OUT  -14.8  LQB -12.0  XS  -8.8  OM -6.0  CLKI -3.8  P -2.6
+    Q      2.6  CLKI  3.8  OP   6.0  XR  8.8  LQ  12.0  CLKB 13.0  CLK 15.2
 }
 foreach {net x} $jumpers {
-    set y0 [track_y n $net]
-    set y1 [track_y p $net]
+    set n_name [track_name n $net $x]
+    set p_name [track_name p $net $x]
+    set y0 [track_y n $n_name]
+    set y1 [track_y p $p_name]
     rect m3 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
     via2 $x $y0
     via2 $x $y1
-    dict lappend spans "n $net" $x
-    dict lappend spans "p $net" $x
+    dict lappend spans "n $n_name" $x
+    dict lappend spans "p $p_name" $x
 }
 
 dict for {key xs} $spans {
-    lassign $key row net
-    set y [track_y $row $net]
-    set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
-    set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+    dict set spans $key [list [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]]
+}
+
+# Spans are widened to their partner's mirror image, which gives the
+# neighbouring tracks the same overlap on both halves.
+set mirrored [dict create]
+dict for {key span} $spans {
+    lassign $key row name
+    lassign $span x0 x1
+    set partner "$row [mirror_name $name]"
+    if {[dict exists $spans $partner]} {
+        lassign [dict get $spans $partner] m0 m1
+        set x0 [expr {min($x0, -$m1)}]
+        set x1 [expr {max($x1, -$m0)}]
+    }
+    dict set mirrored $key [list $x0 $x1]
+}
+set spans $mirrored
+
+proc span_end {key index x} {
+    dict set ::spans $key [lreplace [dict get $::spans $key] $index $index $x]
+}
+
+# At each crossing the first net bridges over in metal 3, running along one
+# of its two tracks, and the second steps across in metal 2 on the axis.
+foreach {row first second side} $crossings {
+    set y_left  [track_y $row "$first-"]
+    set y_right [track_y $row "$first+"]
+    span_end "$row $first-" 1 [expr {-$cross_x + 0.25}]
+    span_end "$row $first+" 0 [expr {$cross_x - 0.25}]
+    span_end "$row $second-" 1 0.16
+    span_end "$row $second+" 0 -0.16
+    via2 -$cross_x $y_left
+    via2 $cross_x $y_right
+    set y_run [expr {$side eq "left" ? $y_left : $y_right}]
+    set x_rise [expr {$side eq "left" ? $cross_x : -$cross_x}]
+    rect m3 [expr {-$cross_x - 0.2}] [expr {$y_run - 0.2}] [expr {$cross_x + 0.2}] [expr {$y_run + 0.2}]
+    rect m3 [expr {$x_rise - 0.2}] [expr {min($y_left, $y_right) - 0.2}] \
+        [expr {$x_rise + 0.2}] [expr {max($y_left, $y_right) + 0.2}]
+    rect m2 -0.16 [expr {min($y_left, $y_right) - 0.16}] \
+        0.16 [expr {max($y_left, $y_right) + 0.16}]
+}
+
+dict for {key span} $spans {
+    lassign $key row name
+    lassign $span x0 x1
+    set y [track_y $row $name]
     rect m2 $x0 [expr {$y - 0.16}] $x1 [expr {$y + 0.16}]
-    dict set spans $key [list $x0 $x1]
 }
 
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 
-proc track_label {net index} {
-    lassign [dict get $::spans "n $net"] x0 x1
-    set y [track_y n $net]
+proc track_label {net name index} {
+    lassign [dict get $::spans "n $name"] x0 x1
+    set y [track_y n $name]
     port_label $net m2 $x0 [expr {$y - 0.16}] $x1 [expr {$y + 0.16}] $index
 }
 
@@ -302,10 +397,10 @@ set tap_y1 [expr {$p_top + 0.41}]
 port_label AVDD m1 [expr {$avdd_x0 + 0.5}] $p_top [expr {$avdd_x1 - 0.5}] $tap_y1 1
 port_label AVSS m1 [expr {$ring_x0 - $ring}] [expr {$ring_y0 - $ring}] [expr {$ring_x1 + $ring}] $ring_y0 2
 port_label DVDD m1 [expr {$dvdd_x0 + 0.5}] $p_top [expr {$dvdd_x1 - 0.5}] $tap_y1 3
-track_label INP 4
-track_label INN 5
-track_label CLK 6
-track_label OUT 7
+track_label INP INP- 4
+track_label INN INN+ 5
+track_label CLK CLK  6
+track_label OUT OUT  7
 
 # ------------------------------------------------------------------------------
 # Output

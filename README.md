@@ -1,6 +1,6 @@
 # perigee-balance
 
-perigee-balance is a hard macro for the charge balancing of a spinal-cord-stimulation implant SoC on SKY130, built from g5v0d10v5 devices for a 4.5 V to 5.5 V analog supply and a 1.8 V logic supply over 0 °C to 70 °C. After each stimulation pulse it returns an electrode pair to within ±50 mV by the hybrid method of the hybrid-mode stimulator (A Stimulator with Hybrid Mode Fast Charge Balancing Method, Microelectronics vol. 50 no. 1, 2020, sections 2.1 to 2.3). It first shorts both electrodes to a common-mode line for a pin-set number of clock cycles, and then fires 3 nC pulses of 10 µs, each only after a window comparison has found the pair outside ±40 mV. Since a 60 mV step cannot jump an 80 mV window, the loop cannot hunt. A pair holding 120 nC is balanced within 600 µs of wake. The macro is at its first cut: every block exists as transistors and the whole circuit balances at every corner on its schematic, while the layout, the model and the logic flow are still open (section 6).
+perigee-balance is a hard macro for the charge balancing of a spinal-cord-stimulation implant SoC on SKY130, built from g5v0d10v5 devices for a 4.5 V to 5.5 V analog supply and a 1.8 V logic supply over 0 °C to 70 °C. After each stimulation pulse it returns an electrode pair to within ±50 mV by the hybrid method of the hybrid-mode stimulator (A Stimulator with Hybrid Mode Fast Charge Balancing Method, Microelectronics vol. 50 no. 1, 2020, sections 2.1 to 2.3). It first shorts both electrodes to a common-mode line for a pin-set number of clock cycles, and then fires 3 nC pulses of 10 µs, each only after a window comparison has found the pair outside ±40 mV. Since a 60 mV step cannot jump an 80 mV window, the loop cannot hunt. A pair holding 120 nC is balanced within 600 µs of wake. Every block exists as transistors, the whole circuit balances at every corner with each corner's trim code, and the window comparator is drawn in Magic in common centroid and simulated from its extraction in every bench. The Python model, the logic flow and the datasheet are still open (section 6).
 
 ## 1 Block diagram
 
@@ -21,9 +21,10 @@ The two shorting gates are the top switches and the two sink switches of dischar
 ## 2 Key features
 
 - Hybrid balancing: shorting to CM for SHORT_CYCLES periods, then 3 nC pulses, each after a window comparison.
-- Window comparator of two differential difference preamplifiers (NMOS inputs of 600 µm², tails from one common-centroid mirror) into StrongARM latches with kickback neutralisation.
+- Window comparator of two differential difference preamplifiers (NMOS inputs of 600 µm², tails from one common-centroid mirror) into StrongARM latches with kickback neutralisation, drawn in Magic: the four input devices of each preamplifier in one ABBA/BAAB array of 40 fingers with end dummies, the tail units interleaved with dummies, the ladder's four units between two dummies. The assembly of one ladder, two preamplifiers and two latches measures 307.3 µm × 109.8 µm (0.034 mm²), and the leaves pass DRC (Magic and KLayout) and LVS (doc/window_comparator_layout.png).
 - Cascoded 1:10 NMOS sink with a low-voltage cascode, a 4-bit trim from −16.7 % to +16.7 % in 2.2 % steps, and a one-shot that opens the sink 11.2 µs to 14.8 µs after it closes (benches/discharge_block.sp), so a stopped clock cannot leave it on.
 - CM buffer with indirect Miller compensation, stable with the electrode load in every switch state.
+- Shorting gates of 124 Ω to 209 Ω over every corner and crossing (benches/tg_ron.sp, doc/crossings.rst), kept below the specification's 600 Ω on purpose: the short phase's time constant falls from about 160 µs to 113 µs, which leaves more of the 600 µs for pulses at slow_cold, for gate charge that the trim absorbs and 0.66 nA of leakage a gate.
 - Level shifters that power up low and a DVDD guard with no static current.
 - Sequencer in SystemVerilog on sky130_fd_sc_hd (141 cells), co-simulated in ngspice through d_cosim and Icarus in every whole-circuit bench.
 - Sleep current 16 nA at 5.5 V, 70 °C, fast corner; active current 125 µA at 5 V, typical.
@@ -91,9 +92,9 @@ Block benches that no row uses run in `make blocks`: tg_ron (shorting gate 183 �
 
 ## 5 Getting started
 
-The project needs `signoff`, the sign-off command installed on the design machines (`signoff help` describes it), together with xschem, ngspice, Icarus Verilog, Yosys and the SKY130 PDK under `PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+The project needs `signoff`, the sign-off command installed on the design machines (`signoff help` describes it), together with xschem, ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout and the SKY130 PDK under `PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
-The main job, the +120 nC balance at the typical corner, netlists the schematics, builds the sequencer and prints the residual and the DONE time:
+The main job, the +120 nC balance at the typical corner, netlists the schematics, builds the sequencer and the comparator layouts, finds the corner's trim code and prints the residual and the DONE time:
 
 ```
 make && signoff sim signoff/perigee.toml balance_pos --corner typical
@@ -105,9 +106,11 @@ The tests, as CI runs them (pytest, the block benches and `signoff run` on every
 make test
 ```
 
+Runs too long for CI are make targets whose results are recorded in doc/design_notes.rst and doc/crossings.rst: `make crossings` (each block's shortest bench at the crossings of the ranges), `make threshold200` (the window bench over 200 samples), `make leakage` (AVDD leakage of each instance at fast_hot) and `make plots` (the layout plot).
+
 ## 6 Open items
 
-signoff/pending lists every row, part and planted fault of the specification that is not met or not built, each with its reason, and .ci/run prints it. The main ones are the Python model, the OpenROAD flow of the sequencer, the comparator layout with its configuration of kind analog, two of the four planted faults, the datasheet, and the whole-circuit runs of design review cases R2, R3 and R4. The threshold rows are met on the schematic only, while the specification binds the extracted comparator.
+signoff/pending lists every row, part and planted fault of the specification that is not met or not built, each with its reason, and .ci/run prints it. The parts still open are the Python model with its bench, its SHORT_CYCLES sweep and the planted fault that must move one of its figures, the OpenROAD flow of the sequencer, and the datasheet, so the rows model_agreement and flow_* are open. One own item stands there too: at DONE the CM buffer powers down at the same edge at which the held top gate opens, which drags the pair's common mode toward AVSS for about 50 µs without moving its differential voltage (doc/design_notes.rst, section 10.2).
 
 ## 7 CPU time
 
@@ -136,11 +139,12 @@ The repository is organised as follows.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics |
+| layout/ | Magic Tcl of the comparator's leaves (ladder, preamp, latch) and their assembly |
 | spice/ | window_comparator.spice and perigee_analog.spice, the hand-written parents |
 | rtl/ | sequencer.sv and its d_cosim wrapper |
 | benches/ | ngspice decks, post-processing and command scripts, the logic bench |
 | model/ | waveform measurements (the model itself is open) |
 | tests/ | pytest cases and planted faults |
-| tools/ | the CPU time table |
-| signoff/ | perigee.toml, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| tools/ | the CPU time table, the 200-sample statistics and the layout plot |
+| signoff/ | perigee.toml, window_comparator.toml, the locked limits and the pending list |
+| doc/ | design review, design notes, crossings and the layout plot |
