@@ -99,7 +99,7 @@ blocks: all
 	signoff sim signoff/perigee.toml $(BLOCK_BENCHES) --out build/signoff/blocks
 	signoff sim signoff/perigee.toml cosim_smoke --corner typical --out build/signoff/cosim
 
-CPU_RUNS = build/signoff/perigee build/signoff/blocks build/signoff/cosim
+CPU_RUNS = build/signoff/perigee build/signoff/window_comparator build/signoff/blocks build/signoff/cosim
 
 # ------------------------------------------------------------------------------
 # Runs outside CI

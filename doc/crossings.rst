@@ -203,3 +203,36 @@ The one-shot is the figure nearest its target: 11.7 µs at fast_hot_low and
 slow_passives_low against the 11 µs that a 10 µs pulse needs. It follows the
 timer's MIM capacitor and the trimmed sink current, so it is shortest where the
 capacitors are low, whatever the transistors.
+
+3 Drawn comparator
+==================
+
+Once the comparator was drawn, its two benches were run again at the four
+crossings with the leaves extracted, by ``signoff sim benches/crossings.toml
+comparator latch_decide`` at the same corners. The table below gives the
+figures. Every row was met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - slow_cold_high
+     - fast_hot_low
+     - slow_passives_low
+     - fast_passives_high
+   * - Upper threshold (mV)
+     - 40.12
+     - 39.88
+     - 40.04
+     - 39.96
+   * - Lower threshold (mV)
+     - −40.20
+     - −39.96
+     - −40.12
+     - −40.04
+   * - Latch decision on 1 mV (ns)
+     - 2.73
+     - 2.47
+     - 2.67
+     - 2.64

@@ -49,46 +49,57 @@ The macro has these pins. Logic pins are 1.8 V and referred to DVSS, which is jo
 
 ## 4 Results
 
-The table below gives every row of the specification. Every figure is from the schematic netlists with estimated wire loads (no layout is extracted yet), simulated by `signoff run signoff/perigee.toml` within `make test` on the commit that added this table, at the corners typical (tt, 5.0 V, 27 °C), slow_cold (ss, 4.5 V, 0 °C, resistors and capacitors high) and fast_hot (ff, 5.5 V, 70 °C, resistors and capacitors low). Only SIGNOFF PASS is a sign-off; that run ended SIGNOFF OPEN, because the rows marked open are not built yet.
+The table below gives every row of the specification and of the design review's mode changes. Every figure is from one run of .ci/run (`make test`, which runs `signoff run` on signoff/perigee.toml and signoff/window_comparator.toml) in a fresh clone of commit 1da79d0, at the corners typical (tt, 5.0 V, 27 °C), slow_cold (ss, 4.5 V, 0 °C, resistors and capacitors high) and fast_hot (ff, 5.5 V, 70 °C, resistors and capacitors low). The Netlist column says what was simulated. "Extracted" means that the comparator's three leaves (ladder, preamp, latch) were simulated from their Magic extraction (capacitance only) while every other block stayed schematic with estimated wire loads. signoff prints these rows as met "on the schematic" because the bench also holds schematic blocks, while each run's cells.spice shows the three leaves as extracted by Magic. Only SIGNOFF PASS is a sign-off. The window_comparator configuration ended SIGNOFF PASS, and perigee ended SIGNOFF OPEN because the model and flow rows are not built yet.
 
-| Parameter | Min | Typ | Max | Limit | Unit | Note |
-|---|---|---|---|---|---|---|
-| Residual after +120 nC | −1.4 | −1.4 | 35.3 | −50 to 50 | mV | [1] |
-| Residual after −120 nC | −35.3 | 1.4 | 1.4 | −50 to 50 | mV | [1] |
-| DONE after wake, ±120 nC | 354.8 | 374.8 | 374.8 | ≤ 600 | µs | [1] |
-| Upper threshold, mean ± 3σ | 37.5 | 40.0 | 42.5 | 35 to 45 | mV | [2] |
-| Lower threshold, mean ± 3σ | −42.5 | −39.7 | −36.8 | −45 to −35 | mV | [2] |
-| Window width less pulse step, every sample | 16.1 | | 21.7 | ≥ 5 (stretch) | mV | [2] |
-| Charge per pulse, both directions, after trim | 2.918 | 3.034 | 3.081 | 2.82 to 3.18 | nC | [3] |
-| First valid comparison after WAKE | | 2 | 2 | ≤ 2 | edge | [4] |
-| Bias settled after WAKE | 1.08 | 1.35 | 1.78 | ≤ 10 | µs | [4] |
-| Preamplifiers settled after WAKE | 5.48 | 5.48 | 5.52 | ≤ 10 | µs | [4] |
-| AVDD current in power-down, 5.5 V, 70 °C, ff | | | 15.6 | ≤ 200 | nA | [5] |
-| AVDD current while balancing, 5 V, 27 °C, tt | | 125.0 | | ≤ 300 | µA | [6] |
-| CM buffer phase margin, three load cases | 89.4 | 89.8 | 90.9 | ≥ 45 | ° | [7] |
-| CM buffer gain margin, three load cases | 14.7 | 19.5 | 21.1 | ≥ 10 | dB | [7] |
-| V-to-I loop phase margin | 79.6 | 80.9 | 82.0 | ≥ 45 | ° | [8] |
-| V-to-I loop gain margin | 41.2 | 42.3 | 43.4 | ≥ 10 | dB | [8] |
-| Bias settled after a 1 ms AVDD ramp | | 0 | 0 | ≤ 10 | µs | [9] |
-| Sequencer bench: failures, unknowns after reset, checks | | 0, 0, 484 | | 0, 0, ≥ 20 | | [10] |
-| Model balance time against transistors | | | | ≤ 10 | % | open |
-| Model balance yield, 4.5 V, ss, 0 °C | | | | ≥ 99.9 (stretch) | % | open |
-| Sequencer flow: violations, slack at slow and fast corners | | | | 0, ≥ 0 | | open |
+| Parameter | Min | Typ | Max | Limit | Unit | Netlist | Note |
+|---|---|---|---|---|---|---|---|
+| Residual after +120 nC | −1.4 | −1.4 | 6.6 | −50 to 50 | mV | extracted | [1] |
+| Residual after −120 nC | −6.6 | 1.4 | 1.4 | −50 to 50 | mV | extracted | [1] |
+| DONE after wake, ±120 nC | 374.8 | 374.8 | 374.8 | ≤ 600 | µs | extracted | [1] |
+| Upper threshold, mean ± 3σ, 50 samples | 37.42 | 40.42 | 43.41 | 35 to 45 | mV | extracted | [2] |
+| Lower threshold, mean ± 3σ, 50 samples | −43.36 | −40.47 | −37.58 | −45 to −35 | mV | extracted | [2] |
+| Window width less pulse step, every sample | 16.5 | | 23.0 | ≥ 5 (stretch) | mV | extracted | [2] |
+| Upper threshold of the drawn comparator alone, 4.5 V | 39.88 | 39.88 | 39.96 | 35 to 45 | mV | extracted, bias schematic | [3] |
+| Charge per pulse, both directions, after trim | 2.918 | 3.069 | 3.081 | 2.82 to 3.18 | nC | extracted | [4] |
+| First valid comparison after WAKE | | 2 | 2 | ≤ 2 | edge | extracted | [5] |
+| Bias settled after WAKE | 1.08 | 1.35 | 1.78 | ≤ 10 | µs | extracted | [5] |
+| Preamplifiers settled after WAKE | 5.22 | 5.61 | 5.61 | ≤ 10 | µs | extracted | [5] |
+| AVDD current in power-down, 5.5 V, 70 °C, ff | | | 16.3 | ≤ 200 | nA | extracted | [6] |
+| AVDD current while balancing, 5 V, 27 °C, tt | | 125.1 | | ≤ 300 | µA | extracted | [7] |
+| CM buffer phase margin, three load cases | 89.4 | 89.8 | 90.9 | ≥ 45 | ° | schematic | [8] |
+| CM buffer gain margin, three load cases | 14.7 | 19.5 | 21.1 | ≥ 10 | dB | schematic | [8] |
+| V-to-I loop phase margin | 79.6 | 80.9 | 82.0 | ≥ 45 | ° | schematic | [9] |
+| V-to-I loop gain margin | 41.2 | 42.3 | 43.4 | ≥ 10 | dB | schematic | [9] |
+| Bias settled after a 1 ms AVDD ramp | | 0 | 0 | ≤ 10 | µs | schematic | [10] |
+| Sequencer bench: failures, unknowns after reset, checks | | 0, 0, 484 | | 0, 0, ≥ 20 | | RTL | [11] |
+| Far pair (3.8 V, 3.3 V): residual, DONE, slow_cold | | −8.9, 314.8 | | −50 to 50, ≤ 600 | mV, µs | extracted | [12] |
+| Supply order: charge into the pair, AVDD before DVDD and DVDD lost in a pulse, slow_cold | | 0.000, 2.30 | | ≤ 4.5 | nC | extracted | [12] |
+| Supply order: AVDD current 20 µs after DVDD is absent, both cases, slow_cold | | 0.004, 0.025 | | ≤ 1 | µA | extracted | [12] |
+| Stopped clock, high and low: charge of the stopped pulse, slow_cold | | 4.419, 4.419 | | ≤ 4.5 | nC | extracted | [12] |
+| Late pulse into a pair at +0.1 V and −0.1 V, 4.5 V, slow_cold | | 3.061, 3.061 | | 2.82 to 3.18 | nC | extracted | [12] |
+| Back-to-back wakes: second DONE, residual, slow_cold | | 210.0, −7.7 | | ≤ 600, −50 to 50 | µs, mV | extracted | [12] |
+| Window comparator area (assembly of five leaves) | | 33,749 | | | µm² | layout | [13] |
+| Model balance time against transistors | | | | ≤ 10 | % | | open |
+| Model balance yield, 4.5 V, ss, 0 °C | | | | ≥ 99.9 (stretch) | % | | open |
+| Sequencer flow: violations, slack at slow and fast corners | | | | 0, ≥ 0 | | | open |
 
 Notes, each naming its bench:
 
-1. benches/balance_pos.sp and benches/balance_neg.sp with benches/balance_post.py: the whole macro with the sequencer in d_cosim, the electrode model (1 kΩ, 0.1 µF, 1 MΩ each, tissue returned to AVDD/2 through 10 MΩ) charged to ±2.4 V, SHORT_CYCLES = 26, WAKE 0.2 µs after a rising edge, trim code 8 at every corner. The residual is E1 − E2 5 µs after DONE, with no current flowing. Min and max are over the three corners.
-2. benches/window.sp: 50 mismatch samples at typical and 4.5 V. In each run the trim code is found at 5 V without mismatch and applied unchanged to the sample, both thresholds are bisected to 0.08 mV with the gate of the low electrode closed onto CM, and one pulse step is measured on the sample.
-3. benches/pulse.py: one untrimmed pulse at 5 V and 27 °C gives the code for the process corner, its neighbours are checked, and the chosen code (8 at typical, 14 at slow_cold, 1 at fast_hot) fires a pulse in each direction into a pair at ±1.2 V at 4.5 V and 5.5 V and at 0 °C and 70 °C, 12 points in all. Typ is typical at 5 V, 27 °C.
-4. benches/wake.sp with benches/wake_post.py: whole circuit, WAKE 0.2 µs before a rising edge, pair at +60 mV, both latches starting at inside. A comparison counts as valid once the bias and the preamplifier have settled (1 % and 5 % bands).
-5. benches/sleep.sp: whole circuit after one short wake, average from 300 µs to 400 µs of a transient.
-6. benches/active.sp with benches/active_post.py: whole circuit in the compare and pulse loop with a pair at 1 V, five cycles averaged, less the current sourced into the electrodes.
-7. benches/cmbuf_loop.sp: Tian's probe between the CM buffer's output and its inverting input, with the gates open, both gates on to the electrodes, and one gate on while 300 µA is sunk from the other electrode.
-8. benches/bias_loop.sp: Tian's probe in the follower gate net between bias_amp and bias_core.
-9. benches/startup.sp: AVDD ramped over 1 ms with EN high. The bias is within 1 % before the ramp ends, which the bench prints as 0.
-10. benches/logic.sh: the self-checking Icarus bench benches/logic/tb_sequencer.sv with its reset test.
+1. benches/balance.py: each run finds its process corner's trim code from one untrimmed pulse at 5 V and 27 °C and its neighbours (8 at typical, 14 at slow_cold, 1 at fast_hot), then runs the whole macro with the sequencer in d_cosim at the corner's supply. The electrode model is 1 kΩ, 0.1 µF and 1 MΩ each, tissue returned to AVDD/2 through 10 MΩ, charged to ±2.4 V, SHORT_CYCLES = 26, WAKE 0.2 µs after a rising edge. The residual is E1 − E2 5 µs after DONE, with no current flowing, and the run stops 10 µs after DONE. Min and max are over the three corners.
+2. benches/window.sp: 50 mismatch samples at typical and 4.5 V. In each run the trim code is found at 5 V without mismatch and applied unchanged to the sample, both thresholds are bisected to 0.08 mV with the gate of the low electrode closed onto CM, and one pulse step is measured on the sample. Typ is the mean of the samples. A 200-sample run (`make threshold200`) is recorded in doc/design_notes.rst.
+3. benches/comparator.sp in signoff/window_comparator.toml: the drawn comparator alone at 4.5 V and each corner, fed by the macro's own bias_amp and bias_core (schematic, VREF through 10 kΩ), without mismatch. That configuration also passes DRC in Magic and KLayout, LVS and extraction for the three leaves.
+4. benches/pulse.py: one untrimmed pulse at 5 V and 27 °C gives the code for the process corner, its neighbours are checked, and the chosen code fires a pulse in each direction into a pair at ±1.2 V at 4.5 V and 5.5 V and at 0 °C and 70 °C, 12 points in all. Typ is typical at 4.5 V, 0 °C.
+5. benches/wake.sp with benches/wake_post.py: whole circuit, WAKE 0.2 µs before a rising edge, pair at +60 mV, both latches starting at inside. A comparison counts as valid once the bias and the preamplifier have settled (1 % and 5 % bands).
+6. benches/sleep.sp: whole circuit after one short wake, average from 300 µs to 400 µs of a transient. `make leakage` gives each instance's share (doc/design_notes.rst, section 11).
+7. benches/active.sp with benches/active_post.py: whole circuit in the compare and pulse loop with a pair at 1 V, five cycles averaged, less the current sourced into the electrodes.
+8. benches/cmbuf_loop.sp: Tian's probe between the CM buffer's output and its inverting input, with the gates open, both gates on to the electrodes, and one gate on while 300 µA is sunk from the other electrode.
+9. benches/bias_loop.sp: Tian's probe in the follower gate net between bias_amp and bias_core.
+10. benches/startup.sp: AVDD ramped over 1 ms with EN high. The bias is within 1 % before the ramp ends, which the bench prints as 0.
+11. benches/logic.sh: the self-checking Icarus bench benches/logic/tb_sequencer.sv with its reset test.
+12. The design review's mode changes, whole circuit with the sequencer in d_cosim, each at slow_cold, where its case is worst, after finding the corner's trim code: benches/far_pair.py (tissue held at the pair's mid-point), benches/supply_order.py (charge from the pair voltage times 50 nF), benches/stopped_clock.py (CLK held high or low from mid-pulse, charge from the electrode current), benches/late_pulse.py and benches/back_to_back.py (SHORT_CYCLES = 12, the pair moved to +0.5 V by a bench current pulse, a second request 30 µs after DONE falls). Each is a project row in signoff/perigee.toml.
+13. `make layout`, the assembly script layout/window_comparator.tcl: 307.3 µm × 109.8 µm. The leaves measure 12,203 µm² (preamp), 877 µm² (latch) and 354 µm² (ladder), the figures of the window_comparator configuration.
 
-Block benches that no row uses run in `make blocks`: tg_ron (shorting gate 183 Ω to 205 Ω), shifter (shifters and guard through supply events), discharge_block (sink 300 µA, one-shot 11.2 µs to 14.8 µs), comparator (thresholds at each corner from bench currents), latch_decide (1.25 ns to 1.47 ns on 1 mV), bias_block (every bias current and the trim codes), cmbuf_step (CM droop 84 mV to 98 mV on a 300 µA step) and cosim_smoke.
+Block benches that no row uses run in `make blocks`: tg_ron (shorting gate 124 Ω to 205 Ω), shifter (shifters and guard through supply events), discharge_block (sink 300 µA, one-shot 11.2 µs to 14.8 µs), comparator (thresholds at each corner from the macro's bias), latch_decide (2.40 ns to 2.67 ns on 1 mV, extracted), bias_block (every bias current and the trim codes), cmbuf_step (CM droop 84 mV to 98 mV on a 300 µA step) and cosim_smoke. doc/crossings.rst gives each block's shortest bench at the crossings of the ranges.
 
 ## 5 Getting started
 
@@ -114,23 +125,26 @@ signoff/pending lists every row, part and planted fault of the specification tha
 
 ## 7 CPU time
 
-CI must finish in 30 minutes on 8 cores, a budget of 200 CPU minutes (design review R12). The table below is from a run of .ci/run in a fresh clone with an empty HOME, whose figures equal those of section 4. `make test` prints it at the end of every run (`make cpu`, tools/cpu_table.py, which takes each single-threaded simulation's time from its command file to its last log write). Planted-fault runs are not counted.
+CI must finish in 30 minutes on 8 cores, a budget of 200 CPU minutes (design review R12 and R14). The table below is from the run of .ci/run of section 4, in a fresh clone with an empty HOME, which took 23 minutes of wall time. `make test` prints it at the end of every run (`make cpu`, tools/cpu_table.py, which takes each single-threaded simulation's time from its command file to its last log write, planted-fault runs included). That run's table held 131.3 CPU minutes, because it did not yet read the window_comparator configuration, and the comparator row of that configuration was added from the same run's folder with the same tool.
 
 | Bench | Runs | CPU min |
 |---|---|---|
-| window | 50 | 45.3 |
-| pulse | 12 | 12.6 |
-| balance_pos | 3 | 9.5 |
-| balance_neg | 3 | 9.0 |
-| comparator | 3 | 1.8 |
-| active | 1 | 1.6 |
-| wake | 3 | 1.3 |
-| startup | 3 | 1.2 |
-| sleep | 1 | 0.5 |
-| cmbuf_step, latch_decide, bias_block, shifter, discharge_block, cosim_smoke, cmbuf_loop, bias_loop, tg_ron, logic | 24 | 1.2 |
-| total | | 84.1 |
-
-That run took 12 minutes of wall time.
+| window | 50 | 65.4 |
+| pulse | 12 | 16.1 |
+| balance_neg | 3 | 9.7 |
+| balance_pos | 3 | 9.7 |
+| comparator (make blocks) | 3 | 6.1 |
+| comparator (window_comparator) | 3 | 6.8 |
+| back_to_back | 1 | 4.9 |
+| far_pair | 1 | 3.9 |
+| late_pulse | 1 | 2.8 |
+| supply_order | 1 | 2.7 |
+| stopped_clock | 1 | 2.5 |
+| active | 1 | 2.5 |
+| wake | 3 | 1.7 |
+| startup | 3 | 1.4 |
+| sleep, cmbuf_step, shifter, latch_decide, bias_block, discharge_block, cosim_smoke, cmbuf_loop, cmbuf_loop (cmbuf_input_swap), bias_loop, tg_ron, logic, logic (wake_two_flops) | 31 | 1.8 |
+| total | | 138.1 |
 
 ## 8 Repository
 
