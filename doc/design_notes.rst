@@ -484,7 +484,8 @@ agrees with the sleep bench's 15.6 nA and leaves the 200 nA limit a wide margin.
 
 ``make threshold200`` runs the window bench over 200 mismatch samples at
 typical and 4.5 V with the comparator's leaves extracted, and
-tools/window_stats.py reads each sample's figures. The trim code was 8.
+tools/window_stats.py reads each sample's figures. It was run on the re-routed
+latch of section 9.7, at trim code 8.
 
 .. list-table::
    :header-rows: 1
@@ -497,31 +498,35 @@ tools/window_stats.py reads each sample's figures. The trim code was 8.
      - Least
      - Greatest
    * - Upper threshold (mV)
-     - 39.87
-     - 0.92
-     - 37.11
-     - 42.63
-     - 37.54
-     - 42.93
+     - 40.43
+     - 0.93
+     - 37.66
+     - 43.21
+     - 38.09
+     - 43.63
    * - Lower threshold (mV)
-     - −39.91
-     - 1.05
-     - −43.06
-     - −36.76
-     - −42.38
-     - −36.76
+     - −40.47
+     - 1.06
+     - −43.63
+     - −37.30
+     - −42.93
+     - −37.46
    * - Window margin (mV)
-     - 19.32
-     - 1.70
-     - 14.21
-     - 24.42
-     - 15.45
-     - 24.15
+     - 20.44
+     - 1.72
+     - 15.29
+     - 25.58
+     - 16.48
+     - 25.32
 
-Both thresholds meet 40 ± 5 mV as mean ± 3σ with 2.4 mV and 1.9 mV to spare.
-The lower threshold's σ, 1.05 mV, is just above the 1.0 mV of the budget, so
-the lower threshold carries the smaller margin. The least window margin is
-15.45 mV against the 5 mV stretch target.
+Both thresholds meet 40 ± 5 mV as mean ± 3σ, with 1.8 mV and 1.4 mV to spare.
+Both means lie about 0.45 mV outside 40 mV, within the 1.0 mV of the budget,
+and the window is therefore about 0.9 mV wider than on the schematic. The lower
+threshold's σ, 1.06 mV, is just above the 1.0 mV of the budget, so the lower
+threshold carries the smaller margin. The least window margin is 16.48 mV
+against the 5 mV stretch target. An earlier 200-sample run on the first drawn
+latch, before its re-route, gave means of 39.87 mV and −39.91 mV with the same
+σ, so the latch's wiring had shifted both thresholds inward by about 0.5 mV.
 
 13 Crossings
 ============
