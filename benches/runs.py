@@ -18,8 +18,6 @@ TARGET_NC = 3.0 * 1.005   # aimed 0.5 % high at 27 C, so the drift to 0 C and 70
 UNTRIMMED = 8             # first code above the centre of the trim range
 PULSE = (12e-6, 22e-6)    # command window of a single pulse
 WINDOW = (11e-6, 26e-6)   # charge integration window
-WHOLE_CIRCUIT_CELLS = ["bias_amp", "bias_core", "ladder", "preamp", "latch", "discharge", "short_switch",
-                       "cm_buffer", "level_shifter", "dvdd_guard", "sky130_fd_sc_hd__buf_2"]
 
 
 # ------------------------------------------------------------------------------
