@@ -6,11 +6,12 @@
 import sys
 
 import runs
-from runs import measure
 
 SHORT_CYCLES = 26
 TWAKE = 25.2e-6     # 0.2 us after a rising edge, the late case that costs a period
 TSTOP = 630e-6      # past the 625 us that a late DONE needs
+COLUMNS = ["wake", "done", "e1", "e2", "timeout"]
+VECTORS = "v(wake) v(done) v(e1) v(e2) v(timeout)"
 
 
 def main(polarity):
@@ -24,15 +25,10 @@ def main(polarity):
             + runs.whole_circuit()
             + ".control\n"
             + runs.stop_after_done(vdl, TSTOP)
-            + f"wrdata {table} v(wake) v(done) v(e1) v(e2) v(timeout)\n.endc\n.end\n")
+            + f"wrdata {table} {VECTORS}\n.endc\n.end\n")
     runs.simulate("balance", body, runs.here())
 
-    data = measure.read_table(table, ["wake", "done", "e1", "e2", "timeout"])
-    level = vdl / 2
-    if data["timeout"].max() > level:
-        raise SystemExit("balance: TIMEOUT rose before DONE")
-    wake = measure.edge_time(data["time"], data["wake"], level, 0.0)
-    done_us, residual_mv = measure.balance(data["time"], data["done"], data["e1"], data["e2"], wake, level)
+    done_us, residual_mv = runs.request(table, COLUMNS, vdl)
     print(f"trim_code = {code}")
     print(f"done_us = {done_us:.3f}")
     print(f"residual_mv = {residual_mv:.3f}")

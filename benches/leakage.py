@@ -31,7 +31,6 @@ def metered(text, path, meters):
 
 
 def main():
-    vdd, temp, vdl = runs.corner()
     meters = []
     macro = "".join(metered((runs.ROOT / "spice" / f"{parent}.spice").read_text(), path, meters)
                     for parent, path in PARENTS.items())
