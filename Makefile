@@ -7,7 +7,7 @@ CELLS    := bias_amp bias_core ladder preamp latch discharge short_switch \
             cm_buffer level_shifter dvdd_guard
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists rtl layout test logic blocks cpu crossings threshold200 leakage plots clean
+.PHONY: all netlists rtl layout test logic flow blocks cpu crossings threshold200 leakage sweep plots clean
 
 JOBS ?= 4
 
@@ -80,6 +80,10 @@ build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 logic: rtl
 	bash benches/logic.sh
 
+# Sequencer through the stock ORFS flow on sky130hd
+flow:
+	signoff sim signoff/perigee.toml flow --out build/signoff/flow
+
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
@@ -130,6 +134,12 @@ plots: build/layout/window_comparator.gds
 leakage: all
 	signoff sim signoff/perigee.toml leakage --corner fast_hot \
 	    --out build/signoff/leakage | tee build/leakage.log
+
+# The model at each corner's block figures, over SHORT_CYCLES 0 to 63.
+sweep: all
+	signoff sim signoff/perigee.toml model --corner typical,slow_cold,fast_hot -j 3 \
+	    --out build/signoff/sweep
+	python3 tools/sweep.py build/signoff/sweep
 
 cpu:
 	python3 tools/cpu_table.py $(CPU_RUNS)
