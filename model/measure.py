@@ -126,3 +126,47 @@ def balance(time, done, e1, e2, wake_time, level, settle=5e-6):
     if not math.isfinite(residual):
         raise MeasureError("the residual is not finite")
     return (done_at - wake_time) * 1e6, residual * 1e3
+
+
+# ------------------------------------------------------------------------------
+# Threshold
+# ------------------------------------------------------------------------------
+
+def threshold(time, stimulus, decision, sample_times, level, rising=True):
+    """Stimulus at which a comparator's decision flips, from a stepped or ramped run.
+
+    Stimulus and decision are read at each sample time (just before the next strobe,
+    once the latch has settled), and a decision is high when it lies above level.
+    Sorted by stimulus, the decisions must flip exactly once, from low to high for
+    rising=True and from high to low otherwise. The result, in the stimulus's units,
+    is the midpoint between the two samples either side of the flip."""
+    time = np.asarray(time, float)
+    stimulus, decision = np.asarray(stimulus, float), np.asarray(decision, float)
+    samples = np.atleast_1d(np.asarray(sample_times, float))
+    if not (len(time) == len(stimulus) == len(decision)):
+        raise MeasureError(f"{len(time)} times for {len(stimulus)} stimulus and {len(decision)} decision values")
+    if len(time) < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("time is not increasing")
+    if samples.size < 2:
+        raise MeasureError(f"{samples.size} sample times, where a flip needs two at least")
+    if not (np.all(np.isfinite(stimulus)) and np.all(np.isfinite(decision)) and np.all(np.isfinite(samples))):
+        raise MeasureError("the record or the sample times are not finite")
+    if samples.min() < time[0] or samples.max() > time[-1]:
+        raise MeasureError(f"sample times from {samples.min():g} to {samples.max():g} s "
+                           f"for a run from {time[0]:g} to {time[-1]:g} s")
+
+    read = np.interp(samples, time, stimulus)
+    high = np.interp(samples, time, decision) > level
+    if not rising:
+        high = ~high
+    if high.all() or not high.any():
+        raise MeasureError(f"the decision never flips between {read.min():g} and {read.max():g}")
+
+    highest_low, lowest_high = read[~high].max(), read[high].min()
+    if read[high].max() < read[~high].min():
+        raise MeasureError("the decision flips the other way")
+    if highest_low >= lowest_high:
+        order = np.argsort(read, kind="stable")
+        flips = np.count_nonzero(np.diff(high[order].astype(int)))
+        raise MeasureError(f"the decision flips {flips} times, high from {lowest_high:g} and low up to {highest_low:g}")
+    return float((highest_low + lowest_high) / 2)

@@ -121,3 +121,71 @@ def test_read_values_requires_every_name():
     assert measure.read_values("q = 3.0e-9\nx = 1", ["q"]) == {"q": 3.0e-9}
     with pytest.raises(MeasureError):
         measure.read_values("q = 3.0e-9", ["q", "r"])
+
+
+# ------------------------------------------------------------------------------
+# Threshold
+# ------------------------------------------------------------------------------
+
+def staircase(first_mv, last_mv, flip_mv, rising=True, step_mv=0.5, period=10e-6, points=50):
+    # The stimulus steps at each falling edge, and the latch holds its last decision
+    # until 1 us after the next strobe.
+    levels = 1e-3 * np.arange(first_mv, last_mv + step_mv / 2, np.sign(last_mv - first_mv) * step_mv)
+    time = np.linspace(0, len(levels) * period, len(levels) * points + 1)
+    index = np.minimum((time // period).astype(int), len(levels) - 1)
+    stimulus = levels[index]
+    decided = np.where((levels > 1e-3 * flip_mv) == rising, 1.8, 0.0)
+    latest = np.floor((time - period / 2 - 1e-6) / period).astype(int)
+    output = np.where(latest >= 0, decided[np.clip(latest, 0, None)], 0.0)
+    samples = np.arange(len(levels)) * period + 0.95 * period
+    return time, stimulus, output, samples
+
+
+def test_threshold_known_answer():
+    time, stimulus, output, samples = staircase(30, 50, 40.2)
+    assert measure.threshold(time, stimulus, output, samples, 0.9) == pytest.approx(40.2e-3, abs=0.25e-3)
+
+
+def test_threshold_descending_staircase():
+    time, stimulus, output, samples = staircase(50, 30, 39.8)
+    assert measure.threshold(time, stimulus, output, samples, 0.9) == pytest.approx(39.8e-3, abs=0.25e-3)
+
+
+def test_threshold_sampled_before_the_latch_settles_is_a_step_off():
+    time, stimulus, output, samples = staircase(30, 50, 40.2)
+    early = measure.threshold(time, stimulus, output, samples - 0.4 * 10e-6, 0.9)
+    assert early == pytest.approx(40.75e-3, abs=1e-6)
+
+
+def test_threshold_reversed_polarity():
+    time, stimulus, output, samples = staircase(30, 50, 40.2, rising=False)
+    with pytest.raises(MeasureError):
+        measure.threshold(time, stimulus, output, samples, 0.9)
+    answer = measure.threshold(time, stimulus, output, samples, 0.9, rising=False)
+    assert answer == pytest.approx(40.2e-3, abs=0.25e-3)
+
+
+def test_threshold_truncated_before_the_flip_fails():
+    time, stimulus, output, samples = staircase(30, 39.5, 40.2)
+    with pytest.raises(MeasureError):
+        measure.threshold(time, stimulus, output, samples, 0.9)
+
+
+def test_threshold_samples_beyond_the_run_fail():
+    time, stimulus, output, samples = staircase(30, 50, 40.2)
+    keep = time <= 0.8 * time[-1]
+    with pytest.raises(MeasureError):
+        measure.threshold(time[keep], stimulus[keep], output[keep], samples, 0.9)
+
+
+def test_threshold_flipping_twice_fails():
+    time, stimulus, output, samples = staircase(30, 50, 40.2)
+    output = np.where(stimulus > 45e-3, 0.0, output)
+    with pytest.raises(MeasureError):
+        measure.threshold(time, stimulus, output, samples, 0.9)
+
+
+def test_threshold_garbled_time_fails():
+    time, stimulus, output, samples = staircase(30, 50, 40.2)
+    with pytest.raises(MeasureError):
+        measure.threshold(time[::-1], stimulus, output, samples, 0.9)
