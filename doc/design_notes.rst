@@ -416,13 +416,40 @@ mismatch run of this case exists yet.
 ------------------------------
 
 EN falls at the same clock edge at which the held top gate of the last pulse
-opens. The CM buffer's power-down device pulls CM from 2.25 V to 0.04 V within
-30 ns, while the gate's driver (L = 20 µm) keeps it closed for about 0.5 µs, so
-the electrode on that gate and with it the floating pair follow CM toward 0 V
-and recover over some 50 µs. The differential voltage does not change
-(−9.1 mV to −9.0 mV in back_to_back), and no row is missed, but the pair's
-common mode should not move. Opening the switches one edge before EN falls
-would remove it. The change is not made yet and stands in the pending list.
+opens. The CM buffer's power-down device (M16, 3 µm / 0.5 µm) pulled CM from
+2.25 V to 0.04 V within 30 ns, while the gate's driver (L = 20 µm) keeps it
+closed for about 0.5 µs so that it trails the sink switch. The floating pair
+has only a few picofarads of common-mode capacitance, so its electrodes
+followed CM to 0.01 V and recovered through the 10 MΩ tissue return over some
+50 µs. The differential voltage did not change (−9.1 mV to −9.0 mV in
+back_to_back), and no row was missed, but the pair's common mode should not
+move. The logic bench holds EN to WAKE and not DONE and not TIMEOUT, and the
+timing equation fixes DONE's edge, so the remedy was sought in cm_buffer.
+Each attempt was run as the +120 nC balance deck of the CI run of 903b9f0 at
+slow_cold and fast_hot, with CM and both electrodes written to 30 µs after
+DONE and the cell changed in that run's netlist.
+
+1. M16 made a weak device (0.42 µm / 20 µm, about 13 µA). The electrodes fell
+   by 0.32 V at slow_cold (2.26 V to 1.94 V) and by 0.48 V at fast_hot, against
+   2.25 V and 2.75 V before, and the residuals were unchanged (6.49 mV and
+   3.52 mV against 6.6 mV and 3.6 mV).
+2. M16 kept strong but driven from a delayed complement of EN (two 0.42 µm /
+   20 µm PMOS in series charging a 400 µm² PMOS gate, about 0.7 µs to turn
+   on). The falling pull was gone, but the decaying ladder current, about
+   4 µA, then pushed the undriven CM and the pair up by 0.28 V at slow_cold and
+   0.34 V at fast_hot before M16 took over.
+3. M16 kept weak with a second 0.42 µm / 20 µm device (M17) in series, about
+   6 µA in all. The pull and the decaying ladder current now nearly balance:
+   the electrodes moved by at most 0.11 V at slow_cold (2.24 V to 2.37 V from
+   2.26 V) and 0.11 V at fast_hot, with the residuals unchanged (6.49 mV and
+   3.51 mV).
+
+Attempt 3 is kept. It holds CM at AVSS in sleep against leakage of nanoamperes.
+What remains is set by the net current into the undriven CM over the gate's
+0.5 µs, so any power-down order in cm_buffer leaves some tenths of a volt of
+common-mode movement unless CM stays driven until the gates are open. That
+would mean delaying the power-down of the bias and the buffer behind EN, which
+is not made. The item stays in the pending list with its best figure, 0.11 V.
 
 10.3 Pair common mode at wake
 -----------------------------

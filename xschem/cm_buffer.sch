@@ -160,9 +160,16 @@ C {lab_pin.sym} 1380 1000 0 0 {name=l90 lab=ENB}
 C {lab_pin.sym} 1420 1030 0 1 {name=l91 lab=AVSS}
 C {lab_pin.sym} 1420 1000 0 1 {name=l92 lab=AVSS}
 T {bias gate to AVSS} 1460 985 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 1000 0 0 {name=M16 L=0.5 W=3 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 1000 0 0 {name=M16 L=20 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 970 0 1 {name=l93 lab=OUT}
 C {lab_pin.sym} 1780 1000 0 0 {name=l94 lab=ENB}
-C {lab_pin.sym} 1820 1030 0 1 {name=l95 lab=AVSS}
+C {lab_pin.sym} 1820 1030 0 1 {name=l95 lab=PD}
 C {lab_pin.sym} 1820 1000 0 1 {name=l96 lab=AVSS}
-T {CM line to AVSS} 1860 985 0 0 0.2 0.2 {}
+T {weak pull-down, about 6 uA with M17, so that CM} 1860 985 0 0 0.2 0.2 {}
+T {barely moves while the held gate opens} 1860 1005 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 1200 0 0 {name=M17 L=20 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 1170 0 1 {name=l97 lab=PD}
+C {lab_pin.sym} 1780 1200 0 0 {name=l98 lab=ENB}
+C {lab_pin.sym} 1820 1230 0 1 {name=l99 lab=AVSS}
+C {lab_pin.sym} 1820 1200 0 1 {name=l100 lab=AVSS}
+T {in series with M16} 1860 1185 0 0 0.2 0.2 {}
