@@ -64,11 +64,13 @@ def whole_circuit(pair_state=None):
             + (pair_state or source("benches/include/whole_circuit.inc")))
 
 
-def simulate(tag, body, where):
-    """Run one deck under the corner's models; where sets supply and temperature."""
+def simulate(tag, body, where, header=None):
+    """Run one deck under the corner's models; where sets supply and temperature.
+
+    header replaces the run's own model header, for mismatch samples."""
     path = folder() / f"{tag}.sp"
     deck = (f"* {tag}\n"
-            f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
+            f'.include "{header or os.environ["SIGNOFF_HEADER"]}"\n'
             f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
             f"{where}\n{body}")
     path.write_text(deck)
@@ -148,14 +150,14 @@ vmid mid 0 {{vdd/2}}
 .tran 20n {end}
 .control
 run
-wrdata {table} i(vme1) i(vme2)
+wrdata {table} i(vme1) i(vme2) v(e1) v(e2)
 .endc
 .end
 """
 
 
-def pulse_charge(tag, code, pair, where):
-    """Charge in nC of one pulse that lowers the pair toward zero, at a trim code."""
+def pulse(tag, code, pair, where):
+    """(time, electrode current, sunk pin voltage) of one pulse that lowers the pair toward zero."""
     table = folder() / f"{tag}.dat"
     table.unlink(missing_ok=True)
     bits = "\n".join(f"vtrim{bit} trim{bit}_s 0 " + ("{vdl}" if code >> bit & 1 else "0") for bit in range(4))
@@ -166,9 +168,23 @@ def pulse_charge(tag, code, pair, where):
         tg1="low_s" if above else "tgon_s", tg2="tgon_s" if above else "low_s",
         sk1="tgon_s" if above else "low_s", sk2="low_s" if above else "tgon_s")
     simulate(tag, body, where)
-    data = measure.read_table(table, ["e1", "e2"])
-    current = data["e1"] if above else data["e2"]
-    return measure.pulse_charge(data["time"], current, *WINDOW)
+    data = measure.read_table(table, ["i1", "i2", "v1", "v2"])
+    return (data["time"], data["i1"], data["v1"]) if above else (data["time"], data["i2"], data["v2"])
+
+
+def pulse_charge(tag, code, pair, where):
+    """Charge in nC of one pulse that lowers the pair toward zero, at a trim code."""
+    time, current, _ = pulse(tag, code, pair, where)
+    return measure.pulse_charge(time, current, *WINDOW)
+
+
+def pulse_pin(tag, code, pair, where):
+    """(charge in nC, mean voltage of the sunk electrode in V) of one pulse that lowers the pair."""
+    time, current, pin = pulse(tag, code, pair, where)
+
+    # pin averaged once the sink has settled, 1 us after the command
+    during = np.linspace(PULSE[0] + 1e-6, PULSE[1], 51)
+    return measure.pulse_charge(time, current, *WINDOW), float(np.mean(np.interp(during, time, pin)))
 
 
 def corner_code():
@@ -241,3 +257,19 @@ def request(table, columns, vdl, wake_after=0.0):
     if "timeout" in data and np.any((data["timeout"] > level) & (data["time"] > wake)):
         raise measure.MeasureError("TIMEOUT rose after WAKE")
     return measure.balance(data["time"], data["done"], data["e1"], data["e2"], wake, level)
+
+
+# ------------------------------------------------------------------------------
+# Mismatch samples
+# ------------------------------------------------------------------------------
+
+def sample_header(seed):
+    """A copy of the run's header with mismatch switched on and the given seed."""
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    text, switched = re.subn(r"^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", text, flags=re.M)
+    text, seeded = re.subn(r"^(\.options?\b.*\bseed=)\d+", rf"\g<1>{seed}", text, flags=re.M)
+    if switched != 1 or seeded != 1:
+        raise SystemExit(f"{os.environ['SIGNOFF_HEADER']}: no single MC_MM_SWITCH line or seed option to set")
+    path = folder() / f"header_seed{seed}.spice"
+    path.write_text(text)
+    return path

@@ -104,3 +104,34 @@ def test_supply_current_truncated_fails():
     time = np.linspace(0, 55e-6, 551)
     with pytest.raises(MeasureError):
         supply_order.supply_current({"time": time, "supply": np.full_like(time, -1e-6)}, 50e-6)
+
+
+# ------------------------------------------------------------------------------
+# Mismatch header
+# ------------------------------------------------------------------------------
+
+HEADER = """* typical
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.include models.spice
+.option seed=1 reltol=1e-4
+.temp 27
+"""
+
+
+def test_sample_header_switches_mismatch_and_seed(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text(HEADER)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    text = runs.sample_header(17).read_text()
+    assert ".param MC_MM_SWITCH=1\n" in text and "MC_MM_SWITCH=0" not in text
+    assert ".option seed=17 reltol=1e-4" in text
+    assert ".param MC_PR_SWITCH=0" in text
+
+
+def test_sample_header_without_switch_fails(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text(HEADER.replace(".param MC_MM_SWITCH=0\n", ""))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit):
+        runs.sample_header(3)
