@@ -560,3 +560,96 @@ latch, before its re-route, gave means of 39.87 mV and −39.91 mV with the same
 
 doc/crossings.rst records each block's shortest bench at the four crossings of
 the ranges. No block stopped working and no row was missed there.
+
+14 Model
+========
+
+14.1 Series resistance counted twice
+------------------------------------
+
+The first parameter file gave the model the pair's whole series resistance,
+2 kΩ, as r_series_ohm, while the model takes it per electrode (2 Rs + 2 R_TG).
+At typical the short phase's time constant then came out at 213 µs, leaving 11
+pulses and DONE at 514.8 µs, 37 % off the transistors' 374.8 µs. The bench
+now writes Rs = 1 kΩ, and the model gives 4 pulses and 374.8 µs at every
+corner, as the whole circuit does.
+
+14.2 Sink operating point with an expired one-shot
+--------------------------------------------------
+
+In an operating point the discharge one-shot's timer has long expired, so the
+first mismatch deck showed no sink current with SK1 high. The deck holds VS,
+which only the one-shot's comparator uses, above AVDD, so the switch stays
+closed and the mirror's output current at the pulse's pin voltage is read.
+
+14.3 Noise analysis without an AC input
+---------------------------------------
+
+The first .noise deck failed with "Too many iterations without convergence"
+and named no source, because its input source carried no AC value. The source
+now has `ac 1`, and the deck selects Sparse, since KLU breaks .noise. The bench
+fails if the output noise density is not positive anywhere in the band.
+
+14.4 Staircase threshold against the servo
+------------------------------------------
+
+The stepped threshold run flips between 40.0 mV and 40.5 mV at every corner
+(40.25 mV), while the DC servo puts the preamplifier's balance at the ladder
+drop, 39.97 mV at slow_cold. At the strobe edge, 4.9 µs after an 80 mV step,
+the preamplifier output is still moving by about 10 mV/µs, so the latch reads
+a slightly settled input. The 0.5 mV steps bound the result to ±0.25 mV. The
+model's threshold spread is the preamplifier's input offset alone (about
+0.67 mV), which leaves out the ladder, the ILAD mirror and the latch, against
+about 1.0 mV in the 50-sample window run, and its charge spread includes the
+bias and trim DAC without the per-part trim, so the yield errs on both sides.
+
+14.5 Budget of the model bench
+------------------------------
+
+On a quiet machine the bench took 5.3 CPU minutes at typical and 5.5 at
+slow_cold, and 5.9 to 6.8 at fast_hot while three other runs shared the
+machine. The whole-circuit balance takes about 180 s of it. A larger time
+step did not help (205 s with 200 ns against 181 s with 50 ns at slow_cold,
+the same DONE and a residual within 0.1 µV), so the threshold staircase was
+narrowed to 36 mV to 44 mV. The CPU table of the README gives the figure from
+the final CI run.
+
+15 Sequencer flow
+=================
+
+15.1 Derate
+-----------
+
+ORFS has no variable for a timing derate, and its platform hook would mean
+writing into the flow's installation. The 5 % derate is therefore set in the
+SDC, which every stage reads back from the one before, and the flow script
+reads the derate from the final stage's 6_final.sdc. Removing it in a separate
+session on the result moved the fast hold slack from 0.111 ns to 0.170 ns, so
+it is applied.
+
+15.2 Reset removal at the WAKE flop
+-----------------------------------
+
+With RST_N allowed to change right at the rising edge, removal at the
+rising-edge WAKE flop came out short, and the flow's hold repair added a delay
+cell on RST_N. The SDC takes the release within 2 µs after a rising edge. A
+release while WAKE is low is harmless, because every flop's input then equals
+its reset value.
+
+15.3 State encoding
+-------------------
+
+Yosys recoded the state as one-hot (seven flops). The state bit that resets to
+one became a rising-edge set flop with an inverted clock, because the library
+has no falling-edge set flop in use here. Its hold slack is the least of the
+design at the fast corner. The logic bench runs the RTL, not this netlist.
+
+16 Planted faults
+=================
+
+sink_mirror_count gives the sink's output mirror device ten copies against
+the two of its reference, a 1:5 sink. Applied to a copy and run by hand with
+`signoff sim signoff/perigee.toml late_pulse --corner slow_cold`, the trim
+reached its last code (15) and the pulse into a pair at +0.1 V carried
+1.570 nC against 2.82 nC to 3.18 nC, so late_pulse_pos failed as its fault
+entry expects.
