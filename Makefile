@@ -124,11 +124,14 @@ threshold200: all
 	    -j $(JOBS) --out build/signoff/threshold200 | tee build/threshold200.log
 	python3 tools/window_stats.py build/signoff/threshold200 | tee -a build/threshold200.log
 
-# Layout plot for the documents, from the built assembly.
+# Plots of the datasheet: the layout from the built assembly, the others from
+# a sign-off run of perigee (RUN) and the sweep's table.
 PYTHON_EXE ?= /opt/eda/bin/python
+RUN        ?= build/signoff/perigee
 
 plots: build/layout/window_comparator.gds
 	$(PYTHON_EXE) tools/plot_layout.py
+	python3 tools/plot_datasheet.py $(RUN) build/sweep.csv
 
 # AVDD leakage of each cell in power-down at fast_hot.
 leakage: all

@@ -14,11 +14,8 @@ COLUMNS = ["wake", "done", "e1", "e2", "timeout"]
 VECTORS = "v(wake) v(done) v(e1) v(e2) v(timeout)"
 
 
-def main(polarity):
-    pair = {"pos": 2.4, "neg": -2.4}[polarity]
-    vdd, temp, vdl = runs.corner()
-    code, _ = runs.corner_code()
-
+def run(pair, code, vdl, where):
+    """(DONE after WAKE in us, residual in mV) of one whole-circuit balance from the pair voltage."""
     table = runs.folder() / "balance.dat"
     table.unlink(missing_ok=True)
     body = (f".param pair={pair} short_cycles={SHORT_CYCLES} trim={code} twake={TWAKE} twake_end=1\n"
@@ -26,9 +23,15 @@ def main(polarity):
             + ".control\n"
             + runs.stop_after_done(vdl, TSTOP)
             + f"wrdata {table} {VECTORS}\n.endc\n.end\n")
-    runs.simulate("balance", body, runs.here())
+    runs.simulate("balance", body, where)
+    return runs.request(table, COLUMNS, vdl)
 
-    done_us, residual_mv = runs.request(table, COLUMNS, vdl)
+
+def main(polarity):
+    pair = {"pos": 2.4, "neg": -2.4}[polarity]
+    vdl = runs.corner()[2]
+    code, _ = runs.corner_code()
+    done_us, residual_mv = run(pair, code, vdl, runs.here())
     print(f"trim_code = {code}")
     print(f"done_us = {done_us:.3f}")
     print(f"residual_mv = {residual_mv:.3f}")

@@ -5,10 +5,10 @@
 
 import numpy as np
 
+import balance
 import runs
-from runs import measure
-from balance import COLUMNS, SHORT_CYCLES, TSTOP, TWAKE, VECTORS
 from model import perigee
+from runs import measure
 
 PAIR_V       = 2.4        # +120 nC on the 50 nF pair
 C_PAIR_F     = 50e-9
@@ -184,23 +184,6 @@ def mismatch(code, pin_v, where):
 
 
 # ------------------------------------------------------------------------------
-# Whole circuit
-# ------------------------------------------------------------------------------
-
-def transistor_balance(code, vdl, where):
-    """(DONE after WAKE in us, residual in mV) of a +120 nC balance, as balance.py runs it."""
-    table = runs.folder() / "balance.dat"
-    table.unlink(missing_ok=True)
-    body = (f".param pair={PAIR_V} short_cycles={SHORT_CYCLES} trim={code} twake={TWAKE} twake_end=1\n"
-            + runs.whole_circuit()
-            + ".control\n"
-            + runs.stop_after_done(vdl, TSTOP)
-            + f"wrdata {table} {VECTORS}\n.endc\n.end\n")
-    runs.simulate("balance", body, where)
-    return runs.request(table, COLUMNS, vdl)
-
-
-# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
@@ -218,7 +201,7 @@ def main():
     offsets, currents = mismatch(code, pin_v, where)
 
     # transistors
-    transistor_us, transistor_mv = transistor_balance(code, vdl, where)
+    transistor_us, transistor_mv = balance.run(PAIR_V, code, vdl, where)
 
     # model
     path = runs.folder() / "model_parameters.txt"
@@ -228,7 +211,7 @@ def main():
         sigma_offset_mv=np.std(offsets, ddof=1),
         sigma_q_pct=100 * np.std(currents, ddof=1) / np.mean(currents)))
     parameters = perigee.read_parameters(path)
-    outcome = perigee.balance(parameters, PAIR_V, SHORT_CYCLES, wake_us=TWAKE * 1e6)
+    outcome = perigee.balance(parameters, PAIR_V, balance.SHORT_CYCLES, wake_us=balance.TWAKE * 1e6)
     if outcome.timeout:
         raise SystemExit("model: TIMEOUT on the nominal part")
     error = abs(outcome.done_us - transistor_us) / transistor_us * 100

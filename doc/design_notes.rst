@@ -653,3 +653,11 @@ the two of its reference, a 1:5 sink. Applied to a copy and run by hand with
 reached its last code (15) and the pulse into a pair at +0.1 V carried
 1.570 nC against 2.82 nC to 3.18 nC, so late_pulse_pos failed as its fault
 entry expects.
+
+The same copy gave the model bench, run by hand once with
+`signoff sim signoff/perigee.toml model --corner slow_cold`, the model figures
+that the fault moves: q_high_nc 1.575 nC and q_low_nc 1.571 nC against
+3.069 nC and 3.062 nC, so the model balance took 7 pulses and 434.8 µs
+against 4 pulses and 374.8 µs. The whole circuit agreed (434.8 µs, error
+0.002 %), and the yield stayed at 100 %, because the smaller steps cannot jump
+the window.
