@@ -61,7 +61,7 @@ severity, the fix, and the file or run that covers it.
      - TIMEOUT counted from WAKE cut off valid SHORT_CYCLES settings.
      - medium
      - TIMEOUT counts 63 pulses.
-     - Logic bench cases at SHORT_CYCLES 0, 1 and 63. The model sweep of SHORT_CYCLES is pending.
+     - Logic bench cases at SHORT_CYCLES 0, 1 and 63; `make sweep` (model, SHORT_CYCLES 0 to 63 at three corners: 6 to 56 meet 600 µs everywhere, recorded in the datasheet).
    * - R9
      - The pair floated at an undefined common mode when compared, and a sink switch opening after its gate pulled it down.
      - medium
@@ -71,7 +71,7 @@ severity, the fix, and the file or run that covers it.
      - Late in the loop the sink had almost no headroom.
      - medium
      - Compliance at most 0.9 V, CM droop below 0.15 V on a 300 µA step, and the model's charge from a pulse into a pair at 0.1 V.
-     - benches/discharge_block.sp at E1 = 0.5 V; benches/cmbuf_step.sp; rows late_pulse_pos and late_pulse_neg (benches/late_pulse.py, slow_cold, 4.5 V, pair at ±0.1 V). The model's pulse at 0.1 V is pending with the model.
+     - benches/discharge_block.sp at E1 = 0.5 V; benches/cmbuf_step.sp; rows late_pulse_pos and late_pulse_neg (benches/late_pulse.py, slow_cold, 4.5 V, pair at ±0.1 V). The model bench takes its charge from a pulse into a pair at 0.1 V at every corner.
    * - R11
      - The window bench lacked the shorting gate and electrode, and nothing extracted the comparator.
      - medium
@@ -144,7 +144,7 @@ the landed design. The table below lists the seven findings in the same form.
      - The model bench and whole-circuit runs would push CI past 30 minutes, and fault runs were not counted.
      - high
      - Whole-circuit runs stop 10 µs after DONE (never before 625 µs without DONE), mismatch points of the model are operating points, and the CPU table counts fault runs.
-     - README, CPU table from the final CI run (tools/cpu_table.py).
+     - README, CPU table from the CI run of c091a23 (tools/cpu_table.py): the model bench 13.8 CPU minutes for three corners, 162.2 in all.
    * - R15
      - The drawn comparator's bench could not reach the bias cells, since an unlisted xschem netlist is a top level.
      - medium

@@ -1,0 +1,811 @@
+==============================================================================
+perigee-balance datasheet
+==============================================================================
+
+1 Description
+=============
+
+perigee-balance is a hard macro on SKY130 that returns the electrode pair of a
+spinal-cord-stimulation implant to within ±50 mV after each stimulation pulse.
+It uses the hybrid method of the hybrid-mode stimulator (A Stimulator with
+Hybrid Mode Fast Charge Balancing Method, Microelectronics vol. 50 no. 1, 2020,
+sections 2.1 to 2.3). Both electrodes are first shorted to a common-mode line
+(CM) for a pin-set number of clock cycles, which removes most of the charge.
+Pulses of 3 nC and 10 µs then remove the rest, each fired only after a window
+comparison has found the pair outside ±40 mV. A pulse steps the pair by 60 mV,
+less than the 70 mV of the narrowest window, so the loop cannot hunt. A pair
+holding 120 nC (2.4 V across the series pair) is balanced within 600 µs of
+wake at every corner.
+
+The analog blocks are built from g5v0d10v5 devices for a 4.5 V to 5.5 V
+supply, the sequencer from sky130_fd_sc_hd cells on a 1.8 V supply, over 0 °C
+to 70 °C. The window comparator is drawn in common centroid and every bench
+simulates its extraction.
+
+Features:
+
+- Hybrid balancing: SHORT_CYCLES periods of shorting to CM, then 3 nC pulses, each after a window comparison, and a TIMEOUT flag after 63 pulses.
+- Window comparator of two differential difference preamplifiers into StrongARM latches, thresholds from a resistor ladder that tracks the bias resistor.
+- Bidirectional 300 µA sink, a cascoded 1:10 mirror into an H-bridge, with a 4-bit trim and a one-shot that bounds any pulse to 15 µs.
+- CM buffer stable with the electrode load in every switch state.
+- Sleep current 16 nA, active current 125 µA.
+- Level shifters that power up low, and a guard that holds every switch open without DVDD.
+
+2 Block diagram
+===============
+
+The macro is built from the blocks below. The two shorting gates are the top
+switches and the two sink switches of discharge the bottom switches of an
+H-bridge, so both pulse directions draw the same mirror current.
+
+.. code-block:: text
+
+    VREF ─► bias_amp ─► bias_core ─┬─ ILAD ───► ladder ─ CM + 40 mV ─┐
+    TRIM[3:0] ─► (4-bit trim, IDIS)├─ ITAIL ──► preamp ×2 ◄──────────┤◄── E1, E2
+                                   ├─ ICM ────► cm_buffer ─► CM ─────┤
+                                   └─ IDIS ───► discharge (1:10, 300 µA, one-shot)
+    E1 ─┬─ short_switch ─┐                         latch ×2 ─► ABOVE, BELOW (1.8 V)
+    E2 ─┴─ short_switch ─┴─ CM                          │
+    CLK, WAKE, RST_N, SHORT_CYCLES ─► sequencer (1.8 V) ◄┘
+                 level_shifter ×10 ◄── EN, STROBE, TG1, TG2, SK1, SK2, TRIM
+                 dvdd_guard ─► holds every shifter low without DVDD
+
+The blocks are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Cell
+     - Function
+     - Drawn as
+   * - bias_amp, bias_core
+     - V-to-I on res_high_po (I0 = VREF / 120 kΩ = 10 µA), start-up, power-down, 4-bit trim of the sink current
+     - schematic
+   * - ladder
+     - res_high_po string from CM, 2 µA through 20 kΩ, taps at CM and CM + 40 mV
+     - layout, extracted
+   * - preamp ×2
+     - differential difference amplifier, two NMOS pairs with tails from one common-centroid mirror
+     - layout, extracted
+   * - latch ×2
+     - StrongARM latch with kickback neutralisation, SR latch, output on DVDD
+     - layout, extracted
+   * - discharge
+     - cascoded 1:10 NMOS sink, two bottom switches, one-shot of 11 µs to 15 µs
+     - schematic
+   * - short_switch ×2
+     - transmission gate to CM with its 5 V driver
+     - schematic
+   * - cm_buffer
+     - two-stage amplifier in unity gain on a switched AVDD/2 divider
+     - schematic
+   * - level_shifter ×10, dvdd_guard
+     - 1.8 V to 5 V shifters that power up low, DVDD-good detector
+     - schematic
+   * - sequencer
+     - SystemVerilog state machine, 1.8 V
+     - standard cells, placed and routed
+
+3 Pins
+======
+
+The macro has the pins below. Logic pins are 1.8 V and referred to DVSS, which
+is joined to AVSS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Pin
+     - Direction
+     - Function
+   * - AVDD, AVSS
+     - supply
+     - 4.5 V to 5.5 V analog supply
+   * - DVDD, DVSS
+     - supply
+     - 1.8 V ±10 % logic supply
+   * - E1, E2
+     - analog
+     - electrode pair, 0 V to AVDD
+   * - VREF
+     - analog in
+     - 1.2 V reference, high impedance
+   * - CLK
+     - in
+     - 100 kHz clock, 50 % duty
+   * - RST_N
+     - in
+     - asynchronous reset, low active
+   * - WAKE
+     - in
+     - balance request; rises only while DONE and TIMEOUT are low and stays high until one of them rises
+   * - SHORT_CYCLES[5:0]
+     - in
+     - length of the short phase in clock periods, 0 for pulses alone
+   * - TRIM[3:0]
+     - in
+     - sink current trim, static, set once per part at 5 V and 27 °C
+   * - DONE
+     - out
+     - the pair was found inside the window, held until WAKE falls
+   * - TIMEOUT
+     - out
+     - 63 pulses were fired without DONE, held until WAKE falls
+
+4 Operation and timing
+======================
+
+4.1 Balance sequence
+--------------------
+
+WAKE enables the analog supply currents at once (EN = WAKE and not DONE and not
+TIMEOUT). Comparisons are made at rising CLK edges and the sequencer acts at
+falling edges. One rising-edge flop synchronises WAKE, and the first comparison
+used is that of the second rising edge after WAKE, whatever its phase, so the
+bias and preamplifiers always have at least 10 µs to settle. The states follow
+the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 48 36
+
+   * - State
+     - Action
+     - Next
+   * - SLEEP
+     - every switch open, EN low, STROBE held low
+     - CHECK at the falling edge after WAKE is synchronised
+   * - CHECK
+     - reads the comparison of the second rising edge
+     - SHORT if outside; if inside, one cycle of SHORT and then COMPARE
+   * - SHORT
+     - both shorting gates on for SHORT_CYCLES periods
+     - COMPARE
+   * - COMPARE
+     - reads the comparison made half a period after the last switch change
+     - DONE if inside, else PULSE
+   * - PULSE
+     - SK1 and TG2 (pair above) or SK2 and TG1 (below) for one period; the top gate stays on through the next comparison
+     - COMPARE
+   * - DONE, TIMEOUT
+     - switches open, EN low, flag held
+     - SLEEP once WAKE is seen low
+
+DONE never rests on a comparison made before the pair has been connected to CM
+in the same wake, because a pair far from CM can lie outside the
+preamplifiers' input range and read as inside. Every comparison follows 5 µs of
+zero electrode current. A fall of WAKE in any state opens every switch at the
+next falling edge. The one-shot in discharge opens the sink 11 µs to 15 µs
+after it closes, even if the clock stops, and without DVDD every switch is
+held open and EN low.
+
+4.2 Timing
+----------
+
+The time from WAKE to DONE is
+
+    t(DONE) = 25 µs + 10 µs × SHORT_CYCLES + 20 µs × pulses,
+
+with 10 µs more when WAKE comes just after a rising edge. The short phase takes
+the pair voltage V0 down as V0 · exp(−t / τ) with τ = 50 nF × (2 Rs + 2 R_TG),
+and the number of pulses is the remainder divided by about 60 mV.
+
+4.3 Choice of SHORT_CYCLES
+--------------------------
+
+The model gives the time to DONE for every SHORT_CYCLES setting from the
+block figures of each corner (``make sweep``, which runs the model bench at
+typical, slow_cold and fast_hot and then tools/sweep.py, from +120 nC with
+WAKE 0.2 µs after a rising edge, run on commit c091a23). The figures
+below are from the model. Settings from 6 to 56 meet 600 µs at all three
+corners. Shorting alone brings the pair inside the window without a pulse
+from 46 to 48 cycles on (495 µs to 515 µs), and pulses alone
+(SHORT_CYCLES = 0) take 39 to 41 pulses and 815 µs to 855 µs, past 600 µs. The
+fastest settings lie near 19 to 22 cycles (355 µs to 365 µs), and the
+setting of 26 that the benches use gives 374.8 µs with 4 pulses at every
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 28 24 24
+
+   * - Corner
+     - Meets 600 µs
+     - Shorting alone
+     - Pulses alone
+     - Fastest
+   * - typical
+     - 5 to 56
+     - 47: 504.8 µs, 37.5 mV
+     - 814.8 µs, 39 pulses
+     - 22: 354.8 µs
+   * - slow_cold
+     - 5 to 56
+     - 48: 514.8 µs, 37.2 mV
+     - 814.8 µs, 39 pulses
+     - 19: 364.8 µs
+   * - fast_hot
+     - 6 to 56
+     - 46: 494.8 µs, 40.0 mV
+     - 854.8 µs, 41 pulses
+     - 19: 364.8 µs
+
+.. figure:: plots/sweep.png
+
+   Model balance time against SHORT_CYCLES at the three corners, from
+   ``make sweep`` and ``make plots``.
+
+The steps in the curve are whole pulses. Where a setting leaves the pair just
+inside the window, one more short cycle removes a pulse and saves 10 µs, so the
+time to DONE is not monotonic in SHORT_CYCLES.
+
+4.4 Trim
+--------
+
+The trim is set once per part at 5 V and 27 °C. One pulse at code 8 into a
+pair at 1.2 V gives the code nearest 3.015 nC (0.5 % high, so that the drift
+to 0 °C and 70 °C splits evenly), and its neighbours are checked. The 16 codes
+span −16.7 % to +16.7 % of the sink current in 2.2 % steps. The trim acts on
+the sink current alone and never moves the window.
+
+5 Electrical characteristics
+============================
+
+5.1 Conditions and sources
+--------------------------
+
+Every figure in this section is from one run of .ci/run on commit c091a23 in a
+fresh clone with an empty HOME (`make test`, which runs pytest, the block
+benches and `signoff run` on signoff/perigee.toml and
+signoff/window_comparator.toml), unless its note names another run. Both
+configurations ended SIGNOFF PASS. The corners are typical (tt, 5.0 V,
+27 °C), slow_cold (ss, 4.5 V, 0 °C, resistors and capacitors high) and
+fast_hot (ff, 5.5 V, 70 °C, resistors and capacitors low). Min, typ and max
+are over the three corners and, where a row names them, over the mismatch
+samples. The Netlist column says what was simulated. Extracted means that the
+comparator's leaves (ladder, preamp, latch) were simulated from their Magic
+extraction (capacitance only) while every other block stayed schematic with
+estimated wire loads and junction areas; signoff prints these rows as met on
+the schematic because the bench also holds schematic blocks. Model means a
+figure computed by model/perigee.py from the block runs of the same bench.
+
+5.2 Balance, window and pulse
+-----------------------------
+
+The table below gives the main function's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 8 8 14 7 12 9
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Netlist
+     - Note
+   * - Residual after +120 nC
+     - −1.5
+     - −1.5
+     - 6.5
+     - −50 to 50
+     - mV
+     - extracted
+     - [1]
+   * - Residual after −120 nC
+     - −6.5
+     - 1.5
+     - 1.5
+     - −50 to 50
+     - mV
+     - extracted
+     - [1]
+   * - DONE after WAKE, ±120 nC
+     - 374.8
+     - 374.8
+     - 374.8
+     - ≤ 600
+     - µs
+     - extracted
+     - [1]
+   * - Upper threshold, mean ± 3σ of 50 samples, 4.5 V
+     - 37.73
+     - 40.46
+     - 43.19
+     - 35 to 45
+     - mV
+     - extracted
+     - [2]
+   * - Lower threshold, mean ± 3σ of 50 samples, 4.5 V
+     - −43.31
+     - −40.56
+     - −37.80
+     - −45 to −35
+     - mV
+     - extracted
+     - [2]
+   * - Window width less pulse step, every sample (stretch)
+     - 17.2
+     - 20.6
+     - 24.6
+     - ≥ 5
+     - mV
+     - extracted
+     - [2]
+   * - Upper threshold of the drawn comparator alone, 4.5 V
+     - 39.88
+     - 39.88
+     - 39.96
+     - 35 to 45
+     - mV
+     - extracted
+     - [3]
+   * - Charge per pulse after trim, both directions, pair at ±1.2 V
+     - 2.918
+     - 3.069
+     - 3.081
+     - 2.82 to 3.18
+     - nC
+     - extracted
+     - [4]
+   * - Charge per pulse into a pair at ±0.1 V, slow_cold
+     -
+     - 3.061
+     -
+     - 2.82 to 3.18
+     - nC
+     - extracted
+     - [5]
+   * - Trim code at 5 V and 27 °C
+     - 1
+     - 8
+     - 14
+     - 0 to 15
+     -
+     - extracted
+     - [4]
+
+.. figure:: plots/balance.png
+
+   E1 − E2 at the pins of the +120 nC and −120 nC balances at the three
+   corners, with DONE dotted. The pulses show the drop across Rs and the
+   gates while 300 µA flows. From the balance_pos and balance_neg runs of the
+   CI run of c091a23 (``make plots``).
+
+.. figure:: plots/thresholds.png
+
+   Both thresholds over the 50 mismatch samples of the window bench at
+   typical and 4.5 V, comparator extracted, from the CI run of c091a23.
+
+.. figure:: plots/charge.png
+
+   Charge per pulse after trim at 4.5 V and 5.5 V, 0 °C and 70 °C, at each
+   process corner, from the pulse bench of the CI run of c091a23.
+
+5.3 Wake, supply current and stability
+--------------------------------------
+
+The table below gives the figures of wake, power and the feedback loops.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 8 8 14 7 12 9
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Netlist
+     - Note
+   * - First valid comparison after WAKE
+     - 2
+     - 2
+     - 2
+     - ≤ 2
+     - edge
+     - extracted
+     - [6]
+   * - Bias settled after WAKE
+     - 1.08
+     - 1.35
+     - 1.78
+     - ≤ 10
+     - µs
+     - extracted
+     - [6]
+   * - Preamplifiers settled after WAKE
+     - 5.22
+     - 5.61
+     - 5.61
+     - ≤ 10
+     - µs
+     - extracted
+     - [6]
+   * - AVDD current in power-down, 5.5 V, 70 °C, ff
+     -
+     -
+     - 16.6
+     - ≤ 200
+     - nA
+     - extracted
+     - [7]
+   * - AVDD current while balancing, 5 V, 27 °C, tt
+     -
+     - 125.1
+     -
+     - ≤ 300
+     - µA
+     - extracted
+     - [8]
+   * - CM buffer phase margin, three load cases
+     - 89.4
+     - 89.8
+     - 90.9
+     - ≥ 45
+     - °
+     - schematic
+     - [9]
+   * - CM buffer gain margin, three load cases
+     - 14.7
+     - 19.4
+     - 21.1
+     - ≥ 10
+     - dB
+     - schematic
+     - [9]
+   * - CM droop on a 300 µA step
+     - 83
+     - 89
+     - 98
+     -
+     - mV
+     - schematic
+     - [10]
+   * - V-to-I loop phase margin
+     - 79.6
+     - 80.9
+     - 82.0
+     - ≥ 45
+     - °
+     - schematic
+     - [11]
+   * - V-to-I loop gain margin
+     - 41.2
+     - 42.3
+     - 43.4
+     - ≥ 10
+     - dB
+     - schematic
+     - [11]
+   * - Bias settled after a 1 ms AVDD ramp
+     - 0
+     - 0
+     - 0
+     - ≤ 10
+     - µs
+     - schematic
+     - [12]
+   * - Shorting gate resistance, 0.5 V to 4 V
+     - 124
+     - 183
+     - 205
+     - about 600
+     - Ω
+     - schematic
+     - [13]
+   * - Sink one-shot
+     - 11.2
+     - 12.9
+     - 14.8
+     - 11 to 15
+     - µs
+     - schematic
+     - [13]
+   * - Latch decision on 1 mV
+     - 2.40
+     - 2.40
+     - 2.67
+     - < 1000
+     - ns
+     - extracted
+     - [13]
+
+.. figure:: plots/cm_loop.png
+
+   Return ratio of the CM buffer's loop by Tian's probe with the gates open,
+   both gates on, and one gate on at 300 µA, at the three corners. The decks
+   of the cmbuf_loop runs of the CI run of c091a23 were run again with the
+   ratios written out (``make plots``).
+
+5.4 Mode changes
+----------------
+
+The table below gives the design review's mode changes, each a whole-circuit
+run at slow_cold, where its case is worst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 16 16 10 14
+
+   * - Case
+     - Figure
+     - Limit
+     - Unit
+     - Note
+   * - Pair left at 3.8 V and 3.3 V: residual, DONE
+     - −9.0, 314.8
+     - ±50, ≤ 600
+     - mV, µs
+     - [14] far_pair
+   * - AVDD before DVDD: charge into the pair, AVDD current
+     - 0.000, 0.004
+     - ≤ 4.5, ≤ 1
+     - nC, µA
+     - [14] supply_order
+   * - DVDD lost in mid-pulse: charge, AVDD current
+     - 2.30, 0.014
+     - ≤ 4.5, ≤ 1
+     - nC, µA
+     - [14] supply_order
+   * - Clock stopped high and low in mid-pulse: charge
+     - 4.419, 4.419
+     - ≤ 4.5
+     - nC
+     - [14] stopped_clock
+   * - Second request 30 µs after DONE falls: DONE, residual
+     - 210.0, −7.8
+     - ≤ 600, ±50
+     - µs, mV
+     - [14] back_to_back
+
+5.5 Sequencer
+-------------
+
+The table below gives the logic bench and the OpenROAD flow of the sequencer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 16 18
+
+   * - Parameter
+     - Figure
+     - Limit
+     - Note
+   * - Logic bench: failures, unknowns after reset, checks
+     - 0, 0, 484
+     - 0, 0, ≥ 20
+     - [15] RTL in Icarus
+   * - Routing and antenna violations
+     - 0, 0
+     - 0, 0
+     - [16] routed
+   * - Setup slack, slow and fast library, 5 % derate
+     - 996.94, 998.82 ns
+     - ≥ 0
+     - [16] routed, extracted
+   * - Hold slack, slow and fast library, 5 % derate
+     - 0.778, 0.207 ns
+     - ≥ 0
+     - [16] routed, extracted
+   * - Derate read back from the final SDC
+     - 5 %
+     - ≥ 5 %
+     - [16]
+   * - Cells (245 with 46 taps), cell area, die
+     - 1,982 µm², 80 µm × 80 µm
+     -
+     - [16]
+
+5.6 Notes
+---------
+
+The notes name the bench of each row.
+
+1. benches/balance.py: each run finds its process corner's trim code from one untrimmed pulse at 5 V and 27 °C and its neighbours, then runs the whole macro with the sequencer in d_cosim at the corner's supply, the pair charged to ±2.4 V, SHORT_CYCLES = 26, WAKE 0.2 µs after a rising edge. The electrode model is 1 kΩ, 0.1 µF and 1 MΩ each, tissue returned to AVDD/2 through 10 MΩ. The residual is E1 − E2 5 µs after DONE, with no current flowing.
+2. benches/window.sp: 50 mismatch samples at typical and 4.5 V, each trimmed at 5 V without mismatch, both thresholds bisected to 0.08 mV with the low electrode's gate closed onto CM, one pulse step measured on the sample. Typ is the mean; σ is 0.91 mV (upper) and 0.92 mV (lower). A 200-sample run (``make threshold200``) is recorded in the design notes.
+3. benches/comparator.sp in signoff/window_comparator.toml: the drawn comparator alone at each corner at 4.5 V, fed by bias_amp and bias_core (schematic) through VREF and 10 kΩ. That configuration also passes DRC in Magic and KLayout, LVS and extraction of the three leaves.
+4. benches/pulse.py: the corner's code at 5 V and 27 °C, then a pulse in each direction into a pair at ±1.2 V at 4.5 V and 5.5 V and at 0 °C and 70 °C, 12 points. Typ is typical at 4.5 V, 0 °C.
+5. benches/late_pulse.py: a pulse into a pair at ±0.1 V at 4.5 V, slow_cold, where the sunk electrode has the least headroom.
+6. benches/wake.sp with benches/wake_post.py: WAKE 0.2 µs before a rising edge, pair at +60 mV, latches starting at inside; settled within 1 % (bias) and 5 % (preamplifier).
+7. benches/sleep.sp: after one short wake, averaged from 300 µs to 400 µs. ``make leakage`` gives each instance's share.
+8. benches/active.sp with benches/active_post.py: compare and pulse loop with a pair at 1 V, five cycles averaged, less the current into the electrodes.
+9. benches/cmbuf_loop.sp: Tian's probe between the buffer's output and its inverting input.
+10. benches/cmbuf_step.sp, in ``make blocks`` of the same CI run.
+11. benches/bias_loop.sp: Tian's probe in the follower gate net.
+12. benches/startup.sp: AVDD ramped over 1 ms with EN high; 0 means settled before the ramp ends.
+13. ``make blocks`` of the same CI run: benches/tg_ron.sp (typ is typical's largest), benches/discharge_block.sp, benches/latch_decide.sp. The shorting gate is kept below the 600 Ω of the plan on purpose, which shortens the short phase's time constant from about 160 µs to 113 µs.
+14. benches/far_pair.py, supply_order.py, stopped_clock.py and back_to_back.py, project rows of signoff/perigee.toml.
+15. benches/logic.sh: the self-checking bench benches/logic/tb_sequencer.sv with its reset test.
+16. flow/flow.py: the stock OpenROAD-flow-scripts flow on sky130hd with CORNERS = slow fast (ss_100C_1v60 and ff_n40C_1v95 Liberty), the derate in flow/constraint.sdc and HOLD_SLACK_MARGIN 0.05 ns. Violations are the detailed router's counts. Setup figures include recovery and hold figures removal. The large setup slack comes from the 100 kHz clock and a 4 µs output budget.
+
+6 Model
+=======
+
+6.1 Equations
+-------------
+
+model/perigee.py follows the pair from WAKE to DONE clock by clock, in the
+sequencer's own state order (section 4.1), with the quantities below. Every
+parameter comes from block runs that the model bench makes at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Quantity
+     - Equation
+     - Parameter from
+   * - pair
+     - one capacitor C = CH / 2 = 50 nF, leaking through 2 RF = 2 MΩ
+     - electrode model
+   * - short phase
+     - V(t) = V0 · exp(−t / τ), τ = C · (2 Rs + R_TG1 + R_TG2), the leak in parallel
+     - shorting gate at CM, at the corner
+   * - pulse
+     - ΔV = Q(V) / C toward zero, Q linear in \|V\| between a pulse into a pair at 0.1 V and at 1.2 V, held outside that range
+     - two pulse runs at the corner's supply, with the trim code found at 5 V and 27 °C
+   * - comparison
+     - inside when V_L + n < V < V_H + n, n Gaussian of σ_n, drawn for each comparator and comparison
+     - a stepped threshold run on the macro's own bias; σ_n from .noise of the preamplifier
+   * - mismatch
+     - V_H, V_L and Q drawn for each part from Gaussians
+     - 20 seeds, each an operating point: the preamplifier's input offset by a DC servo, and the sink's output current at the pulse's pin voltage
+   * - timing
+     - falling edges at k · 10 µs, DONE = t(WAKE) + 25 µs + 10 µs × SHORT_CYCLES + 20 µs × pulses, 10 µs more when WAKE follows a rising edge
+     - sequencer state table
+
+
+6.2 Parameters and agreement
+----------------------------
+
+The model bench (benches/model.py) printed the figures below in the CI run of
+c091a23. Each parameter comes from a run at the corner through the same
+netlists as the other benches (comparator leaves extracted). The model's
+balance time is computed for the whole-circuit case of note 1, +120 nC,
+SHORT_CYCLES = 26, WAKE 0.2 µs after a rising edge, and compared with the
+bench's own whole-circuit run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Trim code
+     - 8
+     - 14
+     - 1
+   * - R_TG at CM (Ω)
+     - 131.7
+     - 153.1
+     - 124.9
+   * - Charge per pulse, pair at 1.2 V and 0.1 V (nC)
+     - 3.034, 3.026
+     - 3.069, 3.062
+     - 2.931, 2.921
+   * - Thresholds, stepped run (mV)
+     - ±40.25
+     - ±40.25
+     - ±40.25
+   * - σ_n, .noise estimate (mV)
+     - 0.032
+     - 0.030
+     - 0.035
+   * - Preamplifier offset σ, 20 seeds (mV)
+     - 0.671
+     - 0.674
+     - 0.670
+   * - Sink current σ, 20 seeds (%)
+     - 0.97
+     - 1.05
+     - 0.86
+   * - Transistors: DONE (µs), residual (mV)
+     - 374.807, −1.46
+     - 374.807, 6.49
+     - 374.807, 3.51
+   * - Model: DONE (µs), residual (mV), pulses
+     - 374.800, −1.66, 4
+     - 374.800, 5.95, 4
+     - 374.800, 3.45, 4
+   * - Model against transistors (%)
+     - 0.002
+     - 0.002
+     - 0.002
+   * - Model yield, 100,000 parts (%)
+     - 100
+     - 100
+     - 100
+
+The model and the transistors agree to 0.002 % at every corner against the
+10 % of the specification, because both take the same number of pulses and
+the time to DONE is quantised to clock periods. The model yield row, a
+stretch goal of 99.9 % at 4.5 V, slow, 0 °C, reads 100 % (no failure among
+100,000 drawn parts, each balanced from +2.4 V and −2.4 V with its own
+thresholds and charge and fresh comparison noise). The largest pulse step,
+about 61 mV, lies 19 mV inside the 80 mV window, so no draw of these spreads
+can make the loop hunt.
+
+Some limits of the model stay with its figures. σ_n is an estimate, because
+ngspice has no periodic noise analysis and the latch is clocked: it is the
+upper preamplifier's output noise from 1 kHz to 100 MHz referred to its input
+through its gain at 1 kHz, with the latches in reset. The threshold spread is
+the preamplifier's input offset alone (0.67 mV), while the window bench gives
+about 0.9 mV with the ladder and latch included, and the charge spread holds
+the bias and trim DAC without the per-part trim. The stepped thresholds have
+0.5 mV steps, so each reads the midpoint of its step (±0.25 mV). The sink's
+1:10 ratio is drawn with mult=, so each of its devices carries one mismatch
+draw.
+
+6.3 Planted fault that moves the model
+--------------------------------------
+
+The planted circuit fault sink_mirror_count gives the sink's output device ten
+copies against the two of its reference, a 1:5 sink. In CI it is caught by the
+row late_pulse_pos (1.570 nC, trim at its last code). Run once by hand on a
+copy with the fault applied, the model bench at slow_cold gave charges of
+1.575 nC and 1.571 nC against 3.069 nC and 3.062 nC, so the model's balance
+took 7 pulses and 434.8 µs against 4 pulses and 374.8 µs, in agreement with
+the whole circuit (434.8 µs).
+
+7 Layout
+========
+
+7.1 Window comparator
+---------------------
+
+The window comparator is drawn in Magic Tcl (layout/), one script a leaf and
+one for the assembly. The assembly holds one ladder, two preamplifiers and two
+latches in 307.3 µm × 109.8 µm (33,749 µm²). The leaves measure 12,203 µm²
+(preamp), 877 µm² (latch) and 354 µm² (ladder). In each preamplifier the four
+input devices share one common-centroid array of 40 fingers in ABBA/BAAB rows
+with end dummies tied to their tail net, and the tail mirror units are
+interleaved with dummies. The ladder's four units lie between two dummies, and
+the latch is drawn as a mirror image about one axis. In the CI run of c091a23
+the three leaves passed DRC (Magic and KLayout), LVS (Netgen) and extraction,
+and the planted layout fault latch_output_short was caught by LVS.
+
+.. figure:: window_comparator_layout.png
+
+   The comparator assembly with one preamplifier's input array enlarged
+   (``make plots``, tools/plot_layout.py, from build/layout/window_comparator.gds).
+
+7.2 Sequencer
+-------------
+
+The sequencer is placed and routed by the stock OpenROAD-flow-scripts flow on
+sky130hd in an 80 µm × 80 µm die (section 5.5). The rest of the macro is not
+drawn, so its blocks are simulated as schematics with junction areas and
+estimated wire loads.
+
+8 Rows not met
+==============
+
+Every row of the specification and every project row was met in the CI run of
+c091a23, the stretch rows included, and every planted fault (wake_two_flops,
+cmbuf_input_swap, sink_mirror_count and latch_output_short) was caught. One of
+the project's own items stays open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Item
+     - Figure
+     - Source
+   * - Pair common mode at DONE
+     - the floating pair's common mode moves by up to 0.11 V while the held gate opens after EN has fallen; the differential is unchanged
+     - balance deck of the CI run of 903b9f0 with the cell changed, slow_cold and fast_hot, three attempts in the design notes
+   * - Shorting gate resistance
+     - 124 Ω to 205 Ω against about 600 Ω in the plan, kept on purpose (section 5.6, note 13)
+     - ``make blocks``, benches/tg_ron.sp
+
+The shorting gate is not a row of the specification, and its lower resistance
+only shortens the short phase.
