@@ -749,8 +749,8 @@ draw.
 
 The planted circuit fault sink_mirror_count gives the sink's output device ten
 copies against the two of its reference, a 1:5 sink. In CI it is caught by the
-row late_pulse_pos (1.570 nC, trim at its last code). Run once by hand on a
-copy with the fault applied, the model bench at slow_cold gave charges of
+row late_pulse_pos (1.570 nC, trim at its last code). Run once outside CI on
+a copy with the fault applied, the model bench at slow_cold gave charges of
 1.575 nC and 1.571 nC against 3.069 nC and 3.062 nC, so the model's balance
 took 7 pulses and 434.8 µs against 4 pulses and 374.8 µs, in agreement with
 the whole circuit (434.8 µs).

@@ -648,13 +648,13 @@ design at the fast corner. The logic bench runs the RTL, not this netlist.
 =================
 
 sink_mirror_count gives the sink's output mirror device ten copies against
-the two of its reference, a 1:5 sink. Applied to a copy and run by hand with
+the two of its reference, a 1:5 sink. Applied to a copy and run outside CI with
 `signoff sim signoff/perigee.toml late_pulse --corner slow_cold`, the trim
 reached its last code (15) and the pulse into a pair at +0.1 V carried
 1.570 nC against 2.82 nC to 3.18 nC, so late_pulse_pos failed as its fault
 entry expects.
 
-The same copy gave the model bench, run by hand once with
+The same copy gave the model bench, run once outside CI with
 `signoff sim signoff/perigee.toml model --corner slow_cold`, the model figures
 that the fault moves: q_high_nc 1.575 nC and q_low_nc 1.571 nC against
 3.069 nC and 3.062 nC, so the model balance took 7 pulses and 434.8 µs

@@ -22,7 +22,7 @@ TYPICAL = Parameters(c_pair_f=50e-9, r_leak_ohm=2e6, r_series_ohm=1e3, r_tg_ohm=
                      q_high_nc=3.0, q_low_nc=3.0, v_high_mv=40, v_low_mv=-40,
                      sigma_n_mv=0, sigma_offset_mv=0, sigma_q_pct=0)
 
-# A leak of 1e15 ohm keeps the hand sums exact.
+# A leak of 1e15 ohm keeps the worked sums exact.
 SEALED = dataclasses.replace(TYPICAL, r_leak_ohm=1e15)
 
 TAU_LEAK = 50e-9 * 2e6
@@ -69,10 +69,10 @@ def test_charge_held_below_the_low_run():
 
 
 # ------------------------------------------------------------------------------
-# Sequence by hand
+# Sequences worked through the state table
 # ------------------------------------------------------------------------------
 
-def test_pulses_alone_counted_by_hand():
+def test_pulses_alone_known_count():
     # CHECK decides at 50 us and COMPARE at 60 us, pulses start at 60, 80, 100
     # and 120 us, and the HOLD after the last reads inside at 135 us.
     outcome = perigee.balance(SEALED, 0.25, 0)
