@@ -273,6 +273,14 @@ def balance_parts(parameters, v0, short_cycles, parts, seed, wake_us=25.2):
                 rng, wake_us)
 
 
+def balanced(done_us, residual_mv, timeout, limit_us=600, window_mv=50):
+    """A balance that met its goal: DONE within limit_us, the residual inside window_mv, no TIMEOUT.
+
+    Takes one outcome's figures (done_us None at TIMEOUT) or arrays of parts."""
+    done = np.asarray(np.nan if done_us is None else done_us, float)
+    return ~np.asarray(timeout, bool) & (done <= limit_us) & (np.abs(residual_mv) <= window_mv)
+
+
 def yield_pct(parameters, parts=100_000, seed=1, short_cycles=26, wake_us=25.2, limit_us=600, window_mv=50):
     """Share of drawn parts that balance +2.4 V and -2.4 V alike.
 
@@ -283,7 +291,7 @@ def yield_pct(parameters, parts=100_000, seed=1, short_cycles=26, wake_us=25.2, 
     passed = np.ones(parts, bool)
     for v0 in (2.4, -2.4):
         result = _run(parameters, np.full(parts, v0), short_cycles, *drawn, rng, wake_us)
-        passed &= ~result.timeout & (result.done_us <= limit_us) & (np.abs(result.residual_mv) <= window_mv)
+        passed &= balanced(result.done_us, result.residual_mv, result.timeout, limit_us, window_mv)
     return 100.0 * np.count_nonzero(passed) / parts
 
 

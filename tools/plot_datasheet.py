@@ -26,6 +26,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import measure  # noqa: E402
+from window_stats import sample_values  # noqa: E402
 
 PLOTS = ROOT / "doc" / "plots"
 CORNERS = ["typical", "slow_cold", "fast_hot"]
@@ -78,14 +79,12 @@ def balance(run):
 # ------------------------------------------------------------------------------
 
 def thresholds(run):
-    logs = sorted((run / "spec" / "window").glob("*sample_*/run.log"))
-    if len(logs) < 2:
-        raise SystemExit(f"plot_datasheet: {len(logs)} window samples in {run}")
-    values = [measure.read_values(log.read_text(), ["high_mv", "low_mv"]) for log in logs]
+    values = sample_values(run, ["high_mv", "low_mv"])
+    count = len(values["high_mv"])
     figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
     for axis, name, colour, limits in ((axes[0], "low_mv", "tab:blue", (-45, -35)),
                                        (axes[1], "high_mv", "tab:red", (35, 45))):
-        samples = np.array([value[name] for value in values])
+        samples = values[name]
         mean, sigma = samples.mean(), samples.std(ddof=1)
         axis.hist(samples, bins=np.arange(limits[0] - 1, limits[1] + 1.25, 0.25), color=colour)
         for limit in limits:
@@ -95,7 +94,7 @@ def thresholds(run):
         axis.set_title(f"{'upper' if name == 'high_mv' else 'lower'}: mean {mean:.2f} mV, σ {sigma:.2f} mV", fontsize=9)
         axis.set_xlabel("threshold (mV)")
     axes[0].set_ylabel("samples")
-    figure.suptitle(f"Thresholds, {len(logs)} mismatch samples, typical, 4.5 V, extracted\n"
+    figure.suptitle(f"Thresholds, {count} mismatch samples, typical, 4.5 V, extracted\n"
                     "limits dashed, mean ± 3σ dotted", fontsize=9)
     save(figure, "thresholds.png")
 

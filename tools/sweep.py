@@ -44,8 +44,7 @@ def parameter_files(run):
 # ------------------------------------------------------------------------------
 
 def meets(outcome):
-    return (not outcome.timeout and outcome.done_us <= LIMIT_US
-            and abs(outcome.residual_mv) <= WINDOW_MV)
+    return bool(perigee.balanced(outcome.done_us, outcome.residual_mv, outcome.timeout, LIMIT_US, WINDOW_MV))
 
 
 def ranges(settings):

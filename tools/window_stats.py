@@ -14,12 +14,17 @@ from model import measure  # noqa: E402
 FIGURES = ["high_mv", "low_mv", "margin_mv"]
 
 
-def main(run):
+def sample_values(run, names):
+    """{name: array over the samples} from the per-sample logs of a window run."""
     logs = sorted((Path(run) / "spec" / "window").glob("*sample_*/run.log"))
     if len(logs) < 2:
         raise SystemExit(f"window_stats: {len(logs)} sample logs in {run}")
-    values = np.array([[measure.read_values(log.read_text(), FIGURES)[name] for name in FIGURES] for log in logs])
-    for name, samples in zip(FIGURES, values.T):
+    values = [measure.read_values(log.read_text(), names) for log in logs]
+    return {name: np.array([value[name] for value in values]) for name in names}
+
+
+def main(run):
+    for name, samples in sample_values(run, FIGURES).items():
         mean, sigma = samples.mean(), samples.std(ddof=1)
         print(f"{name}: {len(samples)} samples, mean {mean:.3f}, sigma {sigma:.3f}, "
               f"mean - 3 sigma {mean - 3 * sigma:.3f}, mean + 3 sigma {mean + 3 * sigma:.3f}, "
