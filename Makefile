@@ -27,10 +27,10 @@ build/xschem/%.spice: xschem/%.sch
 	    -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { cat build/xschem/$*.log; rm -f $@; exit 1; }
 
-# The drawn comparator's configuration lists its leaves only, so its bench takes
-# the bias cells from these netlists, which xschem writes as true subcircuits in
-# its LVS format (no junction areas).
-SUBCKTS := $(patsubst %,build/xschem_subckt/%.spice,bias_amp bias_core)
+# A configuration of drawn cells lists its own leaves only, so its benches take
+# every other cell from these netlists, which xschem writes as true subcircuits
+# in its LVS format (no junction areas).
+SUBCKTS := $(patsubst %,build/xschem_subckt/%.spice,$(CELLS))
 
 netlists: $(SUBCKTS)
 
