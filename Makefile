@@ -45,12 +45,15 @@ build/xschem_subckt/%.spice: xschem/%.sch
 # ------------------------------------------------------------------------------
 
 # Each leaf script draws one cell and writes its GDS; the assembly reads the
-# leaves' GDS and places one ladder, two preamplifiers and two latches.
+# comparator's leaves' GDS and places one ladder, two preamplifiers and two
+# latches.
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LEAVES   := ladder preamp latch
+LEAVES   := ladder preamp latch bias_amp bias_core discharge short_switch \
+            cm_buffer level_shifter dvdd_guard
 LAYOUTS  := $(patsubst %,build/layout/%.gds,$(LEAVES) window_comparator)
+MERGED   := $(patsubst %,build/merged/%.spice,$(LEAVES))
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(MERGED)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
@@ -58,7 +61,15 @@ build/layout/%.gds: layout/%.tcl
 	    || { cat build/layout/$*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; exit 1; }
 
-build/layout/window_comparator.gds: $(patsubst %,build/layout/%.gds,$(LEAVES))
+# The benches simulate each leaf from Magic's extraction with its parallel
+# fingers merged, which keeps a whole-circuit run near the schematic's size.
+build/merged/%.spice: build/layout/%.gds build/xschem_subckt/%.spice tools/extract_leaf.tcl tools/merge_fingers.py
+	@mkdir -p build/merged
+	CELL=$* OUT=build/merged magic -dnull -noconsole -rcfile $(MAGICRC) tools/extract_leaf.tcl \
+	    > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
+	python3 tools/merge_fingers.py build/merged/$*.magic.spice build/xschem_subckt/$*.spice $@
+
+build/layout/window_comparator.gds: $(patsubst %,build/layout/%.gds,ladder preamp latch)
 
 # ------------------------------------------------------------------------------
 # Sequencer

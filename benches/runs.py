@@ -4,6 +4,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -16,6 +17,8 @@ from model import measure  # noqa: E402
 
 TARGET_NC = 3.0 * 1.005   # aimed 0.5 % high at 27 C, so the drift to 0 C and 70 C splits evenly
 UNTRIMMED = 8             # first code above the centre of the trim range
+SEQUENCER = "build/rtl/sequencer_cosim.vvp"
+COSIM_FAILURE = "Unable to open input file"
 PULSE = (12e-6, 22e-6)    # command window of a single pulse
 WINDOW = (11e-6, 26e-6)   # charge integration window
 
@@ -50,7 +53,11 @@ def source(relative):
     from $SIGNOFF_NETLIST."""
     text = (ROOT / relative).read_text()
     lines = [line for line in text.splitlines() if not line.lower().startswith(".include")]
-    return "\n".join(lines).replace("$ROOT", str(ROOT)) + "\n"
+
+    # ngspice lowercases the d_cosim path, so the sequencer is copied into the
+    # run folder by simulate and named there in lower case.
+    text = "\n".join(lines).replace(f"$ROOT/{SEQUENCER}", Path(SEQUENCER).name)
+    return text.replace("$ROOT", str(ROOT)) + "\n"
 
 
 def whole_circuit(pair_state=None):
@@ -74,10 +81,26 @@ def simulate(tag, body, where, header=None):
             f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
             f"{where}\n{body}")
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder(), capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    if Path(SEQUENCER).name in deck:
+        sequencer = ROOT / SEQUENCER
+        if not sequencer.is_file():
+            raise SystemExit(f"{tag}: {sequencer} is missing, so d_cosim cannot load the sequencer (make rtl)")
+        shutil.copyfile(sequencer, folder() / sequencer.name)
+
+    # d_cosim reports a sequencer that it could not load and runs on without
+    # it, so the run is ended at that line.
+    lines = []
+    with subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder(), text=True,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT) as process:
+        for line in process.stdout:
+            lines.append(line)
+            if COSIM_FAILURE in line:
+                process.kill()
+                (folder() / f"{tag}.log").write_text("".join(lines))
+                raise SystemExit(f"{tag}: d_cosim did not load the sequencer: {line.strip()}")
+    log = "".join(lines)
     (folder() / f"{tag}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
+    if process.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
         raise SystemExit(f"{tag}: ngspice failed, see {folder() / (tag + '.log')}")
     wanted = float(where.split(".temp")[1])
     if f"TEMP = {wanted:.6f}" not in log:

@@ -402,6 +402,15 @@ track_label INN INN+ 5
 track_label CLK CLK  6
 track_label OUT OUT  7
 
+# The hold latch's nodes are probed by the wake bench, so their labels keep
+# the names through extraction.
+foreach {net name} {LQ LQ+ LQB LQB+} {
+    lassign [dict get $::spans "n $name"] x0 x1
+    set y [track_y n $name]
+    box values {*}[lmap v [list $x0 [expr {$y - 0.16}] $x1 [expr {$y + 0.16}]] {format %.3fum $v}]
+    label $net c m2
+}
+
 # ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
