@@ -1,0 +1,357 @@
+# ==============================================================================
+# level_shifter.tcl    1.8 V to 5 V level shifter with hold
+# ==============================================================================
+
+# ------------------------------------------------------------------------------
+# Drawing helpers (um)
+# ------------------------------------------------------------------------------
+
+proc rect {layer x0 y0 x1 y1} {
+    box values {*}[lmap v [list $x0 $y0 $x1 $y1] {format %.3fum $v}]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc tap {diff contact x0 y0 x1 y1} {
+    rect $diff $x0 $y0 $x1 $y1
+    rect $contact [expr {$x0 + 0.12}] [expr {$y0 + 0.12}] [expr {$x1 - 0.12}] [expr {$y1 - 0.12}]
+    rect li $x0 $y0 $x1 $y1
+    rect mcon [expr {$x0 + 0.12}] [expr {$y0 + 0.12}] [expr {$x1 - 0.12}] [expr {$y1 - 0.12}]
+    rect m1 $x0 $y0 $x1 $y1
+}
+
+proc via1 {x y} {
+    rect m1   [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m3   [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
+}
+
+proc via3 {x y} {
+    square m3 $x $y 0.46
+    square m4 $x $y 0.46
+    square via3 $x $y 0.32
+}
+
+# metal 1 to metal 3 on a supply strip
+proc stack {x y} {
+    square m2 $x $y 0.4
+    via1 $x $y
+    via2 $x $y
+}
+
+proc port_label {name layer x0 y0 x1 y1 index} {
+    box values {*}[lmap v [list $x0 $y0 $x1 $y1] {format %.3fum $v}]
+    label $name c $layer
+    port make $index
+}
+
+proc measure {types} {
+    select top cell
+    select clear
+    select area $types
+    set scale [cif scale out]
+    return [lmap v [select bbox] {expr {$v * $scale}}]
+}
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+# nmos gate contacts face up and pmos ones down, into the routing channel
+# between the rows. Gates keep local interconnect only and get a narrow
+# metal 1 stub, so the stubs of the strips beside them stay clear.
+set cells [dict create]
+set pins  {}
+
+proc diff_width {l nf} { expr {$nf * ($l + 0.29) + 0.29} }
+
+proc device_cell {kind w l nf} {
+    set name [string map {. p} "level_shifter_${kind}_w${w}_l${l}_nf${nf}"]
+    if {[dict exists $::cells $name]} { return $name }
+    load $name
+    if {$kind eq "nfet"} {
+        set contacts {topc 1 botc 0}
+        set diffc mvndiffc
+    } else {
+        set contacts {topc 0 botc 1}
+        set diffc mvpdiffc
+    }
+    set params [dict merge [sky130::sky130_fd_pr__${kind}_g5v0d10v5_defaults] \
+        [list w $w l $l nf $nf guard 0 viagate 0] $contacts]
+    sky130::sky130_fd_pr__${kind}_g5v0d10v5_draw $params
+    dict set ::cells $name [list [measure $diffc] [measure polycont]]
+    load level_shifter_draft
+    return $name
+}
+
+# device from a diffusion edge towards side, returning its far edge
+proc device {kind w l nf edge side base strips gate} {
+    set cell [device_cell $kind $w $l $nf]
+    lassign [dict get $::cells $cell] contacts pads
+    lassign $contacts cx0 cy0 cx1 cy1
+    set width [diff_width $l $nf]
+    set left  [expr {$side > 0 ? $edge : $edge - $width}]
+    set dx    [expr {$left + 0.06 - $cx0}]
+    if {$kind eq "nfet"} {
+        set dy [expr {$base - ($cy1 + 0.06)}]
+    } else {
+        set dy [expr {$base - ($cy0 - 0.06)}]
+    }
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [format %.3fum $dx] [format %.3fum $dy]
+
+    set row   [expr {$kind eq "nfet" ? "n" : "p"}]
+    set pitch [expr {$l + 0.29}]
+    set far   [expr {$kind eq "nfet" ? $cy0 - 0.06 + $dy : $cy1 + 0.06 + $dy}]
+    set pad_y [expr {([lindex $pads 1] + [lindex $pads 3]) / 2 + $dy}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$cx0 + 0.085 + $i * $pitch + $dx}]
+        lappend ::pins [list [lindex $strips $i] $x $base $far $row strip]
+    }
+    for {set i 0} {$i < $nf} {incr i} {
+        set x [expr {$cx0 + 0.085 + ($i + 0.5) * $pitch + $dx}]
+        lappend ::pins [list $gate $x $pad_y $pad_y $row gate]
+    }
+    return [expr {$edge + $side * $width}]
+}
+
+# half row from the axis outwards
+proc half_row {kind edge side base devices} {
+    foreach {name w l nf strips gate} $devices {
+        set edge [device $kind $w $l $nf $edge $side $base $strips $gate]
+        set edge [expr {$edge + $side * $::spacing}]
+    }
+    return $edge
+}
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+
+cellname rename (UNNAMED) level_shifter_draft
+load level_shifter_draft
+
+set spacing  0.6
+set n_base   0.0
+
+# Metal 2 tracks, counted from each row into the channel. Nets of both rows
+# cross the channel in metal 3 at the jumpers right of the rows.
+set n_tracks {IN INB X XB HOLD OUTB OUT}
+set p_tracks {XH INB X XB HOLD OUTB OUT IN}
+set pitch    0.5
+set n_track0 1.0
+set p_track0 [expr {$n_track0 + ([llength $n_tracks] + [llength $p_tracks] - 1) * $pitch}]
+set p_base   [expr {$p_track0 + 0.32 + 0.6}]
+
+proc track_y {row net} {
+    set index [lsearch -exact [set ::${row}_tracks] $net]
+    if {$row eq "n"} { return [expr {$::n_track0 + $index * $::pitch}] }
+    return [expr {$::p_track0 - $index * $::pitch}]
+}
+
+# nmos row: the pull-down pair mirrored about x = 0
+# columns: name, w, l, nf, strips from left to right, gate
+set n_left [half_row nfet -0.3 -1 $n_base {
+    XM3   4    0.5  1  {AVSS XB}    IN
+    XM2   0.5  0.5  1  {AVSS INB}   IN
+}]
+set n_right [half_row nfet 0.3 1 $n_base {
+    XM4   4    0.5  1  {X AVSS}     INB
+    XM8   2    0.5  1  {X AVSS}     HOLD
+    XM10  1    0.5  1  {OUTB AVSS}  X
+    XM12  2    0.5  1  {OUT AVSS}   OUTB
+}]
+
+# pmos row: the cross-coupled loads mirrored about x = 0, the input
+# inverter's pmos in its own DVDD well on the left
+set p_left [half_row pfet -0.3 -1 $p_base {
+    XM5   0.5  2    1  {AVDD XB}    X
+}]
+set p_right [half_row pfet 0.3 1 $p_base {
+    XM6   0.5  2    1  {X XH}       XB
+    XM7   1    0.5  1  {XH AVDD}    HOLD
+    XM9   2    0.5  1  {OUTB AVDD}  X
+    XM11  4    0.5  1  {OUT AVDD}   OUTB
+}]
+set well_gap 3.0
+set dvdd_right [expr {$p_left - $well_gap}]
+set p_end [half_row pfet $dvdd_right -1 $p_base {
+    XM1   1    0.5  1  {DVDD INB}   IN
+}]
+
+# ------------------------------------------------------------------------------
+# Wells, taps and guard ring
+# ------------------------------------------------------------------------------
+
+proc extreme {row index pick} {
+    set values {}
+    foreach pin $::pins {
+        if {[lindex $pin 4] eq $row} { lappend values [lindex $pin $index] }
+    }
+    return [tcl::mathfunc::$pick {*}$values]
+}
+
+set jumpers  {IN INB X XB HOLD OUTB OUT}
+set jump_x0  [expr {max($n_right, $p_right) + 0.3}]
+set jump_x1  [expr {$jump_x0 + 0.7 * [llength $jumpers]}]
+
+set n_bottom [extreme n 3 min]
+set p_top    [expr {[extreme p 3 max] + 0.6}]
+set p_pads   [expr {[extreme p 2 min] - 0.5}]
+set avdd_x0  [expr {$p_left + $spacing - 0.8}]
+set avdd_x1  [expr {$jump_x1 + 0.8}]
+set dvdd_x0  [expr {$p_end + $spacing - 0.8}]
+set dvdd_x1  [expr {$dvdd_right + 0.8}]
+set well_top [expr {$p_top + 0.41 + 0.5}]
+
+rect nwell $avdd_x0 $p_pads $avdd_x1 $well_top
+rect nwell $dvdd_x0 $p_pads $dvdd_x1 $well_top
+tap mvnsd mvnsc [expr {$avdd_x0 + 0.5}] $p_top [expr {$avdd_x1 - 0.5}] [expr {$p_top + 0.41}]
+tap mvnsd mvnsc [expr {$dvdd_x0 + 0.5}] $p_top [expr {$dvdd_x1 - 0.5}] [expr {$p_top + 0.41}]
+
+# MIMs above the pmos row, their plates reaching down to the channel
+set cap_y  [expr {$well_top + 3.5}]
+set ring_x0 [expr {min($n_left + $spacing, $dvdd_x0) - 0.8}]
+set ring_x1 [expr {$avdd_x1 + 0.8}]
+set ring_y0 [expr {$n_bottom - 0.13 - 0.6}]
+set ring_y1 [expr {$cap_y + 2.2 + 1.5}]
+set ring    0.41
+tap mvpsd mvpsc [expr {$ring_x0 - $ring}] [expr {$ring_y0 - $ring}] [expr {$ring_x1 + $ring}] $ring_y0
+tap mvpsd mvpsc [expr {$ring_x0 - $ring}] $ring_y1 [expr {$ring_x1 + $ring}] [expr {$ring_y1 + $ring}]
+tap mvpsd mvpsc [expr {$ring_x0 - $ring}] $ring_y0 $ring_x0 $ring_y1
+tap mvpsd mvpsc $ring_x1 $ring_y0 [expr {$ring_x1 + $ring}] $ring_y1
+
+# ------------------------------------------------------------------------------
+# Stubs, tracks and jumpers
+# ------------------------------------------------------------------------------
+
+set spans [dict create]
+
+proc stub {x y0 y1} {
+    rect m1 [expr {$x - 0.115}] [expr {min($y0, $y1)}] [expr {$x + 0.115}] [expr {max($y0, $y1)}]
+}
+
+foreach pin $pins {
+    lassign $pin net x near far row what
+    set up [expr {$row eq "n" ? 1 : -1}]
+    switch $net {
+        AVSS    { stub $x [expr {$far + 0.1}] $ring_y0; continue }
+        AVDD -
+        DVDD    { stub $x [expr {$far - 0.1}] [expr {$p_top + 0.2}]; continue }
+    }
+    set y [track_y $row $net]
+    if {$what eq "gate"} {
+        rect mcon [expr {$x - 0.085}] [expr {$near - 0.085}] [expr {$x + 0.085}] [expr {$near + 0.085}]
+        stub $x [expr {$near - $up * 0.145}] [expr {$y + $up * 0.16}]
+    } else {
+        stub $x [expr {$near - $up * 0.1}] [expr {$y + $up * 0.16}]
+    }
+    via1 $x $y
+    dict lappend spans "$row $net" $x
+}
+
+set x $jump_x0
+foreach net $jumpers {
+    set x [expr {$x + 0.35}]
+    set y0 [track_y n $net]
+    set y1 [track_y p $net]
+    rect m3 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
+    via2 $x $y0
+    via2 $x $y1
+    dict lappend spans "n $net" $x
+    dict lappend spans "p $net" $x
+    set x [expr {$x + 0.35}]
+}
+
+# ------------------------------------------------------------------------------
+# Capacitors
+# ------------------------------------------------------------------------------
+
+load level_shifter_cap
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge \
+    [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 4 l 4}]
+lassign [measure m3] plate_x0 plate_y0 plate_x1 plate_y1
+lassign [measure mimcap] mim_x0 - mim_x1 -
+load level_shifter_draft
+
+# Each plate drops a metal 3 tab to a channel track (or rises to the ring).
+# The top plate first steps down in metal 4, because any other metal 3 must
+# keep 1.2 um from the bottom plate and 1.34 um from the cap.
+proc mim {x top bottom} {
+    box values 0 0 0 0
+    getcell level_shifter_cap child 0 0 parent [format %.3fum $x] [format %.3fum $::cap_y]
+    set y0 [expr {$::cap_y + $::plate_y0}]
+    set y1 [expr {$::cap_y + $::plate_y1}]
+
+    set top_x [expr {$x + ($::mim_x0 + $::mim_x1) / 2}]
+    set pad_y [expr {$y0 - 1.5}]
+    rect m4 [expr {$top_x - 0.23}] $pad_y [expr {$top_x + 0.23}] [expr {$::cap_y - 1.0}]
+    via3 $top_x $pad_y
+    terminal $top $top_x $pad_y 0.2
+
+    set bottom_x [expr {$x + $::plate_x1 + 0.1}]
+    terminal $bottom $bottom_x [expr {$bottom eq "AVSS" ? $y1 - 0.5 : $y0 + 0.5}] 0.3
+}
+
+proc terminal {net x from half} {
+    switch $net {
+        AVSS { set y [expr {$::ring_y1 + $::ring / 2}]; stack $x $y }
+        AVDD { set y [expr {$::p_top + 0.205}]; stack $x $y }
+        default {
+            set y [track_y n $net]
+            via2 $x $y
+            dict lappend ::spans "n $net" $x
+        }
+    }
+    rect m3 [expr {$x - $half}] [expr {min($y, $from)}] [expr {$x + $half}] [expr {max($y, $from)}]
+}
+
+# XC1 from X to AVSS and XC2 from AVDD to XB, top plate first
+mim -6.0 X AVSS
+mim 2.0 AVDD XB
+
+dict for {key xs} $spans {
+    lassign $key row net
+    set y [track_y $row $net]
+    set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+    set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+    dict set spans $key [list $x0 $x1]
+    rect m2 $x0 [expr {$y - 0.16}] $x1 [expr {$y + 0.16}]
+}
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+
+proc track_label {net index} {
+    lassign [dict get $::spans "n $net"] x0 x1
+    set y [track_y n $net]
+    port_label $net m2 $x0 [expr {$y - 0.16}] $x1 [expr {$y + 0.16}] $index
+}
+
+set tap_y1 [expr {$p_top + 0.41}]
+port_label DVDD m1 [expr {$dvdd_x0 + 0.5}] $p_top [expr {$dvdd_x1 - 0.5}] $tap_y1 1
+port_label AVDD m1 [expr {$avdd_x0 + 0.5}] $p_top [expr {$avdd_x1 - 0.5}] $tap_y1 2
+port_label AVSS m1 [expr {$ring_x0 - $ring}] [expr {$ring_y0 - $ring}] [expr {$ring_x1 + $ring}] $ring_y0 3
+track_label IN   4
+track_label HOLD 5
+track_label OUT  6
+track_label OUTB 7
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+flatten level_shifter
+load level_shifter
+gds write build/layout/level_shifter.gds
+save build/layout/level_shifter.mag
+quit -noprompt
