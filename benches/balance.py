@@ -6,22 +6,30 @@
 import sys
 
 import runs
+from model import measure
 
 SHORT_CYCLES = 26
 TWAKE = 25.2e-6     # 0.2 us after a rising edge, the late case that costs a period
 TSTOP = 630e-6      # past the 625 us that a late DONE needs
+AFTER_DONE = 55e-6  # the 50 us after DONE in which the pair's common mode is watched
 COLUMNS = ["wake", "done", "e1", "e2", "timeout"]
 VECTORS = "v(wake) v(done) v(e1) v(e2) v(timeout)"
 
 
-def run(pair, code, vdl, where):
-    """(DONE after WAKE in us, residual in mV) of one whole-circuit balance from the pair voltage."""
-    table = runs.folder() / "balance.dat"
+def table_path():
+    return runs.folder() / "balance.dat"
+
+
+def run(pair, code, vdl, where, settle=10e-6):
+    """(DONE after WAKE in us, residual in mV) of one whole-circuit balance from the pair voltage.
+
+    The run ends settle after DONE."""
+    table = table_path()
     table.unlink(missing_ok=True)
     body = (f".param pair={pair} short_cycles={SHORT_CYCLES} trim={code} twake={TWAKE} twake_end=1\n"
             + runs.whole_circuit()
             + ".control\n"
-            + runs.stop_after_done(vdl, TSTOP)
+            + runs.stop_after_done(vdl, TSTOP, settle)
             + f"wrdata {table} {VECTORS}\n.endc\n.end\n")
     runs.simulate("balance", body, where)
     return runs.request(table, COLUMNS, vdl)
@@ -31,10 +39,14 @@ def main(polarity):
     pair = {"pos": 2.4, "neg": -2.4}[polarity]
     vdl = runs.corner()[2]
     code, _ = runs.corner_code()
-    done_us, residual_mv = run(pair, code, vdl, runs.here())
+    done_us, residual_mv = run(pair, code, vdl, runs.here(), AFTER_DONE)
+    data = measure.read_table(table_path(), COLUMNS)
+    wake = measure.edge_time(data["time"], data["wake"], vdl / 2, 0.0)
+    excursion = measure.common_mode_excursion(data["time"], data["done"], data["e1"], data["e2"], wake, vdl / 2)
     print(f"trim_code = {code}")
     print(f"done_us = {done_us:.3f}")
     print(f"residual_mv = {residual_mv:.3f}")
+    print(f"cm_excursion_mv = {excursion:.3f}")
 
 
 if __name__ == "__main__":

@@ -128,6 +128,19 @@ def balance(time, done, e1, e2, wake_time, level, settle=5e-6):
     return (done_at - wake_time) * 1e6, residual * 1e3
 
 
+def common_mode_excursion(time, done, e1, e2, wake_time, level, span=50e-6):
+    """Largest departure in mV of the pair's common mode (E1 + E2) / 2 from its value at DONE, over span after DONE."""
+    time = np.asarray(time, float)
+    done_at = edge_time(time, done, level, wake_time)
+    inside = _window(time, done_at, done_at + span)
+    common = (np.asarray(e1, float) + np.asarray(e2, float)) / 2
+    start = float(np.interp(done_at, time, common))
+    departure = np.abs(common[inside] - start)
+    if not np.all(np.isfinite(departure)):
+        raise MeasureError("the common mode is not finite")
+    return float(departure.max(initial=0.0)) * 1e3
+
+
 # ------------------------------------------------------------------------------
 # Threshold
 # ------------------------------------------------------------------------------

@@ -180,10 +180,21 @@ module sequencer (
     // Analog enable and comparator strobe
     // -------------------------------------------------------------------------
 
-    assign en = wake && rst_n && !done && !timeout;
+    // A gate opens slowly after its command falls, and the CM buffer must still
+    // drive CM while it does, so EN falls at the rising edge after the last
+    // switch has opened rather than with DONE, TIMEOUT or WAKE.
+    logic request, switches_held;
+
+    assign request = wake && rst_n && !done && !timeout;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) switches_held <= 1'b0;
+        else        switches_held <= tg1 || tg2 || sk1 || sk2;
+
+    assign en = request || (switches_held && rst_n);
 
     sky130_fd_sc_hd__dlclkp_1 strobe_gate (
-        .GATE (en),
+        .GATE (request),
         .CLK  (clk),
         .GCLK (strobe)
     );

@@ -189,3 +189,45 @@ def test_threshold_garbled_time_fails():
     time, stimulus, output, samples = staircase(30, 50, 40.2)
     with pytest.raises(MeasureError):
         measure.threshold(time[::-1], stimulus, output, samples, 0.9)
+
+
+# ------------------------------------------------------------------------------
+# Common mode after DONE
+# ------------------------------------------------------------------------------
+
+def pair_after_done(first_mv, second_mv, end=400e-6):
+    """A pair whose common mode moves by first_mv 10 us after DONE at 200 us, and by second_mv 30 us after it."""
+    time = np.linspace(0, end, 8001)
+    done = np.where(time >= 200e-6, 1.8, 0.0)
+    common = 2.5 + np.where((time > 210e-6) & (time < 215e-6), first_mv * 1e-3, 0.0) \
+                 + np.where((time > 230e-6) & (time < 235e-6), second_mv * 1e-3, 0.0)
+    return time, done, common + 0.02, common - 0.02
+
+
+def test_common_mode_excursion_known_answer():
+    time, done, e1, e2 = pair_after_done(-30, 20)
+    assert measure.common_mode_excursion(time, done, e1, e2, 25e-6, 0.9) == pytest.approx(30, abs=0.01)
+
+
+def test_common_mode_excursion_takes_the_larger_in_either_order():
+    time, done, e1, e2 = pair_after_done(12, -41)
+    assert measure.common_mode_excursion(time, done, e1, e2, 25e-6, 0.9) == pytest.approx(41, abs=0.01)
+    time, done, e1, e2 = pair_after_done(41, -12)
+    assert measure.common_mode_excursion(time, done, e1, e2, 25e-6, 0.9) == pytest.approx(41, abs=0.01)
+
+
+def test_common_mode_excursion_ignores_the_differential():
+    time, done, e1, e2 = pair_after_done(0, 0)
+    assert measure.common_mode_excursion(time, done, e1 + 0.3, e2 - 0.3, 25e-6, 0.9) == pytest.approx(0, abs=1e-9)
+
+
+def test_common_mode_excursion_fails_on_a_truncated_run():
+    time, done, e1, e2 = pair_after_done(-30, 20, end=240e-6)
+    with pytest.raises(MeasureError):
+        measure.common_mode_excursion(time, done, e1, e2, 25e-6, 0.9)
+
+
+def test_common_mode_excursion_fails_without_done():
+    time, done, e1, e2 = pair_after_done(-30, 20)
+    with pytest.raises(MeasureError):
+        measure.common_mode_excursion(time, np.zeros_like(done), e1, e2, 25e-6, 0.9)

@@ -293,23 +293,30 @@ module tb_sequencer;
         if (!near($realtime - sk2_rise, PERIOD)) width_misses = width_misses + 1;
     end
 
-    // EN is WAKE and not DONE and not TIMEOUT, held off in reset
-    always @(en, wake, rst_n, done, timeout) begin
+    // EN is WAKE and not DONE and not TIMEOUT, held off in reset, and held on
+    // until the rising edge after the last switch has opened
+    bit switch_at_rise = 1'b0;
+
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n) switch_at_rise <= 1'b0;
+        else        switch_at_rise <= tg1 || tg2 || sk1 || sk2;
+
+    always @(en, wake, rst_n, done, timeout, switch_at_rise) begin
         #1;
         if (reset_seen) begin
             en_samples = en_samples + 1;
-            if (en !== (wake && rst_n && !done && !timeout)) begin
+            if (en !== ((wake && rst_n && !done && !timeout) || (rst_n && switch_at_rise))) begin
                 en_misses = en_misses + 1;
-                $display("miss  %10.3f us  EN %b with WAKE %b, RST_N %b, DONE %b, TIMEOUT %b",
-                         $realtime / 1000.0, en, wake, rst_n, done, timeout);
+                $display("miss  %10.3f us  EN %b with WAKE %b, RST_N %b, DONE %b, TIMEOUT %b, switch %b",
+                         $realtime / 1000.0, en, wake, rst_n, done, timeout, switch_at_rise);
             end
         end
     end
 
-    // STROBE only with EN, never in sleep
+    // STROBE only with WAKE and neither flag, never in sleep
     always @(posedge strobe) if (reset_seen) begin
         strobe_samples = strobe_samples + 1;
-        if (!(clk === 1'b1 && en === 1'b1)) strobe_misses = strobe_misses + 1;
+        if (!(clk === 1'b1 && wake === 1'b1 && !done && !timeout)) strobe_misses = strobe_misses + 1;
         if (sleeping) sleep_strobes = sleep_strobes + 1;
     end
 
@@ -377,7 +384,12 @@ module tb_sequencer;
         counting = 1'b0;
         if (done === 1'b1 || timeout === 1'b1) begin
             check(!tg1 && !tg2 && !sk1 && !sk2, "every switch open at DONE or TIMEOUT");
-            check(en === 1'b0, "EN low at DONE or TIMEOUT");
+            if (switch_at_rise) begin
+                check(en === 1'b1, "EN still high at DONE or TIMEOUT after a closed gate, while it opens");
+                @(posedge clk);
+                #1;
+            end
+            check(en === 1'b0, "EN low by the rising edge after DONE or TIMEOUT, half a period after the switches opened");
             check(strobe_rises == clk_rises && t_first_strobe == t_first_rise,
                   "STROBE follows every rising edge of CLK from WAKE to the result");
         end else begin
@@ -673,6 +685,11 @@ module tb_sequencer;
             @(negedge clk);
             #1;
             check(!tg1 && !tg2 && !sk1 && !sk2, {name, ": every switch open at the next falling edge"});
+            @(posedge clk);
+            #1;
+            check(en === 1'b0, {name, ": EN low at the rising edge after the switches opened"});
+            @(negedge clk);
+            #1;
             quiet = 1;
             for (int edge_index = 0; edge_index < 4; edge_index++) begin
                 if (tg1 || tg2 || sk1 || sk2 || done || timeout || en || strobe) quiet = 0;
