@@ -7,7 +7,7 @@ CELLS    := bias_amp bias_core ladder preamp latch discharge short_switch \
             cm_buffer level_shifter dvdd_guard
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists rtl layout test logic flow blocks cpu crossings threshold200 leakage sweep plots clean
+.PHONY: all netlists rtl layout test logic flow blocks cpu crossings threshold200 stopped_clock10 leakage sweep plots clean
 
 JOBS ?= 4
 
@@ -134,6 +134,11 @@ threshold200: all
 	signoff sim signoff/perigee.toml window --corner typical --samples 200 \
 	    -j $(JOBS) --out build/signoff/threshold200 | tee build/threshold200.log
 	python3 tools/window_stats.py build/signoff/threshold200 | tee -a build/threshold200.log
+
+# A clock stopped in a pulse, over ten mismatch samples at slow_cold.
+stopped_clock10: all
+	signoff sim signoff/perigee.toml stopped_clock --corner slow_cold --samples 10 \
+	    -j $(JOBS) --out build/signoff/stopped_clock10 | tee build/stopped_clock10.log
 
 # Plots of the datasheet: the layout from the built assembly, the others from
 # a sign-off run of perigee (RUN) and the sweep's table.

@@ -451,14 +451,51 @@ common-mode movement unless CM stays driven until the gates are open. That
 would mean delaying the power-down of the bias and the buffer behind EN, which
 is not made. The item stays in the pending list with its best figure, 0.11 V.
 
+4. EN held by the sequencer until the rising edge after the last switch has
+   opened (rtl/sequencer.sv), so CM is driven while the held gate opens, with
+   DONE and the timing equation unchanged; STROBE keeps its old gate. The
+   balance benches now run 55 µs past DONE and print the largest move of
+   (E1 + E2) / 2 from its value at DONE over the following 50 µs, as the rows
+   cm_excursion_pos and cm_excursion_neg at slow_cold and fast_hot. With every
+   leaf extracted (``signoff sim signoff/perigee.toml balance_pos balance_neg
+   --corner slow_cold,fast_hot``), the move across the gate's opening fell from
+   0.11 V to 9 mV (2.255 V to 2.246 V at slow_cold, +120 nC). When EN falls
+   5 µs later, the preamplifier input pairs leave inversion and return their
+   channel charge to the floating pins (section 10.3), which lifts the pair by
+   0.33 V at slow_cold (2.249 V to 2.583 V) and 0.29 V at fast_hot, both
+   polarities alike. The residuals were unchanged (4.0 mV and −4.0 mV at
+   slow_cold).
+
+The fourth attempt is kept, and both rows stay in the pending list with the
+figures above. Holding the pair still through power-down needs the comparator's
+tails switched off while the held gate is closed and CM driven, and only then
+the gate opened and the CM buffer powered down. That needs an enable for the
+tails apart from EN in bias_core, which is drawn, and it is not made.
+
 10.3 Pair common mode at wake
 -----------------------------
 
-With every switch open, the floating pair's common mode swings by up to ±1.3 V
-for about 4 µs after WAKE, from about 2 µA coupled out of the macro as it
-starts, and it is still 0.3 V below its start at CHECK. The cause has not been
-traced. The comparison at CHECK is made with the pair inside the preamplifier's
-input range at every corner run, and DONE never rests on it.
+With every switch open, the floating pair's common mode swings after WAKE
+while its differential voltage stays put. The wake bench at typical, with
+every analog leaf extracted and a 0 V meter placed in a copy of its deck
+between each pin and each instance, gave the trace. At WAKE the CM line rises
+from 0 V to AVDD/2 and couples through the open shorting gates, which lifts
+the pair from 2.50 V to 2.74 V within 0.5 µs. The four 600 µm² input devices
+of the two preamplifiers then enter inversion as their tails start, and their
+channel charge is drawn through the gates from the pins: 0.40 pC from E1 and
+0.14 pC from E2 in the first 10 µs, against less than 0.05 pC into the sink
+and the gates. The pins' common mode sees only about 0.5 pF to ground and
+returns to AVDD/2 through the 10 MΩ tissue path, so that charge takes the
+pair down to 1.57 V about 1 µs after WAKE, and it recovers to 2.26 V by CHECK.
+E1 − E2 moved by less than 0.05 mV through it (59.99 mV to 59.97 mV).
+
+The swing is the inversion charge of the input devices, which the
+specification's threshold budget sizes (R5), against a node that the macro
+does not drive. It does not move the differential voltage, CHECK reads the
+pair within the preamplifiers' input range at every corner run, and DONE never
+rests on CHECK, so no change was made at wake and the figure before and after
+is the same. The same charge returns to the pins when EN falls, which is what
+the rows cm_excursion_pos and cm_excursion_neg now see (section 10.2).
 
 11 Leakage
 ==========
@@ -661,3 +698,157 @@ that the fault moves: q_high_nc 1.575 nC and q_low_nc 1.571 nC against
 against 4 pulses and 374.8 µs. The whole circuit agreed (434.8 µs, error
 0.002 %), and the yield stayed at 100 %, because the smaller steps cannot jump
 the window.
+
+17 Drawn analog core
+====================
+
+Every analog leaf is drawn in Magic by a script in layout/, and the benches of
+signoff/perigee.toml simulate all ten leaves from their extraction. The table
+below gives each leaf's size from ``signoff run`` of its configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Width × height (µm)
+     - Area (µm²)
+     - Configuration
+   * - bias_amp
+     - 109.34 × 44.08
+     - 4,820
+     - bias
+   * - bias_core
+     - 375.57 × 120.41
+     - 45,222
+     - bias
+   * - discharge
+     - DISCHARGE_SIZE
+     - DISCHARGE_AREA
+     - discharge
+   * - level_shifter
+     - 25.73 × 27.58
+     - 710
+     - discharge
+   * - dvdd_guard
+     - 49.85 × 44.08
+     - 2,197
+     - discharge
+   * - short_switch
+     - 29.75 × 44.72
+     - 1,330
+     - cm_path
+   * - cm_buffer
+     - 219.55 × 53.42
+     - 11,728
+     - cm_path
+   * - preamp, latch, ladder
+     - section 9
+     - 12,203, 877, 354
+     - window_comparator
+
+bias_core's 214 mirror fingers of L = 10 µm lie in one array of nine rows of
+two-finger units, each output placed symmetrically about the array's centre,
+ITAIL1 and ITAIL2 interleaved at the centre, and a dummy unit at each row end.
+IOS (L = 13.33 µm) and T0 (L = 20 µm) keep their lengths in a row of their own.
+R0's six units stand side by side with a dummy at each end. bias_amp is about
+half empty, because the tail sets its width and the 25 µm MIM its height.
+cm_buffer's width is set by its 211.2 µm divider units.
+
+17.1 Finger width taken as total width
+--------------------------------------
+
+The first bias_amp extracted XM1 with W = 72 µm against 12 µm, because the
+kit's Magic procedure takes w per finger. Each script now gives the finger
+width with nf.
+
+17.2 Mirror drains on the output nets
+-------------------------------------
+
+The first bias_core extracted 43 PMOS against 27, with floating nets: the array
+drains were named ITAIL1 and ITAIL2, the outputs, instead of the mirror nets
+CITAIL1 and CITAIL2 between mirror and cascode. Renaming them closed LVS.
+
+17.3 MIM spacing in the level shifter and the gate driver
+---------------------------------------------------------
+
+The level shifter failed capm.11 (other metal 3 within 1.34 µm of a MIM),
+capm.2b and met3.3d, and short_switch had a top-plate via pad 0.75 µm from its
+capacitor. The top-plate connections now drop in metal 4 to a landing 1.5 µm
+to 1.7 µm clear of the plate, and the bottom-plate tabs run 0.5 µm into the
+plate's extension.
+
+17.4 Metal spacing in short_switch and cm_buffer
+------------------------------------------------
+
+A gate-bar via pad in short_switch stood 0.115 µm from a strip end, two via
+pads of the EN jumper on neighbouring metal 2 tracks stood 0.12 µm apart, and
+cm_buffer's X4 via stood under the Miller capacitor. The pad was turned along
+the bar, the PMOS tracks were reordered so that no net's two tracks are
+neighbours, and the via was moved to the bottom plate's margin.
+
+17.5 cm_buffer input pair binned by one finger
+----------------------------------------------
+
+ngspice picks the model bin by the width of one finger, so the drawn input
+pair (two 1 µm fingers) did not match the schematic's single 2 µm finger. M4
+and M5 are now W = 2 µm, nf = 2 in the schematic. The pulse-case unity-gain
+frequency moved from 1.391 MHz to 1.334 MHz and the phase margin from 90.6° to
+90.5° (cmbuf_loop, typical, schematic).
+
+17.6 Trapezoidal ringing in the drawn bias's wake bench
+-------------------------------------------------------
+
+bias_wake first gave 49.99 µs at fast_hot, because IDIS alternated by ±1.1 %
+from one time step to the next, following the step size at 20 ns and 10 ns.
+The deck runs with Gear integration, which gave 1.95 µs.
+
+17.7 Loop bench of the drawn CM path
+------------------------------------
+
+The discharge one-shot expires at the operating point, so the real sink drew no
+current in the AC analysis of cm_path_loop. The bench holds the timer node at
+0.6 V through a 1 MH inductor, as the electrode model carries its DC current,
+and searches the 16 trim codes for the sink current within 1 % of 300 µA,
+since the fixed code gave 272 µA to 345 µA over the corners.
+
+17.8 Hold-latch nodes lost their names
+--------------------------------------
+
+The wake bench probes the hold latch's LQ and LQB, which the merged extraction
+named after their positions. layout/latch.tcl now labels both tracks, so the
+extraction keeps the names.
+
+18 Finger-merged extraction
+===========================
+
+Magic extracts one device per finger: bias_core gives 511 devices against 49
+in its schematic, discharge 258 against 46 and cm_buffer 52 against 28. The
+build (``make layout``) extracts each drawn leaf with Magic
+(tools/extract_leaf.tcl, capacitance only, every coupling kept) and merges the
+parallel fingers of each transistor whose model, gate, bulk, length and finger
+width agree and whose drain and source are the same two nets
+(tools/merge_fingers.py). The merged device carries the summed width, areas
+and perimeters with nf set to the finger count, so the kit bins it by one
+finger's width and scales its mismatch by the total area. Shorted dummies
+merge among themselves and stay in, with their capacitance. The port order is
+taken from the schematic. signoff takes the result as each cell's extracted
+netlist in every configuration, where it must match the schematic and keep at
+least half of Magic's capacitance.
+
+A +120 nC balance at typical on it (``signoff sim signoff/perigee.toml
+balance_pos --corner typical``, trim search included) took 2.9 minutes of one
+core, against 5.1 CPU minutes a corner in the CI run of c091a23 on a loaded
+machine, and gave DONE at 374.807 µs with a residual of −3.7 mV.
+
+19 Project path with capitals
+=============================
+
+ngspice lowercases the d_cosim path given in sim_args, so a clone under a folder
+with capitals ran every command bench without its sequencer: d_cosim printed
+"Unable to open input file" without an error, and the logic outputs stayed at
+zero until a measurement failed. signoff already copies the sequencer into the
+run folder of a plain deck. benches/runs.py now does the same for the command
+benches, naming it there in lower case, and ends ngspice at the line that
+reports an unopened file, with that reason. The cosim smoke bench runs through
+the same runner, and tests/test_cosim_path.py runs it from a clone under a path
+with capitals.

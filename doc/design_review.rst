@@ -155,3 +155,67 @@ the landed design. The table below lists the seven findings in the same form.
      - medium
      - Each such dummy is tied wholly to the tail net it abuts; any other dummy also stands in the schematic.
      - LVS of preamp in the window_comparator configuration.
+
+3 Review of the drawn core and the hard macro
+=============================================
+
+The landed corners, layout, model and flow were read as at a design review,
+and a reviewer read the plans for the drawn analog core and the hard macro
+against the netlists, the configurations and the flow's results. The table
+below lists the eleven findings. R19 to R21 concern the hard macro, which is
+not built yet and stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F5
+     - EN powered the CM buffer down at the edge at which the held top gate starts to open, so the floating pair's common mode moved by up to 0.11 V.
+     - medium
+     - EN falls at the rising edge after the last switch has opened, DONE keeps its edge. The move at DONE fell to 9 mV, but the preamplifiers' power-down 5 µs later still lifts the pair by up to 0.33 V, so the rows stay pending.
+     - Logic bench order checks (EN high at DONE after a closed gate, low at the next rising edge, and the same after a withdrawn WAKE); rows cm_excursion_pos and cm_excursion_neg (benches/balance.py, slow_cold and fast_hot), pending with four attempts (design notes, section 10.2).
+   * - F6
+     - A pulse whose clock stops carried 4.419 nC against 4.5 nC at slow_cold, with no mismatch run.
+     - medium
+     - F6_FIX
+     - F6_COVER
+   * - F7
+     - The floating pair's common mode swung by up to 1.3 V after WAKE, cause unknown.
+     - medium
+     - Traced to the CM line rising through the open gates (+0.24 V) and the inversion charge of the preamplifiers' input devices (0.40 pC from E1), against the pins' 0.5 pF and 10 MΩ return. The differential voltage moves by under 0.05 mV and DONE never rests on CHECK, so nothing was changed.
+     - Metered copy of the wake deck at typical with every leaf extracted (design notes, section 10.3).
+   * - F8
+     - A clone under a folder with capitals ran every command bench without its sequencer, since ngspice lowercases the d_cosim path.
+     - high
+     - The command benches copy the sequencer into their run folder and name it there in lower case, and a run whose d_cosim reports an unopened file is ended at that line with the reason.
+     - tests/test_cosim_path.py: the cosim smoke bench (now a command bench) from a clone under a path with capitals, and a deck whose sequencer cannot load ending before its transient.
+   * - R17
+     - Per-finger extraction would more than double every whole-circuit run.
+     - high
+     - The build extracts each drawn leaf with Magic and merges parallel fingers of equal nets, length and finger width into one device with the summed width and nf (tools/merge_fingers.py), given to signoff as the cell's extracted netlist.
+     - One balance run on it took 2.9 CPU minutes at typical (design notes, section 18); README's CPU table from the CI run.
+   * - R18
+     - Both circuit faults patched schematics that no simulation reads once their cells are drawn.
+     - high
+     - Both are planted again as slips in the layout scripts, rebuilt by make layout.
+     - Fault entries sink_mirror_count (late_pulse_pos) and cmbuf_input_swap (cmbuf_pm_idle) in signoff/perigee.toml.
+   * - R19
+     - The macro cannot pass LVS with both an AVSS and a DVSS pin.
+     - high
+     - One ground pin, AVSS, with the gate netlist's supplies tied to DVDD and AVSS.
+     - Not built yet (hard macro, pending).
+   * - R20
+     - No row would see top-level coupling into the comparator.
+     - medium
+     - Shielded preamplifier output pairs and threshold rows on the whole extraction.
+     - Not built yet (hard macro, pending).
+   * - R21
+     - The sequencer's GDS and gate netlist do not exist at build time, and its pins move.
+     - medium
+     - make flow into build/flow with pin constraints.
+     - Not built yet (hard macro, pending).
