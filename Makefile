@@ -114,7 +114,7 @@ blocks: all
 	signoff sim signoff/perigee.toml $(BLOCK_BENCHES) --out build/signoff/blocks
 	signoff sim signoff/perigee.toml cosim_smoke --corner typical --out build/signoff/cosim
 
-CPU_RUNS = build/signoff/perigee build/signoff/window_comparator build/signoff/blocks build/signoff/cosim
+CPU_RUNS = $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) build/signoff/blocks build/signoff/cosim
 
 # ------------------------------------------------------------------------------
 # Runs outside CI
@@ -163,10 +163,16 @@ sweep: all
 cpu:
 	python3 tools/cpu_table.py $(CPU_RUNS)
 
+# perigee's whole-circuit runs set the wall time, so the block benches and the
+# drawn configurations run beside it; its report is printed once it ends.
 test: all
 	python3 -m pytest -q tests
-	$(MAKE) blocks
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/logs
+	status=0; \
+	signoff run signoff/perigee.toml > build/logs/perigee.log 2>&1 & perigee=$$!; \
+	$(MAKE) blocks || status=1; \
+	for config in $(filter-out signoff/perigee.toml,$(CONFIGS)); do signoff run $$config || status=1; done; \
+	wait $$perigee || status=1; cat build/logs/perigee.log; \
 	$(MAKE) -s cpu; exit $$status
 
 clean:
