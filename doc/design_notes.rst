@@ -406,11 +406,42 @@ to keep its one run within 5 CPU minutes.
 10.1 Stopped-clock margin
 -------------------------
 
-The charge of a stopped pulse, 4.42 nC, lies 1.8 % under the 4.5 nC bound. The
-timer charges from a copy of the trimmed sink current, so the charge is set by
-the timer capacitor and the 1.2 V trip voltage and not by the trim. Timer
-capacitor mismatch or a higher MIM corner would move it toward the bound. No
-mismatch run of this case exists yet.
+The charge of a stopped pulse, 4.42 nC, lay 1.8 % under the 4.5 nC bound. The
+timer charges its MIM from a copy of the trimmed sink current and trips at
+VS = 1.2 V, so the trim removes the resistor corner but not the MIM's ±11.5 %.
+The timer's PMOS output mirror had no cascode, so its current followed AVDD and
+the one-shot shortened by 4.9 % from 4.5 V to 5.5 V (11.71 µs against 11.16 µs
+at fast_hot). Slow_cold over fast_hot thus came to 1.32, against 1.26 for the
+MIM alone, which left no room between the 11 µs floor of a normal pulse and a
+5 % margin. Shrinking the MIM alone would have taken fast_hot at 5.5 V to about
+10.7 µs (calculated, not run). The attempts, each with the one-shot from
+discharge_block and the charge from ``signoff sim signoff/perigee.toml
+stopped_clock``, were these.
+
+1. Cascodes M41 and M42 on the timer mirror (L = 1 µm), C1 still 53.5 µm
+   square, schematic: 15.75 µs at slow_cold, 12.48 µs and 12.82 µs at fast_hot
+   and 4.5 V and 5.5 V. The supply dependence is gone, and the one-shot is
+   longer by the cascode's added headroom.
+2. C1 50.5 µm square, schematic: 14.05 µs at slow_cold, 11.13 µs and 11.43 µs
+   at fast_hot, and 4.204 nC at slow_cold (6.6 % margin). The same cell drawn
+   and extracted per finger gave 15.12 µs in the whole circuit and 4.636 nC,
+   and both stopped_clock rows failed, because the extracted timer node carries
+   about 10 % more capacitance. Of that, 220 fF is Magic counting metal 4 over
+   the MIM's top plate on a bare 50.5 µm MIM, which is an extraction artefact
+   of about 4.3 % on any MIM-timed node.
+3. C1 48.3 µm square, sized on the merged extraction: 14.23 µs (block) and
+   13.90 µs (whole circuit) at slow_cold, 11.42 µs at fast_hot and 4.5 V (whole
+   circuit), 11.57 µs at 5.5 V (block), and 4.260 nC at slow_cold (5.3 %
+   margin).
+
+Attempt 3 is kept, and R1 now has the kit's 1.41 µm width at the same number
+of squares. Since C1 is sized on the extraction, the schematic alone gives a
+one-shot of about 10.1 µs at fast_hot and 4.5 V (estimated, not run), and
+every bench simulates the extraction. ``make stopped_clock10`` ran the case
+over ten fixed mismatch seeds at slow_cold on the merged extraction, each
+sample trimmed in its own run: 3.900 nC to 4.385 nC (σ 0.14 nC), the sink cut
+12.76 µs to 14.86 µs after it closed, trim codes 13 and 14. Every sample stays
+under 4.5 nC, the worst with 2.6 % margin.
 
 10.2 CM pulled to AVSS at DONE
 ------------------------------
@@ -684,20 +715,28 @@ design at the fast corner. The logic bench runs the RTL, not this netlist.
 16 Planted faults
 =================
 
-sink_mirror_count gives the sink's output mirror device ten copies against
-the two of its reference, a 1:5 sink. Applied to a copy and run outside CI with
-`signoff sim signoff/perigee.toml late_pulse --corner slow_cold`, the trim
-reached its last code (15) and the pulse into a pair at +0.1 V carried
-1.570 nC against 2.82 nC to 3.18 nC, so late_pulse_pos failed as its fault
-entry expects.
+The two circuit faults are planted as slips in the layout scripts, since a
+patch of a drawn cell's schematic reaches no simulation. Each fault entry
+rebuilds the layouts (``make layout``) and with them the merged extraction.
 
-The same copy gave the model bench, run once outside CI with
-`signoff sim signoff/perigee.toml model --corner slow_cold`, the model figures
-that the fault moves: q_high_nc 1.575 nC and q_low_nc 1.571 nC against
-3.069 nC and 3.062 nC, so the model balance took 7 pulses and 434.8 µs
-against 4 pulses and 374.8 µs. The whole circuit agreed (434.8 µs, error
-0.002 %), and the yield stayed at 100 %, because the smaller steps cannot jump
-the window.
+sink_mirror_count mistypes the drain net of the right-hand ten of the twenty
+output units of the sink mirror in layout/discharge.tcl, so they float off the
+output strap and the drawn sink becomes 1:5 with every port kept. Applied to a
+copy and run outside CI with a configuration that gave discharge its layout
+key (per-finger extraction, C1 50.5 µm), late_pulse at slow_cold reached the
+last trim code (15) and carried 1.5685 nC against 2.82 nC to 3.18 nC, so
+late_pulse_pos fails as its entry expects. The model bench of the same copy at
+slow_cold moved the model's charge figures from 3.0652 nC to 1.5739 nC
+(q_high_nc) and from 3.0582 nC to 1.5690 nC (q_low_nc). This run was not
+repeated on the merged extraction with the final C1, which does not enter a
+10 µs pulse.
+
+cmbuf_input_swap exchanges INP and INN in the input pair's gate list of
+layout/cm_buffer.tcl, which makes the CM loop positive. On a patched copy with
+cm_buffer's layout key, the loop latched with CM at 20.5 mV while the bias
+was alive, the loop gain stayed below one at every frequency, and pm_idle was
+not measured, so cmbuf_pm_idle fails as its entry expects, as it did when the
+fault patched the schematic.
 
 17 Drawn analog core
 ====================
@@ -722,8 +761,8 @@ below gives each leaf's size from ``signoff run`` of its configuration.
      - 45,222
      - bias
    * - discharge
-     - DISCHARGE_SIZE
-     - DISCHARGE_AREA
+     - 236.79 × 157.50
+     - 37,294
      - discharge
    * - level_shifter
      - 25.73 × 27.58
@@ -753,6 +792,13 @@ IOS (L = 13.33 µm) and T0 (L = 20 µm) keep their lengths in a row of their own
 R0's six units stand side by side with a dummy at each end. bias_amp is about
 half empty, because the tail sets its width and the 25 µm MIM its height.
 cm_buffer's width is set by its 211.2 µm divider units.
+
+discharge's sink is one row of 22 four-finger units with the two reference
+units at its centre and an all-AVSS dummy finger at each end, its cascodes a
+second row in the same order (three diffusions, since reference and output
+sources differ, the end dummies tied wholly to NE). The bottom switches stand
+at the row ends toward E1 and E2, each in a p+ guard ring, and the MIMs and R1
+lie in a row of their own.
 
 17.1 Finger width taken as total width
 --------------------------------------
@@ -811,7 +857,13 @@ current in the AC analysis of cm_path_loop. The bench holds the timer node at
 and searches the 16 trim codes for the sink current within 1 % of 300 µA,
 since the fixed code gave 272 µA to 345 µA over the corners.
 
-17.8 Hold-latch nodes lost their names
+17.8 MIM spacing in the sink
+----------------------------
+
+The first discharge failed capm.2b and capm.11, metal 3 of other nets beside
+the MIM. The top-plate via now lies 2 µm below the plate.
+
+17.9 Hold-latch nodes lost their names
 --------------------------------------
 
 The wake bench probes the hold latch's LQ and LQB, which the merged extraction

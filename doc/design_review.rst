@@ -182,8 +182,8 @@ not built yet and stands in the pending list.
    * - F6
      - A pulse whose clock stops carried 4.419 nC against 4.5 nC at slow_cold, with no mismatch run.
      - medium
-     - F6_FIX
-     - F6_COVER
+     - The timer mirror is cascoded, which removes its 4.9 % supply dependence, and the timer MIM is sized on the extraction: 4.260 nC at slow_cold (5.3 % margin), one-shot 11.42 µs at fast_hot and 4.5 V.
+     - Rows stopped_clock_high and stopped_clock_low; make stopped_clock10 (ten seeds at slow_cold, 3.900 nC to 4.385 nC, design notes, section 10.1).
    * - F7
      - The floating pair's common mode swung by up to 1.3 V after WAKE, cause unknown.
      - medium

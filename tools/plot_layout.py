@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# plot_layout.py    writes doc/window_comparator_layout.png from build/layout/window_comparator.gds
+# plot_layout.py    plots of the drawn comparator and the other analog leaves
 # ==============================================================================
 
 import sys
@@ -23,6 +23,12 @@ DETAIL_INSTANCE = "xpre_high"
 DETAIL_CELL = "preamp_pair_row"
 DETAIL_MARGIN_UM = 2.0
 DETAIL_SCALE = 2.5
+
+# the other analog leaves, laid out in rows no wider than ROW_UM
+LEAVES = ["bias_core", "discharge", "cm_buffer", "bias_amp", "dvdd_guard", "short_switch", "level_shifter"]
+LEAVES_PNG = ROOT / "doc/plots/analog_leaves.png"
+ROW_UM = 650.0
+GAP_UM = 20.0
 
 # GDS layer, datatype, name, colour, dither pattern (KLayout's numbering),
 # frame width in pixels; later entries are drawn over earlier ones
@@ -108,16 +114,73 @@ def layer_style(layer, datatype, name, colour, dither, width):
     return style
 
 
-def main():
-    if not GDS.exists():
-        sys.exit(f"plot_layout: {GDS.relative_to(ROOT)} is missing, run make {GDS.relative_to(ROOT)}")
-
+def new_view():
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.set_config("text-color", "#000000")
+    return view
 
+
+def show_layers(view):
+    view.clear_layers()
+    for entry in LAYERS:
+        view.insert_layer(view.end_layers(), layer_style(*entry))
+    view.insert_layer(view.end_layers(), layer_style(*NOTE_LAYER, "notes", 0x000000, 1, 1))
+    view.max_hier()
+
+
+def save(view, frame, png):
+    height_px = round(WIDTH_PX * frame.height() / frame.width())
+    view.save_image_with_options(str(png), WIDTH_PX, height_px, 1, 2, 0, frame, False)
+    print(f"wrote {png.relative_to(ROOT)}, {WIDTH_PX} x {height_px} px, {png.stat().st_size / 1024:.0f} kB")
+
+
+def leaves():
+    """Each drawn leaf copied into one layout, in rows, with its name and size."""
+    view = new_view()
+    cellview = view.cellview(view.create_layout(False))
+    layout = cellview.layout()
+    top = layout.create_cell("analog_leaves")
+    cellview.cell = top
+
+    x, y, row_height = 0.0, 0.0, 0.0
+    for index, name in enumerate(LEAVES):
+        gds = ROOT / f"build/layout/{name}.gds"
+        if not gds.exists():
+            sys.exit(f"plot_layout: {gds.relative_to(ROOT)} is missing, run make layout")
+        source = db.Layout()
+        source.read(str(gds))
+        layout.dbu = source.dbu
+        child = layout.create_cell(name)
+        child.copy_tree(source.cell(name))
+
+        # port and net labels would print across the plot
+        for cell in [child] + [layout.cell(index) for index in child.called_cells()]:
+            for layer in layout.layer_indexes():
+                cell.shapes(layer).clear(db.Shapes.STexts)
+        box = child.dbbox()
+        if x > 0 and x + box.width() > ROW_UM:
+            x, y, row_height = 0.0, y - row_height - GAP_UM - 2 * LABEL_UM, 0.0
+        shift = db.DVector(x - box.left, y - box.top)
+        top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(shift)))
+        placed = box.moved(shift)
+        # narrow leaves take their names above and below in turn
+        note(layout, top, placed, name, box.width() > 100 or index % 2 == 0)
+        x += box.width() + GAP_UM
+        row_height = max(row_height, box.height())
+
+    show_layers(view)
+    size = top.dbbox()
+    save(view, size.enlarged(MARGIN_UM, 2 * LABEL_UM), LEAVES_PNG)
+
+
+def main():
+    if not GDS.exists():
+        sys.exit(f"plot_layout: {GDS.relative_to(ROOT)} is missing, run make {GDS.relative_to(ROOT)}")
+
+    view = new_view()
     cellview = view.cellview(view.load_layout(str(GDS), False))
     layout = cellview.layout()
     top = layout.cell(TOP)
@@ -127,21 +190,13 @@ def main():
     instances = label_instances(layout, top, size)
     detail = add_detail(layout, top, size, instances[DETAIL_INSTANCE])
 
-    view.clear_layers()
-    for entry in LAYERS:
-        view.insert_layer(view.end_layers(), layer_style(*entry))
-    view.insert_layer(view.end_layers(), layer_style(*NOTE_LAYER, "notes", 0x000000, 1, 1))
-    view.max_hier()
-
+    show_layers(view)
     frame = db.DBox(size.left - MARGIN_UM, detail.bottom - LABEL_UM,
                     size.right + MARGIN_UM, size.top + LABEL_UM)
-    height_px = round(WIDTH_PX * frame.height() / frame.width())
-    view.save_image_with_options(str(PNG), WIDTH_PX, height_px, 1, 2, 0, frame, False)
-
     print(f"{TOP}: {size.width():.3f} um x {size.height():.3f} um, "
           f"{size.width() * size.height():.1f} um2")
-    print(f"wrote {PNG.relative_to(ROOT)}, {WIDTH_PX} x {height_px} px, "
-          f"{PNG.stat().st_size / 1024:.0f} kB")
+    save(view, frame, PNG)
+    leaves()
 
 
 if __name__ == "__main__":
