@@ -61,7 +61,7 @@ The blocks are listed in the following table.
      - Drawn as
    * - bias_amp, bias_core
      - V-to-I on res_high_po (I0 = VREF / 120 kΩ = 10 µA), start-up, power-down, 4-bit trim of the sink current
-     - schematic
+     - layout, extracted
    * - ladder
      - res_high_po string from CM, 2 µA through 20 kΩ, taps at CM and CM + 40 mV
      - layout, extracted
@@ -72,17 +72,17 @@ The blocks are listed in the following table.
      - StrongARM latch with kickback neutralisation, SR latch, output on DVDD
      - layout, extracted
    * - discharge
-     - cascoded 1:10 NMOS sink, two bottom switches, one-shot of 11 µs to 15 µs
-     - schematic
+     - cascoded 1:10 NMOS sink, two bottom switches, one-shot of 11.4 µs to 13.9 µs
+     - layout, extracted
    * - short_switch ×2
      - transmission gate to CM with its 5 V driver
-     - schematic
+     - layout, extracted
    * - cm_buffer
      - two-stage amplifier in unity gain on a switched AVDD/2 divider
-     - schematic
+     - layout, extracted
    * - level_shifter ×10, dvdd_guard
      - 1.8 V to 5 V shifters that power up low, DVDD-good detector
-     - schematic
+     - layout, extracted
    * - sequencer
      - SystemVerilog state machine, 1.8 V
      - standard cells, placed and routed
@@ -777,21 +777,74 @@ and the planted layout fault latch_output_short was caught by LVS.
    The comparator assembly with one preamplifier's input array enlarged
    (``make plots``, tools/plot_layout.py, from build/layout/window_comparator.gds).
 
-7.2 Sequencer
+7.2 Other analog leaves
+-----------------------
+
+Every other analog leaf is drawn in Magic Tcl as well, one script a leaf, with
+the kit's device procedures and its own wires, taps and guard rings. The table
+below gives each leaf's size from the drawn configurations (bias, discharge
+and cm_path), which judge DRC in Magic and KLayout, LVS and extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 14 46
+
+   * - Leaf
+     - Width × height (µm)
+     - Area (µm²)
+     - Matching
+   * - bias_core
+     - 375.57 × 120.41
+     - 45,222
+     - mirror as one array of unit fingers, ITAIL1 and ITAIL2 interleaved at its centre, dummies at every row end; R0's units side by side between dummies
+   * - discharge
+     - 236.79 × 157.50
+     - 37,294
+     - 1:10 sink as one row of units, the reference units at its centre, cascodes in a second row of the same order; bottom switches in guard rings
+   * - cm_buffer
+     - 219.55 × 53.42
+     - 11,728
+     - input pair interleaved with end dummies, divider units side by side between dummies
+   * - bias_amp
+     - 109.34 × 44.08
+     - 4,820
+     - input pair interleaved, mirror pair side by side
+   * - dvdd_guard
+     - 49.85 × 44.08
+     - 2,197
+     - none
+   * - short_switch
+     - 29.75 × 44.72
+     - 1,330
+     - NMOS and PMOS each in its own guard ring
+   * - level_shifter
+     - 25.73 × 27.58
+     - 710
+     - cross-coupled pair mirrored about one axis
+
+Every bench simulates each leaf from Magic's extraction (capacitance only)
+with its parallel fingers merged into one device of the summed width, which
+keeps a whole-circuit run at about the schematic's size and the mismatch of
+the summed area. The nets between the leaves keep the estimated loads of the
+hand-written parents until the top level is drawn.
+
+.. figure:: plots/analog_leaves.png
+
+   The drawn analog leaves other than the comparator's (``make plots``,
+   tools/plot_layout.py, from build/layout).
+
+7.3 Sequencer
 -------------
 
 The sequencer is placed and routed by the stock OpenROAD-flow-scripts flow on
-sky130hd in an 80 µm × 80 µm die (section 5.5). The rest of the macro is not
-drawn, so its blocks are simulated as schematics with junction areas and
-estimated wire loads.
+sky130hd in an 80 µm × 80 µm die (section 5.5). It is not yet placed beside the
+analog leaves in one layout.
 
 8 Rows not met
 ==============
 
-Every row of the specification and every project row was met in the CI run of
-c091a23, the stretch rows included, and every planted fault (wake_two_flops,
-cmbuf_input_swap, sink_mirror_count and latch_output_short) was caught. One of
-the project's own items stays open in signoff/pending.
+Every row of the specification is met with every analog leaf extracted (section
+5.1 names the run). The items below stay in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -800,9 +853,12 @@ the project's own items stays open in signoff/pending.
    * - Item
      - Figure
      - Source
-   * - Pair common mode at DONE
-     - the floating pair's common mode moves by up to 0.11 V while the held gate opens after EN has fallen; the differential is unchanged
-     - balance deck of the CI run of 903b9f0 with the cell changed, slow_cold and fast_hot, three attempts in the design notes
+   * - Hard macro
+     - not built: the analog top and the sequencer are not yet in one layout with a LEF and a black box, so the locked rows of the macro configuration are not run
+     - signoff/pending
+   * - Pair common mode after DONE (cm_excursion_pos, cm_excursion_neg)
+     - 0.29 V to 0.34 V against 50 mV, from the preamplifiers' power-down 5 µs after DONE; the move while the held gate opens is 9 mV; the differential voltage is unchanged
+     - benches/balance.py at slow_cold and fast_hot, four attempts in the design notes (section 10.2)
    * - Shorting gate resistance
      - 124 Ω to 205 Ω against about 600 Ω in the plan, kept on purpose (section 5.6, note 13)
      - ``make blocks``, benches/tg_ron.sp

@@ -1,6 +1,6 @@
 # perigee-balance
 
-perigee-balance is a hard macro for the charge balancing of a spinal-cord-stimulation implant SoC on SKY130, built from g5v0d10v5 devices for a 4.5 V to 5.5 V analog supply and a 1.8 V logic supply over 0 °C to 70 °C. After each stimulation pulse it returns an electrode pair to within ±50 mV by the hybrid method of the hybrid-mode stimulator (A Stimulator with Hybrid Mode Fast Charge Balancing Method, Microelectronics vol. 50 no. 1, 2020, sections 2.1 to 2.3). It first shorts both electrodes to a common-mode line for a pin-set number of clock cycles, and then fires 3 nC pulses of 10 µs, each only after a window comparison has found the pair outside ±40 mV. Since a 60 mV step cannot jump an 80 mV window, the loop cannot hunt. A pair holding 120 nC is balanced within 600 µs of wake. Every block exists as transistors, the whole circuit balances at every corner with each corner's trim code, and the window comparator is drawn in Magic in common centroid and simulated from its extraction in every bench. A Python model, fed by block runs at each corner, predicts the balance time within 0.002 % of the transistors and a yield of 100 % over 100,000 drawn parts, and the sequencer passes the stock OpenROAD flow on sky130hd. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+perigee-balance is a hard macro for the charge balancing of a spinal-cord-stimulation implant SoC on SKY130, built from g5v0d10v5 devices for a 4.5 V to 5.5 V analog supply and a 1.8 V logic supply over 0 °C to 70 °C. After each stimulation pulse it returns an electrode pair to within ±50 mV by the hybrid method of the hybrid-mode stimulator (A Stimulator with Hybrid Mode Fast Charge Balancing Method, Microelectronics vol. 50 no. 1, 2020, sections 2.1 to 2.3). It first shorts both electrodes to a common-mode line for a pin-set number of clock cycles, and then fires 3 nC pulses of 10 µs, each only after a window comparison has found the pair outside ±40 mV. Since a 60 mV step cannot jump an 80 mV window, the loop cannot hunt. A pair holding 120 nC is balanced within 600 µs of wake. Every analog leaf is drawn in Magic with its matching (common-centroid arrays, interleaved pairs, dummies, guard rings) and passes DRC and LVS, and every bench simulates all ten leaves from their extraction, with parallel fingers merged. The whole circuit balances at every corner with each corner's trim code. A Python model, fed by block runs at each corner, predicts the balance time within 0.002 % of the transistors and a yield of 100 % over 100,000 drawn parts, and the sequencer passes the stock OpenROAD flow on sky130hd. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1 Block diagram
 
@@ -21,7 +21,8 @@ The two shorting gates are the top switches and the two sink switches of dischar
 ## 2 Key features
 
 - Hybrid balancing: shorting to CM for SHORT_CYCLES periods, then 3 nC pulses, each after a window comparison.
-- Window comparator of two differential difference preamplifiers (NMOS inputs of 600 µm², tails from one common-centroid mirror) into StrongARM latches with kickback neutralisation, drawn in Magic: the four input devices of each preamplifier in one ABBA/BAAB array of 40 fingers with end dummies, the tail units interleaved with dummies, the ladder's four units between two dummies. The assembly of one ladder, two preamplifiers and two latches measures 307.3 µm × 109.8 µm (0.034 mm²), and the leaves pass DRC (Magic and KLayout) and LVS (doc/window_comparator_layout.png).
+- Window comparator of two differential difference preamplifiers (NMOS inputs of 600 µm², tails from one common-centroid mirror) into StrongARM latches with kickback neutralisation, drawn in Magic: the four input devices of each preamplifier in one ABBA/BAAB array of 40 fingers with end dummies, the tail units interleaved with dummies, the ladder's four units between two dummies. The assembly of one ladder, two preamplifiers and two latches measures 307.3 µm × 109.8 µm (0.034 mm², doc/window_comparator_layout.png).
+- Every other analog leaf drawn in Magic as well (doc/plots/analog_leaves.png): bias_core's mirror as one array of unit fingers with ITAIL1 and ITAIL2 interleaved at its centre, the 1:10 sink as one array with its reference units at the centre, interleaved input pairs, resistor units side by side with end dummies, and guard rings round the shorting gates and the sink switches. Each leaf passes DRC (Magic and KLayout) and LVS in one of four drawn configurations, and the benches simulate a finger-merged extraction of it (tools/merge_fingers.py).
 - Cascoded 1:10 NMOS sink with a low-voltage cascode, a 4-bit trim from −16.7 % to +16.7 % in 2.2 % steps, and a one-shot that opens the sink 11.2 µs to 14.8 µs after it closes (benches/discharge_block.sp), so a stopped clock cannot leave it on.
 - CM buffer with indirect Miller compensation, stable with the electrode load in every switch state.
 - Shorting gates of 124 Ω to 209 Ω over every corner and crossing (benches/tg_ron.sp, doc/crossings.rst), kept below the specification's 600 Ω on purpose: the short phase's time constant falls from about 160 µs to 113 µs, which leaves more of the 600 µs for pulses at slow_cold, for gate charge that the trim absorbs and 0.66 nA of leakage a gate.
@@ -50,46 +51,53 @@ The macro has these pins. Logic pins are 1.8 V and referred to DVSS, which is jo
 
 ## 4 Results
 
-The table below gives every row of the specification and of the design review's mode changes. Every figure is from one run of .ci/run (`make test`, which runs `signoff run` on signoff/perigee.toml and signoff/window_comparator.toml) in a fresh clone of commit c091a23 with an empty HOME, at the corners typical (tt, 5.0 V, 27 °C), slow_cold (ss, 4.5 V, 0 °C, resistors and capacitors high) and fast_hot (ff, 5.5 V, 70 °C, resistors and capacitors low). Both configurations ended SIGNOFF PASS, and all four planted faults were caught. The Netlist column says what was simulated. "Extracted" means that the comparator's three leaves (ladder, preamp, latch) were simulated from their Magic extraction (capacitance only) while every other block stayed schematic with estimated wire loads. signoff prints these rows as met "on the schematic" because the bench also holds schematic blocks, while each run's cells.spice shows the three leaves as extracted by Magic. "Model" means a figure of model/perigee.py from the block runs of its bench. Only SIGNOFF PASS is a sign-off. The datasheet (doc/datasheet.rst) gives these figures with plots and the model's parameters at each corner.
+The table below gives every row of the specification, of the drawn configurations and of the design review's mode changes. Unless a note names another run, every figure is from one run of .ci/run (`make test`, which runs `signoff run` on every configuration in signoff/) in a fresh clone of commit 1550cf7 with an empty HOME, at the corners typical (tt, 5.0 V, 27 °C), slow_cold (ss, 4.5 V, 0 °C, resistors and capacitors high) and fast_hot (ff, 5.5 V, 70 °C, resistors and capacitors low). In that run every row of the specification was met, and bias, cm_path, discharge and window_comparator ended SIGNOFF PASS; perigee ended SIGNOFF FAIL because its two circuit faults, then planted in the layout scripts and aimed at perigee's rows, were refused by the check that a merged netlist matches its schematic (design notes, section 16). They are now caught in the discharge and cm_path configurations. The Netlist column says what was simulated. "Extracted" means that all ten analog leaves were simulated from their Magic extraction (capacitance only, parallel fingers merged) while the nets between leaves keep the estimated loads of the hand-written parents; signoff prints the perigee rows as met "on the schematic" because each whole-circuit bench also holds the kit's buffer cells, while each run's cells.spice shows every analog leaf as extracted by the project. "Model" means a figure of model/perigee.py from the block runs of its bench. Only SIGNOFF PASS is a sign-off. The datasheet (doc/datasheet.rst) gives the layout and the rows not met.
 
 | Parameter | Min | Typ | Max | Limit | Unit | Netlist | Note |
 |---|---|---|---|---|---|---|---|
-| Residual after +120 nC | −1.5 | −1.5 | 6.5 | −50 to 50 | mV | extracted | [1] |
-| Residual after −120 nC | −6.5 | 1.5 | 1.5 | −50 to 50 | mV | extracted | [1] |
+| Residual after +120 nC | −4.56 | −3.68 | 4.00 | −50 to 50 | mV | extracted | [1] |
+| Residual after −120 nC | −4.04 | 3.64 | 4.52 | −50 to 50 | mV | extracted | [1] |
 | DONE after wake, ±120 nC | 374.8 | 374.8 | 374.8 | ≤ 600 | µs | extracted | [1] |
-| Upper threshold, mean ± 3σ, 50 samples | 37.73 | 40.46 | 43.19 | 35 to 45 | mV | extracted | [2] |
-| Lower threshold, mean ± 3σ, 50 samples | −43.31 | −40.56 | −37.80 | −45 to −35 | mV | extracted | [2] |
-| Window width less pulse step, every sample | 17.2 | 20.6 | 24.6 | ≥ 5 (stretch) | mV | extracted | [2] |
+| Pair common mode, largest move in the 50 µs after DONE, ±120 nC, slow_cold and fast_hot | 295.3 | | 336.3 | ≤ 50 (project row, not met) | mV | extracted | [1] |
+| Upper threshold, mean ± 3σ, 50 samples | 37.60 | 40.57 | 43.54 | 35 to 45 | mV | extracted | [2] |
+| Lower threshold, mean ± 3σ, 50 samples | −43.24 | −40.36 | −37.49 | −45 to −35 | mV | extracted | [2] |
+| Window width less pulse step, every sample | 17.2 | 20.5 | 24.1 | ≥ 5 (stretch) | mV | extracted | [2] |
 | Upper threshold of the drawn comparator alone, 4.5 V | 39.88 | 39.88 | 39.96 | 35 to 45 | mV | extracted, bias schematic | [3] |
-| Charge per pulse, both directions, after trim | 2.918 | 3.069 | 3.081 | 2.82 to 3.18 | nC | extracted | [4] |
+| Charge per pulse, both directions, after trim | 2.950 | 3.066 | 3.113 | 2.82 to 3.18 | nC | extracted | [4] |
 | First valid comparison after WAKE | | 2 | 2 | ≤ 2 | edge | extracted | [5] |
-| Bias settled after WAKE | 1.08 | 1.35 | 1.78 | ≤ 10 | µs | extracted | [5] |
-| Preamplifiers settled after WAKE | 5.22 | 5.61 | 5.61 | ≤ 10 | µs | extracted | [5] |
-| AVDD current in power-down, 5.5 V, 70 °C, ff | | | 16.6 | ≤ 200 | nA | extracted | [6] |
-| AVDD current while balancing, 5 V, 27 °C, tt | | 125.1 | | ≤ 300 | µA | extracted | [7] |
-| CM buffer phase margin, three load cases | 89.4 | 89.8 | 90.9 | ≥ 45 | ° | schematic | [8] |
-| CM buffer gain margin, three load cases | 14.7 | 19.4 | 21.1 | ≥ 10 | dB | schematic | [8] |
-| V-to-I loop phase margin | 79.6 | 80.9 | 82.0 | ≥ 45 | ° | schematic | [9] |
-| V-to-I loop gain margin | 41.2 | 42.3 | 43.4 | ≥ 10 | dB | schematic | [9] |
-| Bias settled after a 1 ms AVDD ramp | | 0 | 0 | ≤ 10 | µs | schematic | [10] |
+| Bias settled after WAKE | 1.25 | 1.50 | 1.98 | ≤ 10 | µs | extracted | [5] |
+| Preamplifiers settled after WAKE | 5.22 | 5.68 | 5.68 | ≤ 10 | µs | extracted | [5] |
+| AVDD current in power-down, 5.5 V, 70 °C, ff | | | 16.1 | ≤ 200 | nA | extracted | [6] |
+| AVDD current while balancing, 5 V, 27 °C, tt | | 125.4 | | ≤ 300 | µA | extracted | [7] |
+| CM buffer phase margin, three load cases | 89.9 | 90.2 | 91.5 | ≥ 45 | ° | extracted | [8] |
+| CM buffer gain margin, three load cases | 13.0 | 20.9 | 21.7 | ≥ 10 | dB | extracted | [8] |
+| V-to-I loop phase margin | 79.0 | 80.2 | 81.3 | ≥ 45 | ° | extracted | [9] |
+| V-to-I loop gain margin | 40.5 | 41.6 | 42.5 | ≥ 10 | dB | extracted | [9] |
+| Bias settled after a 1 ms AVDD ramp | | 0 | 0 | ≤ 10 | µs | extracted | [10] |
+| Drawn bias alone: every output within 1 % after EN | 1.96 | 2.20 | 2.62 | ≤ 10 | µs | extracted | [16] |
+| Drawn sink alone: charge through SK1 and SK2, after trim | 2.929 | 3.031 | 3.065 | 2.82 to 3.18 | nC | extracted, bias schematic | [17] |
+| Drawn CM path: phase margin, 300 µA sunk | 91.11 | 91.23 | 91.43 | ≥ 45 | ° | extracted, sink schematic | [18] |
+| Drawn shorting gate: largest resistance over AVDD/2 ± 1.2 V | 148.3 | 174.6 | 202.9 | ≤ 600 | Ω | extracted | [18] |
 | Model balance time against transistors | 0.002 | 0.002 | 0.002 | ≤ 10 | % | model, extracted | [11] |
 | Model balance yield, 100,000 parts, 4.5 V, ss, 0 °C | | 100 | | ≥ 99.9 (stretch) | % | model | [11] |
-| Sequencer bench: failures, unknowns after reset, checks | | 0, 0, 484 | | 0, 0, ≥ 20 | | RTL | [12] |
+| Sequencer bench: failures, unknowns after reset, checks | | 0, 0, 524 | | 0, 0, ≥ 20 | | RTL | [12] |
 | Sequencer flow: routing and antenna violations | | 0, 0 | | 0, 0 | | routed | [13] |
-| Sequencer flow: setup slack, slow and fast library | | 996.94, 998.82 | | ≥ 0 | ns | routed | [13] |
-| Sequencer flow: hold slack, slow and fast library | | 0.778, 0.207 | | ≥ 0 | ns | routed | [13] |
+| Sequencer flow: setup slack, slow and fast library | | 996.69, 998.77 | | ≥ 0 | ns | routed | [13] |
+| Sequencer flow: hold slack, slow and fast library | | 0.385, 0.154 | | ≥ 0 | ns | routed | [13] |
 | Sequencer flow: derate | | 5 | | ≥ 5 | % | routed | [13] |
-| Far pair (3.8 V, 3.3 V): residual, DONE, slow_cold | | −9.0, 314.8 | | −50 to 50, ≤ 600 | mV, µs | extracted | [14] |
-| Supply order: charge into the pair, AVDD before DVDD and DVDD lost in a pulse, slow_cold | | 0.000, 2.30 | | ≤ 4.5 | nC | extracted | [14] |
-| Supply order: AVDD current 20 µs after DVDD is absent, both cases, slow_cold | | 0.004, 0.014 | | ≤ 1 | µA | extracted | [14] |
-| Stopped clock, high and low: charge of the stopped pulse, slow_cold | | 4.419, 4.419 | | ≤ 4.5 | nC | extracted | [14] |
+| Far pair (3.8 V, 3.3 V): residual, DONE, slow_cold | | −9.5, 314.8 | | −50 to 50, ≤ 600 | mV, µs | extracted | [14] |
+| Supply order: charge into the pair, AVDD before DVDD and DVDD lost in a pulse, slow_cold | | 0.000, 2.33 | | ≤ 4.5 | nC | extracted | [14] |
+| Supply order: AVDD current 20 µs after DVDD is absent, both cases, slow_cold | | 0.004, 0.013 | | ≤ 1 | µA | extracted | [14] |
+| Stopped clock, high and low: charge of the stopped pulse, slow_cold | | 4.260, 4.260 | | ≤ 4.5 | nC | extracted | [14] |
 | Late pulse into a pair at +0.1 V and −0.1 V, 4.5 V, slow_cold | | 3.061, 3.061 | | 2.82 to 3.18 | nC | extracted | [14] |
-| Back-to-back wakes: second DONE, residual, slow_cold | | 210.0, −7.8 | | ≤ 600, −50 to 50 | µs, mV | extracted | [14] |
+| Back-to-back wakes: second DONE, residual, slow_cold | | 210.0, −8.6 | | ≤ 600, −50 to 50 | µs, mV | extracted | [14] |
 | Window comparator area (assembly of five leaves) | | 33,749 | | | µm² | layout | [15] |
+| Leaf areas: bias_core, discharge, cm_buffer, preamp, bias_amp | | 45,222, 37,294, 11,728, 12,203, 4,820 | | | µm² | layout | [15] |
+| Leaf areas: dvdd_guard, short_switch, latch, level_shifter, ladder | | 2,197, 1,330, 877, 710, 354 | | | µm² | layout | [15] |
 
 Notes, each naming its bench:
 
-1. benches/balance.py: each run finds its process corner's trim code from one untrimmed pulse at 5 V and 27 °C and its neighbours (8 at typical, 14 at slow_cold, 1 at fast_hot), then runs the whole macro with the sequencer in d_cosim at the corner's supply. The electrode model is 1 kΩ, 0.1 µF and 1 MΩ each, tissue returned to AVDD/2 through 10 MΩ, charged to ±2.4 V, SHORT_CYCLES = 26, WAKE 0.2 µs after a rising edge. The residual is E1 − E2 5 µs after DONE, with no current flowing, and the run stops 10 µs after DONE. Min and max are over the three corners.
+1. benches/balance.py: each run finds its process corner's trim code from one untrimmed pulse at 5 V and 27 °C and its neighbours (8 at typical, 14 at slow_cold, 2 at fast_hot), then runs the whole macro with the sequencer in d_cosim at the corner's supply. The electrode model is 1 kΩ, 0.1 µF and 1 MΩ each, tissue returned to AVDD/2 through 10 MΩ, charged to ±2.4 V, SHORT_CYCLES = 26, WAKE 0.2 µs after a rising edge. The residual is E1 − E2 5 µs after DONE, with no current flowing, and the run stops 55 µs after DONE. The common-mode row is the largest move of (E1 + E2) / 2 from its value at DONE over the following 50 µs, a project row at slow_cold and fast_hot that stays in the pending list (section 6). Min and max are over the three corners.
 2. benches/window.sp: 50 mismatch samples at typical and 4.5 V. In each run the trim code is found at 5 V without mismatch and applied unchanged to the sample, both thresholds are bisected to 0.08 mV with the gate of the low electrode closed onto CM, and one pulse step is measured on the sample. Typ is the mean of the samples. A 200-sample run (`make threshold200`) is recorded in doc/design_notes.rst.
 3. benches/comparator.sp in signoff/window_comparator.toml: the drawn comparator alone at 4.5 V and each corner, fed by the macro's own bias_amp and bias_core (schematic, VREF through 10 kΩ), without mismatch. That configuration also passes DRC in Magic and KLayout, LVS and extraction for the three leaves.
 4. benches/pulse.py: one untrimmed pulse at 5 V and 27 °C gives the code for the process corner, its neighbours are checked, and the chosen code fires a pulse in each direction into a pair at ±1.2 V at 4.5 V and 5.5 V and at 0 °C and 70 °C, 12 points in all. Typ is typical at 4.5 V, 0 °C.
@@ -103,9 +111,12 @@ Notes, each naming its bench:
 12. benches/logic.sh: the self-checking Icarus bench benches/logic/tb_sequencer.sv with its reset test.
 13. flow/flow.py: the stock OpenROAD-flow-scripts flow on sky130hd with CORNERS = slow fast (the kit's ss and ff Liberty), the 5 % derate in flow/constraint.sdc, read back from the final SDC, and the router's violation counts.
 14. The design review's mode changes, whole circuit with the sequencer in d_cosim, each at slow_cold, where its case is worst, after finding the corner's trim code: benches/far_pair.py (tissue held at the pair's mid-point), benches/supply_order.py (charge from the pair voltage times 50 nF), benches/stopped_clock.py (CLK held high or low from mid-pulse, charge from the electrode current), benches/late_pulse.py and benches/back_to_back.py (SHORT_CYCLES = 12, the pair moved to +0.5 V by a bench current pulse, a second request 30 µs after DONE falls). Each is a project row in signoff/perigee.toml.
-15. `make layout`, the assembly script layout/window_comparator.tcl: 307.3 µm × 109.8 µm. The leaves measure 12,203 µm² (preamp), 877 µm² (latch) and 354 µm² (ladder), the figures of the window_comparator configuration.
+15. `make layout`, the assembly script layout/window_comparator.tcl: 307.3 µm × 109.8 µm. The leaf areas are the figures of the drawn configurations (window_comparator, bias, discharge, cm_path); doc/datasheet.rst section 7 gives each leaf's width and height.
+16. benches/bias_wake.sp in signoff/bias.toml: the drawn bias_amp and bias_core alone, VREF through 10 kΩ, EN stepped, each output into a copy of its next stage's input devices, trim code 8; the latest time at which an output enters and stays within 1 % of its final value.
+17. benches/sink_pulse.py in signoff/discharge.toml: the drawn discharge, level shifters and DVDD guard from Magic's own extraction, bias cells as schematic subcircuits, the corner's trim code found at 5 V and 27 °C, SK1 or SK2 commanded for 10 µs at 1.8 V through the drawn shifters, the sunk pin fed as in a pulse into a pair at 1.2 V. Figures from `signoff run signoff/discharge.toml` on the commit that moved the sink fault there (README's own commit); the CI run of 1550cf7 gave 3.001 nC to 3.069 nC on the merged extraction.
+18. benches/cm_path_loop.sp and benches/tg_drawn.sp in signoff/cm_path.toml, from Magic's own extraction: Tian's probe with one drawn gate on to the electrode model while the sink (schematic subcircuit, its trim searched to 300 µA ± 1 %) draws 300 µA through the other electrode; the gate's resistance over AVDD/2 ± 1.2 V. Figures from `signoff run signoff/cm_path.toml` on README's own commit.
 
-Block benches that no row uses run in `make blocks`: tg_ron (shorting gate 124 Ω to 205 Ω), shifter (shifters and guard through supply events), discharge_block (sink 300 µA, one-shot 11.2 µs to 14.8 µs), comparator (thresholds at each corner from the macro's bias), latch_decide (2.40 ns to 2.67 ns on 1 mV, extracted), bias_block (every bias current and the trim codes), cmbuf_step (CM droop 83 mV to 98 mV on a 300 µA step) and cosim_smoke. doc/crossings.rst gives each block's shortest bench at the crossings of the ranges.
+Block benches that no row uses run in `make blocks`, all on the extracted leaves: tg_ron (shorting gate 116 Ω to 194 Ω), shifter (shifters and guard through supply events), discharge_block (sink 300 µA, one-shot 11.6 µs at fast_hot to 14.2 µs at slow_cold), comparator (thresholds at each corner from the macro's bias), latch_decide (2.41 ns to 2.69 ns on 1 mV), bias_block (every bias current and the trim codes), cmbuf_step (CM droop 108 mV to 128 mV on a 300 µA step) and cosim_smoke. doc/crossings.rst gives each block's shortest bench at the crossings of the ranges, run on the schematics before the leaves were drawn.
 
 ## 5 Getting started
 
@@ -127,33 +138,38 @@ Runs too long for CI are make targets whose results are recorded in doc/design_n
 
 ## 6 Open items
 
-signoff/pending lists every row, part and planted fault that is not met or not built, and .ci/run prints it. Every row and part of the specification is built and met. One of the project's own items stands there: at DONE the held top gate takes about 0.5 µs to open after EN has powered the CM buffer down, so the floating pair's common mode moves by up to 0.11 V while its differential voltage is untouched. Three attempts in cm_buffer are recorded in doc/design_notes.rst (section 10.2).
+signoff/pending lists every row, part and planted fault that is not met or not built, and .ci/run prints it. It holds these items.
+
+| Item | Figure | Reason |
+|---|---|---|
+| macro | not built | The hard macro (analog top and sequencer in one layout, its LEF and black box, signoff/macro.toml) comes with the next piece of work, so its locked rows are not run. |
+| cm_excursion_pos, cm_excursion_neg | 0.29 V to 0.34 V against 50 mV | EN now falls after the last gate has opened, which took the move at DONE from 0.11 V to 9 mV, but when EN falls the preamplifiers' input pairs return their inversion charge to the floating pins. Four attempts are recorded in doc/design_notes.rst (section 10.2). |
 
 ## 7 CPU time
 
-CI must finish in 30 minutes on 8 cores, a budget of 200 CPU minutes (design review R12 and R14). The table below is from the run of .ci/run on commit c091a23 in a fresh clone with an empty HOME, which took 27 minutes of wall time. `make test` prints it at the end of every run (`make cpu`, tools/cpu_table.py, which takes each single-threaded simulation's time from its command file to its last log write, planted-fault runs included). Rows named after a planted fault in parentheses are that fault's reruns. The times are wall times of single-threaded runs on a loaded machine, so they exceed the same runs alone (the model bench took 5.0 CPU minutes at typical and 5.6 at fast_hot alone, against 4.6 on average here).
+CI must finish in 30 minutes on 8 cores, a budget of 200 CPU minutes (design review R12 and R14). `make test` runs perigee's configuration beside the block benches and the four drawn configurations, because perigee's whole-circuit runs set the wall time. The table below is from the run of .ci/run on commit 1550cf7 in a fresh clone with an empty HOME, which took 20.4 minutes of wall time, with every analog leaf simulated from its merged extraction. `make test` prints it at the end of every run (`make cpu`, tools/cpu_table.py, which takes each single-threaded simulation's time from its command file to its last log write, planted-fault runs included). Rows named after a planted fault in parentheses are that fault's reruns; in that run the two circuit faults were refused before simulating (section 4), and their reruns in the discharge and cm_path configurations, which now catch them, add about 4.5 CPU minutes (sink_pulse at three corners, and the loop bench). One balance run on the merged extraction took 2.9 CPU minutes at typical alone, against 4.9 with discharge and cm_buffer extracted finger by finger.
 
 | Bench | Runs | CPU min |
 |---|---|---|
-| window | 50 | 67.6 |
-| balance_pos | 3 | 15.4 |
-| balance_neg | 3 | 15.3 |
-| pulse | 12 | 14.5 |
-| model | 3 | 13.8 |
-| comparator (make blocks) | 3 | 6.7 |
-| comparator (window_comparator) | 3 | 5.7 |
-| back_to_back | 1 | 4.0 |
+| window | 50 | 59.5 |
+| balance_neg | 3 | 16.2 |
+| balance_pos | 3 | 16.1 |
+| pulse | 12 | 14.2 |
+| model | 3 | 12.8 |
+| comparator (make blocks) | 3 | 6.2 |
+| comparator (window_comparator) | 3 | 4.7 |
+| sink_pulse (discharge) | 3 | 4.7 |
+| back_to_back | 1 | 3.7 |
 | far_pair | 1 | 3.1 |
-| late_pulse | 1 | 2.1 |
-| supply_order | 1 | 2.1 |
-| flow | 1 | 2.0 |
 | active | 1 | 2.0 |
+| flow | 1 | 2.0 |
+| late_pulse | 1 | 1.9 |
+| supply_order | 1 | 1.8 |
 | stopped_clock | 1 | 1.8 |
-| late_pulse (sink_mirror_count) | 1 | 1.8 |
-| wake | 3 | 1.4 |
-| startup | 3 | 1.0 |
-| sleep, cmbuf_step, latch_decide, shifter, bias_block, discharge_block, cosim_smoke, cmbuf_loop, cmbuf_loop (cmbuf_input_swap), tg_ron, bias_loop, logic, logic (wake_two_flops) | 31 | 2.0 |
-| total | | 162.2 |
+| startup | 3 | 1.7 |
+| wake | 3 | 1.6 |
+| cmbuf_step, sleep, bias_block, cm_path_loop, latch_decide, shifter, discharge_block, bias_wake, cmbuf_loop, cosim_smoke, bias_loop, tg_drawn, tg_ron, logic, logic (wake_two_flops), cmbuf_loop (cmbuf_input_swap), late_pulse (sink_mirror_count) | 41 | 3.6 |
+| total | | 157.5 |
 
 ## 8 Repository
 
@@ -162,13 +178,13 @@ The repository is organised as follows.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics |
-| layout/ | Magic Tcl of the comparator's leaves (ladder, preamp, latch) and their assembly |
+| layout/ | Magic Tcl of the ten analog leaves and of the comparator's assembly |
 | spice/ | window_comparator.spice and perigee_analog.spice, the hand-written parents |
 | rtl/ | sequencer.sv and its d_cosim wrapper |
 | benches/ | ngspice decks, post-processing and command scripts, the logic bench |
 | model/ | the balance model (perigee.py) and the waveform measurements |
 | flow/ | ORFS configuration, SDC and flow script of the sequencer |
 | tests/ | pytest cases and planted faults |
-| tools/ | the CPU time table, the 200-sample statistics, the SHORT_CYCLES sweep and the plot generators |
-| signoff/ | perigee.toml, window_comparator.toml, the locked limits and the pending list |
+| tools/ | the leaf extraction and finger merge, the CPU time table, the 200-sample statistics, the SHORT_CYCLES sweep and the plot generators |
+| signoff/ | perigee.toml, window_comparator.toml, bias.toml, discharge.toml, cm_path.toml, the locked limits and the pending list |
 | doc/ | datasheet and its plots, design review, design notes, crossings |
