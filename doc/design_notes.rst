@@ -717,7 +717,18 @@ design at the fast corner. The logic bench runs the RTL, not this netlist.
 
 The two circuit faults are planted as slips in the layout scripts, since a
 patch of a drawn cell's schematic reaches no simulation. Each fault entry
-rebuilds the layouts (``make layout``) and with them the merged extraction.
+rebuilds the layouts (``make layout``). In the CI run of 1550cf7 both entries
+still sat in signoff/perigee.toml, aimed at late_pulse_pos and cmbuf_pm_idle,
+and neither was caught: signoff holds a project's extracted netlist to the
+schematic, so it refused the merged netlist of the faulty layout and the rows
+gave no value at all. Simulating discharge and cm_buffer finger by finger in
+perigee would let the slip through, but one balance run then took 4.9 CPU
+minutes at typical against 2.9 on the merged netlists, which the 200 CPU
+minutes cannot hold. The entries therefore moved to the drawn configurations,
+whose leaves are simulated from Magic's own extraction: sink_mirror_count
+fails sink_charge_sk1_drawn in discharge, and cmbuf_input_swap fails
+cm_pm_pulse_drawn in cm_path. Both were caught in ``signoff run`` of those
+configurations on commit 5150152.
 
 sink_mirror_count mistypes the drain net of the right-hand ten of the twenty
 output units of the sink mirror in layout/discharge.tcl, so they float off the

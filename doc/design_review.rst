@@ -203,7 +203,7 @@ not built yet and stands in the pending list.
      - Both circuit faults patched schematics that no simulation reads once their cells are drawn.
      - high
      - Both are planted again as slips in the layout scripts, rebuilt by make layout.
-     - Fault entries sink_mirror_count (late_pulse_pos) and cmbuf_input_swap (cmbuf_pm_idle) in signoff/perigee.toml.
+     - Fault entries sink_mirror_count (sink_charge_sk1_drawn, discharge configuration) and cmbuf_input_swap (cm_pm_pulse_drawn, cm_path configuration), on Magic's own extraction, because signoff refuses a merged netlist that no longer matches the schematic (design notes, section 16); the sink fault's move of the model's charge figure was shown once outside CI.
    * - R19
      - The macro cannot pass LVS with both an AVSS and a DVSS pin.
      - high

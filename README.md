@@ -113,8 +113,8 @@ Notes, each naming its bench:
 14. The design review's mode changes, whole circuit with the sequencer in d_cosim, each at slow_cold, where its case is worst, after finding the corner's trim code: benches/far_pair.py (tissue held at the pair's mid-point), benches/supply_order.py (charge from the pair voltage times 50 nF), benches/stopped_clock.py (CLK held high or low from mid-pulse, charge from the electrode current), benches/late_pulse.py and benches/back_to_back.py (SHORT_CYCLES = 12, the pair moved to +0.5 V by a bench current pulse, a second request 30 µs after DONE falls). Each is a project row in signoff/perigee.toml.
 15. `make layout`, the assembly script layout/window_comparator.tcl: 307.3 µm × 109.8 µm. The leaf areas are the figures of the drawn configurations (window_comparator, bias, discharge, cm_path); doc/datasheet.rst section 7 gives each leaf's width and height.
 16. benches/bias_wake.sp in signoff/bias.toml: the drawn bias_amp and bias_core alone, VREF through 10 kΩ, EN stepped, each output into a copy of its next stage's input devices, trim code 8; the latest time at which an output enters and stays within 1 % of its final value.
-17. benches/sink_pulse.py in signoff/discharge.toml: the drawn discharge, level shifters and DVDD guard from Magic's own extraction, bias cells as schematic subcircuits, the corner's trim code found at 5 V and 27 °C, SK1 or SK2 commanded for 10 µs at 1.8 V through the drawn shifters, the sunk pin fed as in a pulse into a pair at 1.2 V. Figures from `signoff run signoff/discharge.toml` on the commit that moved the sink fault there (README's own commit); the CI run of 1550cf7 gave 3.001 nC to 3.069 nC on the merged extraction.
-18. benches/cm_path_loop.sp and benches/tg_drawn.sp in signoff/cm_path.toml, from Magic's own extraction: Tian's probe with one drawn gate on to the electrode model while the sink (schematic subcircuit, its trim searched to 300 µA ± 1 %) draws 300 µA through the other electrode; the gate's resistance over AVDD/2 ± 1.2 V. Figures from `signoff run signoff/cm_path.toml` on README's own commit.
+17. benches/sink_pulse.py in signoff/discharge.toml: the drawn discharge, level shifters and DVDD guard from Magic's own extraction, bias cells as schematic subcircuits, the corner's trim code found at 5 V and 27 °C, SK1 or SK2 commanded for 10 µs at 1.8 V through the drawn shifters, the sunk pin fed as in a pulse into a pair at 1.2 V. Figures from `signoff run signoff/discharge.toml` on commit 5150152, which also caught the fault sink_mirror_count there; the CI run of 1550cf7 gave 3.001 nC to 3.069 nC on the merged extraction.
+18. benches/cm_path_loop.sp and benches/tg_drawn.sp in signoff/cm_path.toml, from Magic's own extraction: Tian's probe with one drawn gate on to the electrode model while the sink (schematic subcircuit, its trim searched to 300 µA ± 1 %) draws 300 µA through the other electrode; the gate's resistance over AVDD/2 ± 1.2 V. Figures from `signoff run signoff/cm_path.toml` on commit 5150152, which also caught the fault cmbuf_input_swap there.
 
 Block benches that no row uses run in `make blocks`, all on the extracted leaves: tg_ron (shorting gate 116 Ω to 194 Ω), shifter (shifters and guard through supply events), discharge_block (sink 300 µA, one-shot 11.6 µs at fast_hot to 14.2 µs at slow_cold), comparator (thresholds at each corner from the macro's bias), latch_decide (2.41 ns to 2.69 ns on 1 mV), bias_block (every bias current and the trim codes), cmbuf_step (CM droop 108 mV to 128 mV on a 300 µA step) and cosim_smoke. doc/crossings.rst gives each block's shortest bench at the crossings of the ranges, run on the schematics before the leaves were drawn.
 
