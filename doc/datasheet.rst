@@ -256,20 +256,22 @@ the sink current alone and never moves the window.
 5.1 Conditions and sources
 --------------------------
 
-Every figure in this section is from one run of .ci/run on commit c091a23 in a
+Every figure in this section is from one run of .ci/run on commit 1550cf7 in a
 fresh clone with an empty HOME (`make test`, which runs pytest, the block
-benches and `signoff run` on signoff/perigee.toml and
-signoff/window_comparator.toml), unless its note names another run. Both
-configurations ended SIGNOFF PASS. The corners are typical (tt, 5.0 V,
-27 °C), slow_cold (ss, 4.5 V, 0 °C, resistors and capacitors high) and
+benches and `signoff run` on every configuration in signoff/), unless its note
+names another run. Every row of the specification was met in it; the rows
+not met and the open items are in section 8. The corners are typical (tt,
+5.0 V, 27 °C), slow_cold (ss, 4.5 V, 0 °C, resistors and capacitors high) and
 fast_hot (ff, 5.5 V, 70 °C, resistors and capacitors low). Min, typ and max
 are over the three corners and, where a row names them, over the mismatch
-samples. The Netlist column says what was simulated. Extracted means that the
-comparator's leaves (ladder, preamp, latch) were simulated from their Magic
-extraction (capacitance only) while every other block stayed schematic with
-estimated wire loads and junction areas; signoff prints these rows as met on
-the schematic because the bench also holds schematic blocks. Model means a
-figure computed by model/perigee.py from the block runs of the same bench.
+samples. The Netlist column says what was simulated. Extracted means that all
+ten analog leaves were simulated from their Magic extraction (capacitance
+only, parallel fingers merged) while the nets between leaves keep the
+estimated wire loads of the hand-written parents; signoff prints these rows as
+met on the schematic because each whole-circuit bench also holds the kit's
+buffer cells. Model means a figure computed by model/perigee.py from the block
+runs of the same bench. The plots are from the CI run of c091a23, with only
+the comparator's leaves extracted, and were not drawn again.
 
 5.2 Balance, window and pulse
 -----------------------------
@@ -289,17 +291,17 @@ The table below gives the main function's figures.
      - Netlist
      - Note
    * - Residual after +120 nC
-     - −1.5
-     - −1.5
-     - 6.5
+     - −4.56
+     - −3.68
+     - 4.00
      - −50 to 50
      - mV
      - extracted
      - [1]
    * - Residual after −120 nC
-     - −6.5
-     - 1.5
-     - 1.5
+     - −4.04
+     - 3.64
+     - 4.52
      - −50 to 50
      - mV
      - extracted
@@ -313,25 +315,25 @@ The table below gives the main function's figures.
      - extracted
      - [1]
    * - Upper threshold, mean ± 3σ of 50 samples, 4.5 V
-     - 37.73
-     - 40.46
-     - 43.19
+     - 37.60
+     - 40.57
+     - 43.54
      - 35 to 45
      - mV
      - extracted
      - [2]
    * - Lower threshold, mean ± 3σ of 50 samples, 4.5 V
-     - −43.31
-     - −40.56
-     - −37.80
+     - −43.24
+     - −40.36
+     - −37.49
      - −45 to −35
      - mV
      - extracted
      - [2]
    * - Window width less pulse step, every sample (stretch)
      - 17.2
-     - 20.6
-     - 24.6
+     - 20.5
+     - 24.1
      - ≥ 5
      - mV
      - extracted
@@ -345,9 +347,9 @@ The table below gives the main function's figures.
      - extracted
      - [3]
    * - Charge per pulse after trim, both directions, pair at ±1.2 V
-     - 2.918
-     - 3.069
-     - 3.081
+     - 2.950
+     - 3.066
+     - 3.113
      - 2.82 to 3.18
      - nC
      - extracted
@@ -361,7 +363,7 @@ The table below gives the main function's figures.
      - extracted
      - [5]
    * - Trim code at 5 V and 27 °C
-     - 1
+     - 2
      - 8
      - 14
      - 0 to 15
@@ -412,17 +414,17 @@ The table below gives the figures of wake, power and the feedback loops.
      - extracted
      - [6]
    * - Bias settled after WAKE
-     - 1.08
-     - 1.35
-     - 1.78
+     - 1.25
+     - 1.50
+     - 1.98
      - ≤ 10
      - µs
      - extracted
      - [6]
    * - Preamplifiers settled after WAKE
      - 5.22
-     - 5.61
-     - 5.61
+     - 5.68
+     - 5.68
      - ≤ 10
      - µs
      - extracted
@@ -430,58 +432,58 @@ The table below gives the figures of wake, power and the feedback loops.
    * - AVDD current in power-down, 5.5 V, 70 °C, ff
      -
      -
-     - 16.6
+     - 16.1
      - ≤ 200
      - nA
      - extracted
      - [7]
    * - AVDD current while balancing, 5 V, 27 °C, tt
      -
-     - 125.1
+     - 125.4
      -
      - ≤ 300
      - µA
      - extracted
      - [8]
    * - CM buffer phase margin, three load cases
-     - 89.4
-     - 89.8
-     - 90.9
+     - 89.9
+     - 90.2
+     - 91.5
      - ≥ 45
      - °
-     - schematic
+     - extracted
      - [9]
    * - CM buffer gain margin, three load cases
-     - 14.7
-     - 19.4
-     - 21.1
+     - 13.0
+     - 20.9
+     - 21.7
      - ≥ 10
      - dB
-     - schematic
+     - extracted
      - [9]
    * - CM droop on a 300 µA step
-     - 83
-     - 89
-     - 98
+     - 108
+     - 114
+     - 128
      -
      - mV
-     - schematic
+     - extracted
      - [10]
    * - V-to-I loop phase margin
-     - 79.6
-     - 80.9
-     - 82.0
+     - 79.0
+     - 80.2
+     - 81.3
      - ≥ 45
      - °
-     - schematic
+     - extracted
      - [11]
    * - V-to-I loop gain margin
-     - 41.2
-     - 42.3
-     - 43.4
+     - 40.5
+     - 41.6
+     - 42.5
      - ≥ 10
      - dB
-     - schematic
+     - extracted
      - [11]
    * - Bias settled after a 1 ms AVDD ramp
      - 0
@@ -489,28 +491,28 @@ The table below gives the figures of wake, power and the feedback loops.
      - 0
      - ≤ 10
      - µs
-     - schematic
+     - extracted
      - [12]
    * - Shorting gate resistance, 0.5 V to 4 V
-     - 124
-     - 183
-     - 205
+     - 116
+     - 172
+     - 194
      - about 600
      - Ω
-     - schematic
+     - extracted
      - [13]
    * - Sink one-shot
-     - 11.2
-     - 12.9
-     - 14.8
+     - 11.6
+     - 12.8
+     - 14.2
      - 11 to 15
      - µs
-     - schematic
+     - extracted
      - [13]
    * - Latch decision on 1 mV
-     - 2.40
-     - 2.40
-     - 2.67
+     - 2.41
+     - 2.41
+     - 2.69
      - < 1000
      - ns
      - extracted
@@ -539,7 +541,7 @@ run at slow_cold, where its case is worst.
      - Unit
      - Note
    * - Pair left at 3.8 V and 3.3 V: residual, DONE
-     - −9.0, 314.8
+     - −9.5, 314.8
      - ±50, ≤ 600
      - mV, µs
      - [14] far_pair
@@ -549,17 +551,17 @@ run at slow_cold, where its case is worst.
      - nC, µA
      - [14] supply_order
    * - DVDD lost in mid-pulse: charge, AVDD current
-     - 2.30, 0.014
+     - 2.33, 0.013
      - ≤ 4.5, ≤ 1
      - nC, µA
      - [14] supply_order
    * - Clock stopped high and low in mid-pulse: charge
-     - 4.419, 4.419
+     - 4.260, 4.260
      - ≤ 4.5
      - nC
      - [14] stopped_clock
    * - Second request 30 µs after DONE falls: DONE, residual
-     - 210.0, −7.8
+     - 210.0, −8.6
      - ≤ 600, ±50
      - µs, mV
      - [14] back_to_back
@@ -578,7 +580,7 @@ The table below gives the logic bench and the OpenROAD flow of the sequencer.
      - Limit
      - Note
    * - Logic bench: failures, unknowns after reset, checks
-     - 0, 0, 484
+     - 0, 0, 524
      - 0, 0, ≥ 20
      - [15] RTL in Icarus
    * - Routing and antenna violations
@@ -586,11 +588,11 @@ The table below gives the logic bench and the OpenROAD flow of the sequencer.
      - 0, 0
      - [16] routed
    * - Setup slack, slow and fast library, 5 % derate
-     - 996.94, 998.82 ns
+     - 996.69, 998.77 ns
      - ≥ 0
      - [16] routed, extracted
    * - Hold slack, slow and fast library, 5 % derate
-     - 0.778, 0.207 ns
+     - 0.385, 0.154 ns
      - ≥ 0
      - [16] routed, extracted
    * - Derate read back from the final SDC
@@ -665,8 +667,8 @@ parameter comes from block runs that the model bench makes at the same corner.
 ----------------------------
 
 The model bench (benches/model.py) printed the figures below in the CI run of
-c091a23. Each parameter comes from a run at the corner through the same
-netlists as the other benches (comparator leaves extracted). The model's
+1550cf7. Each parameter comes from a run at the corner through the same
+netlists as the other benches (every analog leaf extracted). The model's
 balance time is computed for the whole-circuit case of note 1, +120 nC,
 SHORT_CYCLES = 26, WAKE 0.2 µs after a rising edge, and compared with the
 bench's own whole-circuit run.
@@ -682,15 +684,15 @@ bench's own whole-circuit run.
    * - Trim code
      - 8
      - 14
-     - 1
+     - 2
    * - R_TG at CM (Ω)
-     - 131.7
-     - 153.1
-     - 124.9
+     - 126.8
+     - 148.2
+     - 120.1
    * - Charge per pulse, pair at 1.2 V and 0.1 V (nC)
-     - 3.034, 3.026
+     - 3.031, 3.023
      - 3.069, 3.062
-     - 2.931, 2.921
+     - 3.001, 2.991
    * - Thresholds, stepped run (mV)
      - ±40.25
      - ±40.25
@@ -700,21 +702,21 @@ bench's own whole-circuit run.
      - 0.030
      - 0.035
    * - Preamplifier offset σ, 20 seeds (mV)
-     - 0.671
-     - 0.674
-     - 0.670
+     - 0.703
+     - 0.711
+     - 0.697
    * - Sink current σ, 20 seeds (%)
-     - 0.97
+     - 0.98
      - 1.05
-     - 0.86
+     - 0.88
    * - Transistors: DONE (µs), residual (mV)
-     - 374.807, −1.46
-     - 374.807, 6.49
-     - 374.807, 3.51
+     - 374.807, −3.68
+     - 374.807, 4.00
+     - 374.807, −4.56
    * - Model: DONE (µs), residual (mV), pulses
-     - 374.800, −1.66, 4
-     - 374.800, 5.95, 4
-     - 374.800, 3.45, 4
+     - 374.800, −3.82, 4
+     - 374.800, 3.53, 4
+     - 374.800, −4.57, 4
    * - Model against transistors (%)
      - 0.002
      - 0.002
@@ -737,23 +739,23 @@ Some limits of the model stay with its figures. σ_n is an estimate, because
 ngspice has no periodic noise analysis and the latch is clocked: it is the
 upper preamplifier's output noise from 1 kHz to 100 MHz referred to its input
 through its gain at 1 kHz, with the latches in reset. The threshold spread is
-the preamplifier's input offset alone (0.67 mV), while the window bench gives
+the preamplifier's input offset alone (0.70 mV), while the window bench gives
 about 0.9 mV with the ladder and latch included, and the charge spread holds
 the bias and trim DAC without the per-part trim. The stepped thresholds have
 0.5 mV steps, so each reads the midpoint of its step (±0.25 mV). The sink's
-1:10 ratio is drawn with mult=, so each of its devices carries one mismatch
-draw.
+1:10 ratio is simulated from the merged extraction, where each merged device
+carries the summed width and so the mismatch of its whole area.
 
 6.3 Planted fault that moves the model
 --------------------------------------
 
-The planted circuit fault sink_mirror_count gives the sink's output device ten
-copies against the two of its reference, a 1:5 sink. In CI it is caught by the
-row late_pulse_pos (1.570 nC, trim at its last code). Run once outside CI on
-a copy with the fault applied, the model bench at slow_cold gave charges of
-1.575 nC and 1.571 nC against 3.069 nC and 3.062 nC, so the model's balance
-took 7 pulses and 434.8 µs against 4 pulses and 374.8 µs, in agreement with
-the whole circuit (434.8 µs).
+The planted circuit fault sink_mirror_count leaves ten of the twenty output
+units of the drawn sink off its output strap in layout/discharge.tcl, a 1:5
+sink. In CI it is caught by the row sink_charge_sk1_drawn of the discharge
+configuration. Run once outside CI on a copy with the fault applied and the
+sink extracted finger by finger, the model bench at slow_cold gave charges of
+1.574 nC and 1.569 nC against 3.065 nC and 3.058 nC, and late_pulse gave
+1.569 nC at the last trim code.
 
 7 Layout
 ========

@@ -23,7 +23,7 @@ The two shorting gates are the top switches and the two sink switches of dischar
 - Hybrid balancing: shorting to CM for SHORT_CYCLES periods, then 3 nC pulses, each after a window comparison.
 - Window comparator of two differential difference preamplifiers (NMOS inputs of 600 µm², tails from one common-centroid mirror) into StrongARM latches with kickback neutralisation, drawn in Magic: the four input devices of each preamplifier in one ABBA/BAAB array of 40 fingers with end dummies, the tail units interleaved with dummies, the ladder's four units between two dummies. The assembly of one ladder, two preamplifiers and two latches measures 307.3 µm × 109.8 µm (0.034 mm², doc/window_comparator_layout.png).
 - Every other analog leaf drawn in Magic as well (doc/plots/analog_leaves.png): bias_core's mirror as one array of unit fingers with ITAIL1 and ITAIL2 interleaved at its centre, the 1:10 sink as one array with its reference units at the centre, interleaved input pairs, resistor units side by side with end dummies, and guard rings round the shorting gates and the sink switches. Each leaf passes DRC (Magic and KLayout) and LVS in one of four drawn configurations, and the benches simulate a finger-merged extraction of it (tools/merge_fingers.py).
-- Cascoded 1:10 NMOS sink with a low-voltage cascode, a 4-bit trim from −16.7 % to +16.7 % in 2.2 % steps, and a one-shot that opens the sink 11.2 µs to 14.8 µs after it closes (benches/discharge_block.sp), so a stopped clock cannot leave it on.
+- Cascoded 1:10 NMOS sink with a low-voltage cascode, a 4-bit trim from −16.7 % to +16.7 % in 2.2 % steps, and a one-shot with a cascoded timer mirror that opens the sink 11.6 µs to 14.2 µs after it closes (benches/discharge_block.sp, extracted), so a stopped clock cannot leave it on and a stopped pulse carries at most 4.26 nC at slow_cold.
 - CM buffer with indirect Miller compensation, stable with the electrode load in every switch state.
 - Shorting gates of 124 Ω to 209 Ω over every corner and crossing (benches/tg_ron.sp, doc/crossings.rst), kept below the specification's 600 Ω on purpose: the short phase's time constant falls from about 160 µs to 113 µs, which leaves more of the 600 µs for pulses at slow_cold, for gate charge that the trim absorbs and 0.66 nA of leakage a gate.
 - Level shifters that power up low and a DVDD guard with no static current.
