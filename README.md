@@ -51,7 +51,7 @@ The macro has these pins. Logic pins are 1.8 V and referred to DVSS, which is jo
 
 ## 4 Results
 
-The table below gives every row of the specification, of the drawn configurations and of the design review's mode changes. Unless a note names another run, every figure is from one run of .ci/run (`make test`, which runs `signoff run` on every configuration in signoff/) in a fresh clone of commit 1550cf7 with an empty HOME, at the corners typical (tt, 5.0 V, 27 °C), slow_cold (ss, 4.5 V, 0 °C, resistors and capacitors high) and fast_hot (ff, 5.5 V, 70 °C, resistors and capacitors low). In that run every row of the specification was met, and bias, cm_path, discharge and window_comparator ended SIGNOFF PASS; perigee ended SIGNOFF FAIL because its two circuit faults, then planted in the layout scripts and aimed at perigee's rows, were refused by the check that a merged netlist matches its schematic (design notes, section 16). They are now caught in the discharge and cm_path configurations. The Netlist column says what was simulated. "Extracted" means that all ten analog leaves were simulated from their Magic extraction (capacitance only, parallel fingers merged) while the nets between leaves keep the estimated loads of the hand-written parents; signoff prints the perigee rows as met "on the schematic" because each whole-circuit bench also holds the kit's buffer cells, while each run's cells.spice shows every analog leaf as extracted by the project. "Model" means a figure of model/perigee.py from the block runs of its bench. Only SIGNOFF PASS is a sign-off. The datasheet (doc/datasheet.rst) gives the layout and the rows not met.
+The table below gives every row of the specification, of the drawn configurations and of the design review's mode changes. Unless a note names another run, every figure is from one run of .ci/run (`make test`, which runs `signoff run` on every configuration in signoff/) in a fresh clone of commit 1550cf7 with an empty HOME, at the corners typical (tt, 5.0 V, 27 °C), slow_cold (ss, 4.5 V, 0 °C, resistors and capacitors high) and fast_hot (ff, 5.5 V, 70 °C, resistors and capacitors low). In that run every row of the specification was met, and bias, cm_path, discharge and window_comparator ended SIGNOFF PASS; perigee ended SIGNOFF FAIL because its two circuit faults, then planted in the layout scripts and aimed at perigee's rows, were refused by the check that a merged netlist matches its schematic (design notes, section 16). They are now caught in the discharge and cm_path configurations. The CI run of 17be1d8, with the faults moved, gave the same figures to the digits shown (the drawn sink and CM path rows are from it), and ended SIGNOFF PASS for bias, cm_path, discharge and window_comparator and SIGNOFF OPEN for perigee, whose only failures are the two common-mode rows of the pending list; all four planted faults were caught. The Netlist column says what was simulated. "Extracted" means that all ten analog leaves were simulated from their Magic extraction (capacitance only, parallel fingers merged) while the nets between leaves keep the estimated loads of the hand-written parents; signoff prints the perigee rows as met "on the schematic" because each whole-circuit bench also holds the kit's buffer cells, while each run's cells.spice shows every analog leaf as extracted by the project. "Model" means a figure of model/perigee.py from the block runs of its bench. Only SIGNOFF PASS is a sign-off. The datasheet (doc/datasheet.rst) gives the layout and the rows not met.
 
 | Parameter | Min | Typ | Max | Limit | Unit | Netlist | Note |
 |---|---|---|---|---|---|---|---|
@@ -113,8 +113,8 @@ Notes, each naming its bench:
 14. The design review's mode changes, whole circuit with the sequencer in d_cosim, each at slow_cold, where its case is worst, after finding the corner's trim code: benches/far_pair.py (tissue held at the pair's mid-point), benches/supply_order.py (charge from the pair voltage times 50 nF), benches/stopped_clock.py (CLK held high or low from mid-pulse, charge from the electrode current), benches/late_pulse.py and benches/back_to_back.py (SHORT_CYCLES = 12, the pair moved to +0.5 V by a bench current pulse, a second request 30 µs after DONE falls). Each is a project row in signoff/perigee.toml.
 15. `make layout`, the assembly script layout/window_comparator.tcl: 307.3 µm × 109.8 µm. The leaf areas are the figures of the drawn configurations (window_comparator, bias, discharge, cm_path); doc/datasheet.rst section 7 gives each leaf's width and height.
 16. benches/bias_wake.sp in signoff/bias.toml: the drawn bias_amp and bias_core alone, VREF through 10 kΩ, EN stepped, each output into a copy of its next stage's input devices, trim code 8; the latest time at which an output enters and stays within 1 % of its final value.
-17. benches/sink_pulse.py in signoff/discharge.toml: the drawn discharge, level shifters and DVDD guard from Magic's own extraction, bias cells as schematic subcircuits, the corner's trim code found at 5 V and 27 °C, SK1 or SK2 commanded for 10 µs at 1.8 V through the drawn shifters, the sunk pin fed as in a pulse into a pair at 1.2 V. Figures from `signoff run signoff/discharge.toml` on commit 5150152, which also caught the fault sink_mirror_count there; the CI run of 1550cf7 gave 3.001 nC to 3.069 nC on the merged extraction.
-18. benches/cm_path_loop.sp and benches/tg_drawn.sp in signoff/cm_path.toml, from Magic's own extraction: Tian's probe with one drawn gate on to the electrode model while the sink (schematic subcircuit, its trim searched to 300 µA ± 1 %) draws 300 µA through the other electrode; the gate's resistance over AVDD/2 ± 1.2 V. Figures from `signoff run signoff/cm_path.toml` on commit 5150152, which also caught the fault cmbuf_input_swap there.
+17. benches/sink_pulse.py in signoff/discharge.toml: the drawn discharge, level shifters and DVDD guard from Magic's own extraction, bias cells as schematic subcircuits, the corner's trim code found at 5 V and 27 °C, SK1 or SK2 commanded for 10 µs at 1.8 V through the drawn shifters, the sunk pin fed as in a pulse into a pair at 1.2 V. Figures from the CI run of 17be1d8, which also caught the fault sink_mirror_count there; the CI run of 1550cf7 gave 3.001 nC to 3.069 nC on the merged extraction.
+18. benches/cm_path_loop.sp and benches/tg_drawn.sp in signoff/cm_path.toml, from Magic's own extraction: Tian's probe with one drawn gate on to the electrode model while the sink (schematic subcircuit, its trim searched to 300 µA ± 1 %) draws 300 µA through the other electrode; the gate's resistance over AVDD/2 ± 1.2 V. Figures from the CI run of 17be1d8, which also caught the fault cmbuf_input_swap there.
 
 Block benches that no row uses run in `make blocks`, all on the extracted leaves: tg_ron (shorting gate 116 Ω to 194 Ω), shifter (shifters and guard through supply events), discharge_block (sink 300 µA, one-shot 11.6 µs at fast_hot to 14.2 µs at slow_cold), comparator (thresholds at each corner from the macro's bias), latch_decide (2.41 ns to 2.69 ns on 1 mV), bias_block (every bias current and the trim codes), cmbuf_step (CM droop 108 mV to 128 mV on a 300 µA step) and cosim_smoke. doc/crossings.rst gives each block's shortest bench at the crossings of the ranges, run on the schematics before the leaves were drawn.
 
@@ -147,29 +147,30 @@ signoff/pending lists every row, part and planted fault that is not met or not b
 
 ## 7 CPU time
 
-CI must finish in 30 minutes on 8 cores, a budget of 200 CPU minutes (design review R12 and R14). `make test` runs perigee's configuration beside the block benches and the four drawn configurations, because perigee's whole-circuit runs set the wall time. The table below is from the run of .ci/run on commit 1550cf7 in a fresh clone with an empty HOME, which took 20.4 minutes of wall time, with every analog leaf simulated from its merged extraction. `make test` prints it at the end of every run (`make cpu`, tools/cpu_table.py, which takes each single-threaded simulation's time from its command file to its last log write, planted-fault runs included). Rows named after a planted fault in parentheses are that fault's reruns; in that run the two circuit faults were refused before simulating (section 4), and their reruns in the discharge and cm_path configurations, which now catch them, add about 4.5 CPU minutes (sink_pulse at three corners, and the loop bench). One balance run on the merged extraction took 2.9 CPU minutes at typical alone, against 4.9 with discharge and cm_buffer extracted finger by finger.
+CI must finish in 30 minutes on 8 cores, a budget of 200 CPU minutes (design review R12 and R14). `make test` runs perigee's configuration beside the block benches and the four drawn configurations, because perigee's whole-circuit runs set the wall time. The table below is from the run of .ci/run on commit 17be1d8 in a fresh clone with an empty HOME, which took 22.4 minutes of wall time and 155.9 minutes of user CPU time, with every analog leaf of perigee simulated from its merged extraction. `make test` prints it at the end of every run (`make cpu`, tools/cpu_table.py, which takes each single-threaded simulation's time from its command file to its last log write, planted-fault runs included). Rows named after a planted fault in parentheses are that fault's reruns. Because the configurations now run side by side, each simulation shares the machine with more others, so these wall-clock times exceed the same runs alone: the window bench read 75.4 minutes here against 59.5 in the run of 1550cf7, where the drawn configurations ran after perigee. One balance run on the merged extraction took 2.9 CPU minutes at typical alone, against 4.9 with discharge and cm_buffer extracted finger by finger.
 
 | Bench | Runs | CPU min |
 |---|---|---|
-| window | 50 | 59.5 |
-| balance_neg | 3 | 16.2 |
-| balance_pos | 3 | 16.1 |
-| pulse | 12 | 14.2 |
-| model | 3 | 12.8 |
-| comparator (make blocks) | 3 | 6.2 |
-| comparator (window_comparator) | 3 | 4.7 |
-| sink_pulse (discharge) | 3 | 4.7 |
+| window | 50 | 75.4 |
+| balance_neg | 3 | 18.3 |
+| balance_pos | 3 | 18.2 |
+| pulse | 12 | 14.6 |
+| model | 3 | 12.2 |
+| sink_pulse (discharge) | 3 | 8.5 |
+| sink_pulse (sink_mirror_count) | 3 | 8.2 |
+| comparator (make blocks) | 3 | 8.1 |
+| comparator (window_comparator) | 3 | 5.9 |
 | back_to_back | 1 | 3.7 |
-| far_pair | 1 | 3.1 |
-| active | 1 | 2.0 |
-| flow | 1 | 2.0 |
-| late_pulse | 1 | 1.9 |
-| supply_order | 1 | 1.8 |
-| stopped_clock | 1 | 1.8 |
-| startup | 3 | 1.7 |
-| wake | 3 | 1.6 |
-| cmbuf_step, sleep, bias_block, cm_path_loop, latch_decide, shifter, discharge_block, bias_wake, cmbuf_loop, cosim_smoke, bias_loop, tg_drawn, tg_ron, logic, logic (wake_two_flops), cmbuf_loop (cmbuf_input_swap), late_pulse (sink_mirror_count) | 41 | 3.6 |
-| total | | 157.5 |
+| far_pair | 1 | 2.8 |
+| supply_order | 1 | 1.9 |
+| flow | 1 | 1.7 |
+| late_pulse | 1 | 1.6 |
+| active | 1 | 1.6 |
+| startup | 3 | 1.5 |
+| wake | 3 | 1.5 |
+| stopped_clock | 1 | 1.5 |
+| cmbuf_step, sleep, bias_block, cm_path_loop, cm_path_loop (cmbuf_input_swap), latch_decide, shifter, discharge_block, bias_wake, cosim_smoke, cmbuf_loop, bias_loop, tg_drawn, tg_ron, logic (wake_two_flops), logic | 40 | 3.7 |
+| total | | 191.2 |
 
 ## 8 Repository
 
