@@ -6,7 +6,7 @@
 .ic v(xmacro.xwin.xlatch_high.lq)=0 v(xmacro.xwin.xlatch_high.lqb)={vdd}
 +   v(xmacro.xwin.xlatch_low.lq)=0 v(xmacro.xwin.xlatch_low.lqb)={vdd}
 
-.tran 20n 60u
+.tran 20n 60u 0 20n
 .control
 run
 wrdata wake.dat v(wake) v(clk) v(above) v(xmacro.vs) v(xmacro.xwin.high_p, xmacro.xwin.high_n)

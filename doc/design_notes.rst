@@ -915,3 +915,15 @@ benches, naming it there in lower case, and ends ngspice at the line that
 reports an unopened file, with that reason. The cosim smoke bench runs through
 the same runner, and tests/test_cosim_path.py runs it from a clone under a path
 with capitals.
+
+20 Time reversal in the co-simulation
+=====================================
+
+The final CI run of 8db5774 lost the wake bench at fast_hot to an ngspice
+error, "time reversal in Icarus Shim VPI": a rejected time step backed the
+analog time up past an event that Icarus had already taken. The earlier runs
+of the same circuit had passed, and the merged netlist's capacitors had only
+changed order. The wake deck now caps the step at 20 ns, and
+``signoff sim signoff/perigee.toml wake`` then passed at all three corners
+(2 edges, 1.24 µs to 1.98 µs, 5.22 µs to 5.68 µs). The full CI was not run
+again after this change.
