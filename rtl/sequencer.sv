@@ -12,6 +12,7 @@ module sequencer (
     input  logic       below,
     input  logic [5:0] short_cycles,
     output logic       en,
+    output logic       cmp_en,
     output logic       strobe,
     output logic       tg1,
     output logic       tg2,
@@ -161,6 +162,13 @@ module sequencer (
     // Registered from the next state, so the switches see no decode glitch.
     // WAKE enters unsynchronised to open every switch at the first falling
     // edge after it falls; a late sample only opens them one period later.
+    // Both gates close for the period that starts with DONE or TIMEOUT, so the
+    // comparator powers down into the driven CM line and not into a floating
+    // pair.
+    logic finishing;
+
+    assign finishing = state_next == FINISH && state != FINISH;
+
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) begin
             tg1 <= 1'b0;
@@ -168,33 +176,34 @@ module sequencer (
             sk1 <= 1'b0;
             sk2 <= 1'b0;
         end else begin
-            tg1 <= wake && (state_next == SHORT ||
+            tg1 <= wake && (state_next == SHORT || finishing ||
                             ((state_next == PULSE || state_next == HOLD) && !lower_e1_next));
-            tg2 <= wake && (state_next == SHORT ||
+            tg2 <= wake && (state_next == SHORT || finishing ||
                             ((state_next == PULSE || state_next == HOLD) && lower_e1_next));
             sk1 <= wake && state_next == PULSE && lower_e1_next;
             sk2 <= wake && state_next == PULSE && !lower_e1_next;
         end
 
     // -------------------------------------------------------------------------
-    // Analog enable and comparator strobe
+    // Analog enables and comparator strobe
     // -------------------------------------------------------------------------
 
-    // A gate opens slowly after its command falls, and the CM buffer must still
-    // drive CM while it does, so EN falls at the rising edge after the last
-    // switch has opened rather than with DONE, TIMEOUT or WAKE.
-    logic request, switches_held;
+    // The comparator stops with DONE, TIMEOUT or WAKE, while the gates closed
+    // at that edge still hold the pair on CM. A gate opens slowly after its
+    // command falls, and the CM buffer must still drive CM while it does, so
+    // EN falls at the rising edge after the last switch has opened.
+    logic switches_held;
 
-    assign request = wake && rst_n && !done && !timeout;
+    assign cmp_en = wake && rst_n && !done && !timeout;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) switches_held <= 1'b0;
         else        switches_held <= tg1 || tg2 || sk1 || sk2;
 
-    assign en = request || (switches_held && rst_n);
+    assign en = cmp_en || (switches_held && rst_n);
 
     sky130_fd_sc_hd__dlclkp_1 strobe_gate (
-        .GATE (request),
+        .GATE (cmp_en),
         .CLK  (clk),
         .GCLK (strobe)
     );

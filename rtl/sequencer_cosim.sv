@@ -8,7 +8,7 @@
 // vectors in order, first pin on the most significant bit.
 module sequencer_cosim (
     input  wire [10:0] pins_in,
-    output wire [7:0]  pins_out
+    output wire [8:0]  pins_out
 );
 
     // -------------------------------------------------------------------------
@@ -44,7 +44,8 @@ module sequencer_cosim (
         .above        (level[7]),
         .below        (level[6]),
         .short_cycles (level[5:0]),
-        .en           (pins_out[7]),
+        .en           (pins_out[8]),
+        .cmp_en       (pins_out[7]),
         .strobe       (pins_out[6]),
         .tg1          (pins_out[5]),
         .tg2          (pins_out[4]),
