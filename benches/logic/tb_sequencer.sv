@@ -36,9 +36,9 @@ module tb_sequencer;
     logic       below        = 1'b0;
     logic [5:0] short_cycles = 6'd0;
 
-    wire        en, strobe, tg1, tg2, sk1, sk2, done, timeout;
-    wire  [7:0] outputs = {en, strobe, tg1, tg2, sk1, sk2, done, timeout};
-    wire  [7:0] cosim_outputs;
+    wire        en, cmp_en, strobe, tg1, tg2, sk1, sk2, done, timeout;
+    wire  [8:0] outputs = {en, cmp_en, strobe, tg1, tg2, sk1, sk2, done, timeout};
+    wire  [8:0] cosim_outputs;
 
     sequencer dut (
         .clk          (clk),
@@ -48,6 +48,7 @@ module tb_sequencer;
         .below        (below),
         .short_cycles (short_cycles),
         .en           (en),
+        .cmp_en       (cmp_en),
         .strobe       (strobe),
         .tg1          (tg1),
         .tg2          (tg2),
@@ -167,13 +168,37 @@ module tb_sequencer;
     bit  sleeping = 1'b0;
     bit  aborting = 1'b0;
     bit  reset_seen = 1'b0;
+    bit  released   = 1'b0;
+    bit  gate_seen  = 1'b0;
     real t_wake, t_release, t_clear, t_flag;
     real t_first_rise, t_first_strobe, t_first_close;
+    real t_en_fall = -1.0, t_cmp_fall = -1.0;
     real short_start, short_first;
     int  short_count, pulses_seen, pulses_above, pulses_below;
     int  clk_rises, strobe_rises;
+    int  strobe_total = 0, en_falls = 0;
+    logic [3:0] switches_before = 4'b0000;
 
     always @(negedge rst_n) reset_seen = 1'b1;
+
+    always @(posedge strobe) strobe_total = strobe_total + 1;
+
+    // Falls of EN that last, so that a zero-width pulse between two updates
+    // at one edge is not taken for one
+    always @(negedge en) begin : en_fall_monitor
+        real fall_time;
+        fall_time = $realtime;
+        #0.5;
+        if (en === 1'b0) begin
+            en_falls  = en_falls + 1;
+            t_en_fall = fall_time;
+        end
+    end
+
+    always @(negedge cmp_en) t_cmp_fall = $realtime;
+
+    // A gate seen closed at a rising edge, so the closure at DONE never counts
+    always @(posedge clk) if (tg1 === 1'b1 || tg2 === 1'b1) gate_seen = 1'b1;
 
     always @(posedge clk) if (counting) begin
         clk_rises = clk_rises + 1;
@@ -190,9 +215,15 @@ module tb_sequencer;
 
     wire both_gates = tg1 && tg2;
 
-    always @(posedge both_gates) if (counting) begin
-        short_start = $realtime;
-        short_count = short_count + 1;
+    // The closure that starts with DONE or TIMEOUT is not a short cycle
+    always @(posedge both_gates) if (counting) begin : short_monitor
+        real start;
+        start = $realtime;
+        #1;
+        if (!done && !timeout) begin
+            short_start = start;
+            short_count = short_count + 1;
+        end
     end
 
     always @(negedge both_gates)
@@ -222,8 +253,11 @@ module tb_sequencer;
     int width_samples   = 0, width_misses    = 0;
     int align_samples   = 0, align_misses    = 0;
     int en_samples      = 0, en_misses       = 0;
+    int cmp_samples     = 0, cmp_misses      = 0;
     int strobe_samples  = 0, strobe_misses   = 0, sleep_strobes = 0;
     int done_samples    = 0, done_misses     = 0;
+    int order_samples   = 0, order_misses    = 0;
+    int released_events = 0, released_mark = 0;
     real sk1_rise = 0.0, sk2_rise = 0.0;
     logic [3:0] last_switches = 4'b0000;
 
@@ -293,38 +327,97 @@ module tb_sequencer;
         if (!near($realtime - sk2_rise, PERIOD)) width_misses = width_misses + 1;
     end
 
-    // EN is WAKE and not DONE and not TIMEOUT, held off in reset, and held on
-    // until the rising edge after the last switch has opened
+    // CMP_EN is WAKE and not DONE and not TIMEOUT, held off in reset
+    always @(cmp_en, wake, rst_n, done, timeout) begin
+        #1;
+        if (reset_seen) begin
+            cmp_samples = cmp_samples + 1;
+            if (cmp_en !== (wake && rst_n && !done && !timeout)) begin
+                cmp_misses = cmp_misses + 1;
+                $display("miss  %10.3f us  CMP_EN %b with WAKE %b, RST_N %b, DONE %b, TIMEOUT %b",
+                         $realtime / 1000.0, cmp_en, wake, rst_n, done, timeout);
+            end
+        end
+    end
+
+    // EN is CMP_EN, or any switch closed now or at the last rising edge, so
+    // that it falls at the rising edge after the last switch has opened
     bit switch_at_rise = 1'b0;
 
     always @(posedge clk or negedge rst_n)
         if (!rst_n) switch_at_rise <= 1'b0;
         else        switch_at_rise <= tg1 || tg2 || sk1 || sk2;
 
-    always @(en, wake, rst_n, done, timeout, switch_at_rise) begin
+    always @(en, wake, rst_n, done, timeout, switch_at_rise, tg1, tg2, sk1, sk2) begin
         #1;
         if (reset_seen) begin
             en_samples = en_samples + 1;
-            if (en !== ((wake && rst_n && !done && !timeout) || (rst_n && switch_at_rise))) begin
+            if (en !== ((wake && rst_n && !done && !timeout) ||
+                        (rst_n && (switch_at_rise || tg1 || tg2 || sk1 || sk2)))) begin
                 en_misses = en_misses + 1;
-                $display("miss  %10.3f us  EN %b with WAKE %b, RST_N %b, DONE %b, TIMEOUT %b, switch %b",
-                         $realtime / 1000.0, en, wake, rst_n, done, timeout, switch_at_rise);
+                $display("miss  %10.3f us  EN %b with WAKE %b, RST_N %b, DONE %b, TIMEOUT %b, switches %b%b%b%b, at rise %b",
+                         $realtime / 1000.0, en, wake, rst_n, done, timeout,
+                         tg1, tg2, sk1, sk2, switch_at_rise);
             end
         end
     end
 
-    // STROBE only with WAKE and neither flag, never in sleep
+    // STROBE only with CMP_EN, never in sleep
     always @(posedge strobe) if (reset_seen) begin
         strobe_samples = strobe_samples + 1;
-        if (!(clk === 1'b1 && wake === 1'b1 && !done && !timeout)) strobe_misses = strobe_misses + 1;
+        if (!(clk === 1'b1 && cmp_en === 1'b1 && wake === 1'b1 && !done && !timeout))
+            strobe_misses = strobe_misses + 1;
         if (sleeping) sleep_strobes = sleep_strobes + 1;
     end
 
     // DONE only after a gate has closed in the same wake
     always @(posedge done) if (reset_seen) begin
         done_samples = done_samples + 1;
-        if (!gate_closed) done_misses = done_misses + 1;
+        if (!gate_seen) done_misses = done_misses + 1;
     end
+
+    // Power-down order after every DONE and TIMEOUT, whenever WAKE falls
+    always @(posedge done or posedge timeout) if (reset_seen && rst_n) begin : order_monitor
+        bit  ok;
+        int  strobes, falls;
+        real edge_time;
+        edge_time = $realtime;
+        strobes   = strobe_total;
+        falls     = en_falls;
+        #1;
+        ok = tg1 === 1'b1 && tg2 === 1'b1 && sk1 === 1'b0 && sk2 === 1'b0 &&
+             cmp_en === 1'b0 && en === 1'b1;
+        @(posedge clk);
+        #1;
+        ok = ok && tg1 === 1'b1 && tg2 === 1'b1 && en === 1'b1;
+        @(negedge clk);
+        #1;
+        ok = ok && {tg1, tg2, sk1, sk2} === 4'b0000 && en === 1'b1;
+        @(posedge clk);
+        #1;
+        // A request raised once the flag has cleared keeps EN and the strobe
+        if (cmp_en === 1'b1)
+            ok = ok && en === 1'b1 && en_falls == falls;
+        else
+            ok = ok && en === 1'b0 && en_falls == falls + 1 && near(t_en_fall, $realtime - 1.0) &&
+                 strobe_total == strobes;
+        ok = ok && near(t_cmp_fall, edge_time);
+        if (rst_n) begin
+            order_samples = order_samples + 1;
+            if (!ok) begin
+                order_misses = order_misses + 1;
+                $display("miss  %10.3f us  power-down order after the result at %0.3f us",
+                         $realtime / 1000.0, edge_time / 1000.0);
+            end
+        end
+    end
+
+    // Nothing closes and the comparator stays silent while WAKE is low
+    always @(posedge tg1 or posedge tg2 or posedge sk1 or posedge sk2 or posedge strobe)
+        if (released) begin
+            released_events = released_events + 1;
+            $display("miss  %10.3f us  switch or STROBE rises with WAKE withdrawn", $realtime / 1000.0);
+        end
 
     // =========================================================================
     // Request steps
@@ -357,14 +450,26 @@ module tb_sequencer;
         clk_rises      = 0;
         strobe_rises   = 0;
         t_flag         = -1.0;
+        gate_seen      = 1'b0;
 
         check(done === 1'b0 && timeout === 1'b0, "no stale DONE or TIMEOUT as WAKE rises");
+        if (released)
+            check(released_events == released_mark,
+                  "no switch closes and no STROBE rises from the fall of WAKE to the next request");
+        released = 1'b0;
         sleeping = 1'b0;
         counting = 1'b1;
         wake     = 1'b1;
         t_wake   = $realtime;
         #1;
         check(en === 1'b1, "EN follows WAKE at once");
+        check(cmp_en === 1'b1, "CMP_EN rises with EN");
+    endtask
+
+    task automatic withdraw_wake;
+        released_mark = released_events;
+        released      = 1'b1;
+        wake          = 1'b0;
     endtask
 
     task automatic wait_first_rise;
@@ -374,36 +479,72 @@ module tb_sequencer;
         end
     endtask
 
-    task automatic wait_finish(input real limit);
+    // Returns just after the falling edge at which DONE or TIMEOUT rises
+    task automatic wait_result(input string name, input real limit);
         real deadline;
-        deadline = $realtime + limit;
+        int  falls;
+        deadline        = $realtime + limit;
+        switches_before = {tg1, tg2, sk1, sk2};
+        falls           = en_falls;
         while (done !== 1'b1 && timeout !== 1'b1 && $realtime < deadline) begin
+            switches_before = {tg1, tg2, sk1, sk2};
+            falls           = en_falls;
             @(negedge clk);
             #1;
         end
         counting = 1'b0;
         if (done === 1'b1 || timeout === 1'b1) begin
-            check(!tg1 && !tg2 && !sk1 && !sk2, "every switch open at DONE or TIMEOUT");
-            if (switch_at_rise) begin
-                check(en === 1'b1, "EN still high at DONE or TIMEOUT after a closed gate, while it opens");
-                @(posedge clk);
-                #1;
-            end
-            check(en === 1'b0, "EN low by the rising edge after DONE or TIMEOUT, half a period after the switches opened");
+            check(tg1 === 1'b1 && tg2 === 1'b1 && sk1 === 1'b0 && sk2 === 1'b0,
+                  {name, ": both gates closed and both sink switches open at DONE or TIMEOUT"});
+            check(cmp_en === 1'b0 && near(t_cmp_fall, t_flag),
+                  {name, ": CMP_EN falls at the DONE or TIMEOUT edge"});
+            check(en === 1'b1 && en_falls == falls,
+                  {name, ": EN held high through the DONE or TIMEOUT edge"});
             check(strobe_rises == clk_rises && t_first_strobe == t_first_rise,
-                  "STROBE follows every rising edge of CLK from WAKE to the result");
+                  {name, ": STROBE follows every rising edge of CLK from WAKE to the result"});
         end else begin
-            check(1'b0, "request ends in DONE or TIMEOUT");
+            check(1'b0, {name, ": request ends in DONE or TIMEOUT"});
         end
+    endtask
+
+    // The closure after the result, from the edge after it to the fall of EN
+    task automatic finish_order(input string name);
+        int  strobes, falls;
+        real rise_time;
+        strobes = strobe_total;
+        falls   = en_falls;
+        @(posedge clk);
+        #1;
+        check(tg1 === 1'b1 && tg2 === 1'b1 && en === 1'b1,
+              {name, ": gates closed and EN high at the rising edge after the result"});
+        @(negedge clk);
+        #1;
+        check({tg1, tg2, sk1, sk2} === 4'b0000,
+              {name, ": every switch open at the falling edge after the result"});
+        check(en === 1'b1 && en_falls == falls, {name, ": EN high while the gates open"});
+        @(posedge clk);
+        rise_time = $realtime;
+        #1;
+        check(en === 1'b0 && en_falls == falls + 1 && near(t_en_fall, rise_time),
+              {name, ": EN falls at the rising edge after the gates opened"});
+        check(strobe_total == strobes, {name, ": no STROBE rise after the result"});
+    endtask
+
+    task automatic wait_finish(input string name, input real limit);
+        wait_result(name, limit);
+        if (done === 1'b1 || timeout === 1'b1) finish_order(name);
     endtask
 
     task automatic release_wake(input real delay);
         real deadline, expected;
         #(delay);
-        wake      = 1'b0;
+        withdraw_wake;
         t_release = $realtime;
         #1;
-        check(en === 1'b0, "EN low once WAKE falls");
+        check(cmp_en === 1'b0, "CMP_EN low once WAKE falls");
+        // The gates closed at the result keep EN until the rising edge after they open
+        check(en === (t_release < t_flag + PERIOD + HALF),
+              "EN low once WAKE falls, unless the gates closed at the result are still opening");
         expected = next_rise(t_release) + HALF;
         deadline = expected + 3.0 * PERIOD;
         while ((done === 1'b1 || timeout === 1'b1) && $realtime < deadline) begin
@@ -440,6 +581,8 @@ module tb_sequencer;
     // WAKE falls in each state of a request at SHORT_CYCLES 4 from 300 mV,
     // which has CHECK 5..15 us, SHORT 15..55 us, COMPARE 55..65 us, PULSE
     // 65..75 us, HOLD 75..85 us and DONE at 145 us, in both clock phases.
+    // The last two fall just before an edge that would give DONE, from HOLD
+    // at 145 us and, from 50 mV, from COMPARE at 65 us.
     function automatic real abort_offset(input int index);
         case (index)
             0: return 7.0;     1: return 12.0;
@@ -447,17 +590,24 @@ module tb_sequencer;
             4: return 57.0;    5: return 62.0;
             6: return 67.0;    7: return 72.0;
             8: return 77.0;    9: return 82.0;
-            default: return 142.0;
+            10: return 142.0;
+            default: return 62.0;
         endcase
     endfunction
 
+    function automatic real abort_start_mv(input int index);
+        return index == 11 ? 50.0 : 300.0;
+    endfunction
+
     function automatic string abort_state(input int index);
-        case (index / 2)
-            0: return "CHECK";
-            1: return "SHORT";
-            2: return "COMPARE";
-            3: return "PULSE";
-            default: return "HOLD";
+        case (index)
+            0, 1:    return "CHECK";
+            2, 3:    return "SHORT";
+            4, 5:    return "COMPARE";
+            6, 7:    return "PULSE";
+            8, 9:    return "HOLD";
+            10:      return "HOLD, before an inside reading";
+            default: return "COMPARE, before an inside reading";
         endcase
     endfunction
 
@@ -469,10 +619,28 @@ module tb_sequencer;
         banner(name);
         align_wake(before_edge);
         raise_wake(cycles, start_mv);
-        wait_finish((50.0 + 10.0 * cycles + 20.0 * want) * 1000.0);
+        wait_finish(name, (50.0 + 10.0 * cycles + 20.0 * want) * 1000.0);
         check(near(t_first_rise - t_wake, before_edge ? WAKE_OFFSET : PERIOD - WAKE_OFFSET),
               {name, ": WAKE placed as meant"});
         check_result(name, 1'b1, 25.0 + 10.0 * cycles + 20.0 * want, want);
+        release_wake(500.0);
+        #(2.0 * PERIOD);
+    endtask
+
+    // A request followed through the power-down order, with the switch set
+    // of the comparison that gives the result
+    task automatic order_request(input string name, input bit want_done, input int cycles,
+                                 input real start_mv, input logic [3:0] ending);
+        int want;
+        want = want_done ? pulses_needed(start_mv, cycles) : 63;
+        banner(name);
+        align_wake(1'b1);
+        raise_wake(cycles, start_mv);
+        wait_result(name, (50.0 + 10.0 * cycles + 20.0 * want) * 1000.0);
+        check_result(name, want_done, 25.0 + 10.0 * cycles + 20.0 * want, want);
+        check(switches_before === ending,
+              $sformatf("%s: switches %b before the result, %b expected", name, switches_before, ending));
+        finish_order(name);
         release_wake(500.0);
         #(2.0 * PERIOD);
     endtask
@@ -501,7 +669,7 @@ module tb_sequencer;
         #100;
         rst_n = 1'b0;
         #1;
-        for (int index = 0; index < 8; index++) begin
+        for (int index = 0; index < 9; index++) begin
             check(outputs[index] === 1'b0, $sformatf("design output %0d low in reset", index));
             check(cosim_outputs[index] === 1'b0, $sformatf("wrapper output %0d low in reset", index));
         end
@@ -509,12 +677,12 @@ module tb_sequencer;
         #(1.3 * PERIOD);
         wake = 1'b1;
         #(2.0 * PERIOD);
-        check(outputs === 8'h00 && cosim_outputs === 8'h00, "every output low in reset with WAKE high");
+        check(outputs === 9'h000 && cosim_outputs === 9'h000, "every output low in reset with WAKE high");
         wake = 1'b0;
         #(1.2 * PERIOD);
         rst_n = 1'b1;
         #(3.0 * PERIOD);
-        check(outputs === 8'h00 && cosim_outputs === 8'h00, "every output low after reset");
+        check(outputs === 9'h000 && cosim_outputs === 9'h000, "every output low after reset");
 
         // ---------------------------------------------------------------------
         // Sleep
@@ -549,7 +717,7 @@ module tb_sequencer;
                 end
                 align_wake(phase == 0);
                 raise_wake(3, 0.0);
-                wait_finish(100.0e3);
+                wait_finish(name, 100.0e3);
                 check(near(t_first_rise - t_wake, phase == 0 ? WAKE_OFFSET : PERIOD - WAKE_OFFSET),
                       {name, ": WAKE placed as meant"});
                 check(near(t_first_close - t_first_rise, 15.0e3),
@@ -570,7 +738,7 @@ module tb_sequencer;
         banner("R2 pair inside at CHECK");
         align_wake(1'b1);
         raise_wake(26, 0.0);
-        wait_finish(100.0e3);
+        wait_finish("R2 inside", 100.0e3);
         check(short_count == 1 && near(short_first, PERIOD), "R2 inside: exactly one short cycle");
         check_result("R2 inside", 1'b1, 35.0, 0);
         release_wake(500.0);
@@ -581,7 +749,7 @@ module tb_sequencer;
         expected = pulses_needed(500.0, 1);
         align_wake(1'b0);
         raise_wake(26, 500.0);
-        wait_finish(400.0e3);
+        wait_finish("R2 out of range", 400.0e3);
         check(short_count == 1 && near(short_first, PERIOD), "R2 out of range: exactly one short cycle");
         check(near(t_first_close - t_first_rise, 15.0e3), "R2 out of range: gates close after CHECK");
         check_result("R2 out of range", 1'b1, 35.0 + 20.0 * expected, expected);
@@ -598,7 +766,7 @@ module tb_sequencer;
         script[3] = INSIDE;
         align_wake(1'b1);
         raise_wake(0, 0.0);
-        wait_finish(100.0e3);
+        wait_finish("SHORT_CYCLES 0 inside", 100.0e3);
         check(near(t_first_close - t_first_rise, 25.0e3),
               "SHORT_CYCLES 0: first gate closes after the first COMPARE");
         check(short_count == 1 && near(short_first, PERIOD), "SHORT_CYCLES 0: one short cycle");
@@ -619,7 +787,7 @@ module tb_sequencer;
         banner("R8 SHORT_CYCLES 0, DONE on the 63rd pulse");
         align_wake(1'b1);
         raise_wake(0, -3800.0);
-        wait_finish(1400.0e3);
+        wait_finish("63rd pulse", 1400.0e3);
         check(pulses_below == 63, "63 pulses below");
         check_result("63rd pulse", 1'b1, 25.0 + 20.0 * 63, 63);
         release_wake(500.0);
@@ -628,7 +796,7 @@ module tb_sequencer;
         banner("R8 SHORT_CYCLES 0, TIMEOUT after 63 pulses");
         align_wake(1'b0);
         raise_wake(0, 4000.0);
-        wait_finish(1400.0e3);
+        wait_finish("TIMEOUT at 0 cycles", 1400.0e3);
         check(pulses_above == 63, "63 pulses above");
         check_result("TIMEOUT at 0 cycles", 1'b0, 25.0 + 20.0 * 63, 63);
         release_wake(5500.0);
@@ -638,7 +806,7 @@ module tb_sequencer;
         stuck_above = 1'b1;
         align_wake(1'b1);
         raise_wake(63, 0.0);
-        wait_finish(2100.0e3);
+        wait_finish("TIMEOUT at 63 cycles", 2100.0e3);
         check_result("TIMEOUT at 63 cycles", 1'b0, 25.0 + 630.0 + 20.0 * 63, 63);
         release_wake(500.0);
         stuck_above = 1'b0;
@@ -658,7 +826,7 @@ module tb_sequencer;
         step_mv = 120.0;
         align_wake(1'b1);
         raise_wake(0, 50.0);
-        wait_finish(1400.0e3);
+        wait_finish("alternating", 1400.0e3);
         check(pulses_above == 32 && pulses_below == 31, "alternating: 32 pulses above, 31 below");
         check_result("alternating", 1'b0, 25.0 + 20.0 * 63, 63);
         release_wake(500.0);
@@ -666,40 +834,74 @@ module tb_sequencer;
         #(2.0 * PERIOD);
 
         // ---------------------------------------------------------------------
+        // R22: power-down order at DONE and TIMEOUT
+        // ---------------------------------------------------------------------
+
+        order_request("R22 DONE from COMPARE, inside after the short", 1'b1, 4, 50.0, 4'b0000);
+        order_request("R22 DONE from HOLD, pulses above", 1'b1, 4, 300.0, 4'b0100);
+        order_request("R22 DONE from HOLD, pulses below", 1'b1, 4, -300.0, 4'b1000);
+        order_request("R22 TIMEOUT, 63 pulses above", 1'b0, 0, 4000.0, 4'b0100);
+        order_request("R22 TIMEOUT, 63 pulses below", 1'b0, 0, -4000.0, 4'b1000);
+
+        // WAKE withdrawn after DONE leaves the order as it is
+        banner("R22 DONE from COMPARE, WAKE falls 0.5 us after DONE");
+        align_wake(1'b1);
+        raise_wake(4, 50.0);
+        wait_result("R22 early release", 100.0e3);
+        check_result("R22 early release", 1'b1, 65.0, 0);
+        fork
+            release_wake(500.0);
+            finish_order("R22 early release");
+        join
+        #(2.0 * PERIOD);
+
+        // ---------------------------------------------------------------------
         // A fall of WAKE in any state
         // ---------------------------------------------------------------------
 
-        for (int index = 0; index < 11; index++) begin
+        for (int index = 0; index < 12; index++) begin
             string name;
-            int quiet;
+            int    quiet, falls;
+            bit    closed;
+            real   rise_time;
             name = $sformatf("WAKE falls %0.0f us after the first rising edge in %s",
                              abort_offset(index), abort_state(index));
             banner(name);
             align_wake(1'b1);
-            raise_wake(4, 300.0);
+            raise_wake(4, abort_start_mv(index));
             wait_first_rise;
             wait_until(t_first_rise + abort_offset(index) * 1000.0);
             aborting = 1'b1;
-            wake     = 1'b0;
+            closed   = tg1 || tg2 || sk1 || sk2;
+            falls    = en_falls;
+            withdraw_wake;
             counting = 1'b0;
+            #1;
+            check(cmp_en === 1'b0, {name, ": CMP_EN low at once"});
             @(negedge clk);
             #1;
-            check(!tg1 && !tg2 && !sk1 && !sk2, {name, ": every switch open at the next falling edge"});
+            check({tg1, tg2, sk1, sk2} === 4'b0000, {name, ": every switch open at the next falling edge"});
             @(posedge clk);
+            rise_time = $realtime;
             #1;
             check(en === 1'b0, {name, ": EN low at the rising edge after the switches opened"});
+            if (closed)
+                check(en_falls == falls + 1 && near(t_en_fall, rise_time),
+                      {name, ": EN held while a switch is closed, until that rising edge"});
             @(negedge clk);
             #1;
             quiet = 1;
             for (int edge_index = 0; edge_index < 4; edge_index++) begin
-                if (tg1 || tg2 || sk1 || sk2 || done || timeout || en || strobe) quiet = 0;
+                if (tg1 || tg2 || sk1 || sk2 || done || timeout || en || cmp_en || strobe) quiet = 0;
                 @(negedge clk);
                 #1;
             end
-            check(quiet == 1, {name, ": switches, flags, EN and STROBE stay low"});
+            check(quiet == 1, {name, ": switches, flags, EN, CMP_EN and STROBE stay low"});
             aborting = 1'b0;
             sleeping = 1'b1;
             #(PERIOD);
+            check(released_events == released_mark,
+                  {name, ": no switch closes and no STROBE rises after WAKE fell"});
             plain_request({name, ", next request"}, index % 2 == 0, 0, 120.0);
         end
 
@@ -711,7 +913,7 @@ module tb_sequencer;
         align_wake(1'b1);
         raise_wake(2, 300.0);
         expected = pulses_needed(300.0, 2);
-        wait_finish(200.0e3);
+        wait_result("R7 first", 200.0e3);
         check_result("R7 first", 1'b1, 25.0 + 20.0 + 20.0 * expected, expected);
         for (int index = 0; index < 6; index++) begin
             real gap, delay;
@@ -726,7 +928,7 @@ module tb_sequencer;
             wait_until(t_release + gap);
             wait_until(t_clear + 100.0);
             raise_wake(2, 300.0);
-            wait_finish(200.0e3);
+            wait_result(name, 200.0e3);
             want = next_rise(t_wake);
             check(near(t_first_rise, want), {name, ": first rising edge after WAKE"});
             check_result(name, 1'b1, 25.0 + 20.0 + 20.0 * expected, expected);
@@ -746,11 +948,11 @@ module tb_sequencer;
         check(sk1 === 1'b1, "reset case: pulse under way");
         rst_n = 1'b0;
         #1;
-        check((outputs & 8'b1011_1111) === 8'h00 && (cosim_outputs & 8'b1011_1111) === 8'h00,
+        check((outputs & 9'b1_1011_1111) === 9'h000 && (cosim_outputs & 9'b1_1011_1111) === 9'h000,
               "reset in mid-pulse: every output but STROBE low at once");
         @(negedge clk);
         #1;
-        check(outputs === 8'h00 && cosim_outputs === 8'h00, "reset in mid-pulse: STROBE low by the falling edge");
+        check(outputs === 9'h000 && cosim_outputs === 9'h000, "reset in mid-pulse: STROBE low by the falling edge");
         counting = 1'b0;
         wake     = 1'b0;
         #(1.5 * PERIOD);
@@ -769,8 +971,11 @@ module tb_sequencer;
         check(hold_samples > 0 && hold_misses == 0, "top gate of each pulse held through COMPARE");
         check(width_samples > 0 && width_misses == 0, "every pulse exactly one period");
         check(align_samples > 0 && align_misses == 0, "switches move at falling edges only");
-        check(en_samples > 0 && en_misses == 0, "EN equation");
-        check(strobe_samples > 0 && strobe_misses == 0, "STROBE only with EN");
+        check(en_samples > 0 && en_misses == 0, "EN equation, held while any switch is closed");
+        check(cmp_samples > 0 && cmp_misses == 0, "CMP_EN equation");
+        check(order_samples > 0 && order_misses == 0, "power-down order after every DONE and TIMEOUT");
+        check(released_events == 0, "no switch closes and no STROBE rises while WAKE is low");
+        check(strobe_samples > 0 && strobe_misses == 0, "STROBE only with CMP_EN");
         check(sleep_strobes == 0, "no STROBE edge in sleep");
         check(done_samples > 0 && done_misses == 0, "DONE only after a gate has closed");
 
