@@ -191,16 +191,24 @@ module sequencer (
     // The comparator stops with DONE, TIMEOUT or WAKE, while the gates closed
     // at that edge still hold the pair on CM. A gate opens slowly after its
     // command falls, and the CM buffer must still drive CM while it does, so
-    // EN falls at the rising edge after the last switch has opened.
-    logic switches_held;
+    // EN holds until the rising edge after the last switch has opened. The
+    // request term keeps EN up across the DONE edge, where CMP_EN falls and the
+    // gates close together, so no race between those flops reaches EN.
+    logic finished, held, closed;
 
     assign cmp_en = wake && rst_n && !done && !timeout;
+    assign closed = tg1 || tg2 || sk1 || sk2;
 
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) switches_held <= 1'b0;
-        else        switches_held <= tg1 || tg2 || sk1 || sk2;
+        if (!rst_n) begin
+            finished <= 1'b0;
+            held     <= 1'b0;
+        end else begin
+            finished <= done || timeout;
+            held     <= closed;
+        end
 
-    assign en = cmp_en || (switches_held && rst_n);
+    assign en = cmp_en || (rst_n && ((wake && !finished) || held || closed));
 
     sky130_fd_sc_hd__dlclkp_1 strobe_gate (
         .GATE (cmp_en),
