@@ -104,15 +104,15 @@ flow:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Block benches of the project's own, with no locked row; signoff run leaves
-# them out, so they run here and a crash fails the target.
-BLOCK_BENCHES := tg_ron shifter discharge_block comparator latch_decide \
-                 bias_block cmbuf_step
+# them out, so they run here and a crash fails the target. The comparator
+# bench runs in the window_comparator configuration, with its row.
+BLOCK_BENCHES := tg_ron shifter discharge_block latch_decide bias_block cmbuf_step
 
 # cosim_smoke has no AVDD, so it runs at one corner; its logic supply is the
 # corner's only condition.
 blocks: all
-	signoff sim signoff/perigee.toml $(BLOCK_BENCHES) --out build/signoff/blocks
-	signoff sim signoff/perigee.toml cosim_smoke --corner typical --out build/signoff/cosim
+	signoff sim signoff/perigee.toml $(BLOCK_BENCHES) -j $(SIDE_JOBS) --out build/signoff/blocks
+	signoff sim signoff/perigee.toml cosim_smoke --corner typical -j 1 --out build/signoff/cosim
 
 CPU_RUNS = $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) build/signoff/blocks build/signoff/cosim
 
@@ -164,14 +164,23 @@ cpu:
 	python3 tools/cpu_table.py $(CPU_RUNS)
 
 # perigee's whole-circuit runs set the wall time, so the block benches and the
-# drawn configurations run beside it; its report is printed once it ends.
+# drawn configurations run beside it on their own share of the cores; its
+# report is printed once it ends. The two shares add up to the machine, since
+# the CPU table counts each run's wall time and an oversubscribed core
+# stretches every run on it.
+CORES      := $(shell nproc)
+SIDE_JOBS  ?= $(shell echo $$(( $(CORES) * 3 / 8 > 1 ? $(CORES) * 3 / 8 : 1 )))
+MAIN_JOBS  ?= $(shell echo $$(( $(CORES) - $(SIDE_JOBS) > 1 ? $(CORES) - $(SIDE_JOBS) : 1 )))
+
 test: all
 	python3 -m pytest -q tests
 	@mkdir -p build/logs
 	status=0; \
-	signoff run signoff/perigee.toml > build/logs/perigee.log 2>&1 & perigee=$$!; \
+	signoff run signoff/perigee.toml -j $(MAIN_JOBS) > build/logs/perigee.log 2>&1 & perigee=$$!; \
 	$(MAKE) blocks || status=1; \
-	for config in $(filter-out signoff/perigee.toml,$(CONFIGS)); do signoff run $$config || status=1; done; \
+	for config in $(filter-out signoff/perigee.toml,$(CONFIGS)); do \
+	    signoff run $$config -j $(SIDE_JOBS) || status=1; \
+	done; \
 	wait $$perigee || status=1; cat build/logs/perigee.log; \
 	$(MAKE) -s cpu; exit $$status
 

@@ -3,7 +3,9 @@
 .include benches/include/whole_circuit.inc
 
 .tran 20n 200u
+.options klu
 .control
+set num_threads=1
 run
 wrdata active.dat i(vavdd) i(vme1) i(vme2) v(done) v(wake)
 .endc

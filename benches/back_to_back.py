@@ -16,7 +16,10 @@ REACTION = 1e-6         # host's delay from DONE to the fall of WAKE
 CLEAR_LIMIT = 40e-6     # DONE clears within 15 us of the fall of WAKE
 STIMULUS = 2e-6, 25e-6  # start after DONE has fallen, and length
 GAP = 30e-6             # from the fall of DONE to the second request
-SETTLE = 10e-6
+SETTLE = 20e-6
+# The host stimulates 12 us after the first DONE, so that residual is read
+# 1 us after the gates have opened.
+FIRST_RESIDUAL_AFTER_DONE = 11.5e-6
 COLUMNS = ["wake", "done", "e1", "e2", "timeout", "n1", "n2"]
 VECTORS = "v(wake) v(done) v(e1) v(e2) v(timeout) v(n1) v(n2)"
 
@@ -85,7 +88,7 @@ def main():
 
     data = measure.read_table(table, COLUMNS)
     level = vdl / 2
-    done1_us, residual1_mv = runs.request(table, COLUMNS, vdl)
+    done1_us, residual1_mv = runs.request(table, COLUMNS, vdl, settle=FIRST_RESIDUAL_AFTER_DONE)
     first_done = TWAKE + done1_us * 1e-6
     wake_fall = measure.edge_time(data["time"], data["wake"], level, first_done, rising=False)
     cleared = measure.edge_time(data["time"], data["done"], level, first_done, rising=False)

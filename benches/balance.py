@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# balance.py    whole-circuit balance of a 120 nC residual
+# balance.py    whole-circuit balance of a residual charge
 # ==============================================================================
 
 import sys
@@ -12,15 +12,19 @@ SHORT_CYCLES = 26
 TWAKE = 25.2e-6     # 0.2 us after a rising edge, the late case that costs a period
 TSTOP = 630e-6      # past the 625 us that a late DONE needs
 AFTER_DONE = 55e-6  # the 50 us after DONE in which the pair's common mode is watched
-COLUMNS = ["wake", "done", "e1", "e2", "timeout"]
-VECTORS = "v(wake) v(done) v(e1) v(e2) v(timeout)"
+COLUMNS = ["wake", "done", "e1", "e2", "timeout", "sk1", "sk2"]
+VECTORS = "v(wake) v(done) v(e1) v(e2) v(timeout) v(sk1_l) v(sk2_l)"
+
+# Pair voltage of each case: 120 nC of either polarity, and 15 nC, which the
+# short alone brings inside the window, so that DONE comes from COMPARE.
+PAIR_V = {"pos": 2.4, "neg": -2.4, "short": 0.3}
 
 
 def table_path():
     return runs.folder() / "balance.dat"
 
 
-def run(pair, code, vdl, where, settle=10e-6):
+def run(pair, code, vdl, where, settle=20e-6):
     """(DONE after WAKE in us, residual in mV) of one whole-circuit balance from the pair voltage.
 
     The run ends settle after DONE."""
@@ -35,18 +39,20 @@ def run(pair, code, vdl, where, settle=10e-6):
     return runs.request(table, COLUMNS, vdl)
 
 
-def main(polarity):
-    pair = {"pos": 2.4, "neg": -2.4}[polarity]
+def main(case):
     vdl = runs.corner()[2]
     code, _ = runs.corner_code()
-    done_us, residual_mv = run(pair, code, vdl, runs.here(), AFTER_DONE)
+    done_us, residual_mv = run(PAIR_V[case], code, vdl, runs.here(), AFTER_DONE)
     data = measure.read_table(table_path(), COLUMNS)
-    wake = measure.edge_time(data["time"], data["wake"], vdl / 2, 0.0)
-    excursion = measure.common_mode_excursion(data["time"], data["done"], data["e1"], data["e2"], wake, vdl / 2)
+    level = vdl / 2
+    wake = measure.edge_time(data["time"], data["wake"], level, 0.0)
+    excursion = measure.common_mode_excursion(data["time"], data["done"], data["e1"], data["e2"], wake, level)
+    pulses = sum(measure.rises(data["time"], data[name], level, wake) for name in ("sk1", "sk2"))
     print(f"trim_code = {code}")
     print(f"done_us = {done_us:.3f}")
     print(f"residual_mv = {residual_mv:.3f}")
     print(f"cm_excursion_mv = {excursion:.3f}")
+    print(f"pulses = {pulses}")
 
 
 if __name__ == "__main__":

@@ -48,6 +48,7 @@ vbelow BELOW 0 0
 
 * Level-shifter inputs with their wiring, and the two result pins
 cen      EN_L     0 20f
+ccmp_en  CMP_EN_L 0 20f
 cstrobe  STROBE_L 0 20f
 ctg1     TG1_L    0 20f
 ctg2     TG2_L    0 20f

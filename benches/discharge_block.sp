@@ -26,7 +26,9 @@ ve2 e2 0 {ve}
 xdut avdd 0 en idis ios vs sk1 sk2 e1 e2 discharge
 
 .tran 10n 100u
+.options klu
 .control
+set num_threads=1
 run
 meas tran q1 integ i(ve1) from=19u to=40u
 let q1_nc = -q1 * 1e9

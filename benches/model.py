@@ -219,7 +219,7 @@ def main():
     print(f"transistor_us = {transistor_us:.3f}")
     print(f"transistor_residual_mv = {transistor_mv:.3f}")
     print(f"balance_us = {outcome.done_us:.3f}")
-    print(f"model_residual_mv = {outcome.residual_mv:.3f}")
+    print(f"model_residual_mv = {outcome.settled_mv:.3f}")
     print(f"model_pulses = {outcome.pulses}")
     print(f"error_pct = {error:.3f}")
     print(f"yield_pct = {perigee.yield_pct(parameters):.3f}")

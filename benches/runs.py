@@ -22,6 +22,11 @@ COSIM_FAILURE = "Unable to open input file"
 PULSE = (12e-6, 22e-6)    # command window of a single pulse
 WINDOW = (11e-6, 26e-6)   # charge integration window
 
+# One thread a run, because signoff already runs benches side by side. KLU
+# gives the transients the same waveforms in about half the time; a body that
+# needs another solver names it after this line (.noise takes sparse).
+SOLVER = ".options klu\n.control\nset num_threads=1\n.endc\n"
+
 
 # ------------------------------------------------------------------------------
 # Corner and deck
@@ -79,7 +84,7 @@ def simulate(tag, body, where, header=None):
     deck = (f"* {tag}\n"
             f'.include "{header or os.environ["SIGNOFF_HEADER"]}"\n'
             f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
-            f"{where}\n{body}")
+            f"{where}\n{SOLVER}{body}")
     path.write_text(deck)
     if Path(SEQUENCER).name in deck:
         sequencer = ROOT / SEQUENCER
@@ -108,7 +113,7 @@ def simulate(tag, body, where, header=None):
     return log
 
 
-def stop_after_done(vdl, tstop, settle=10e-6, step="50n"):
+def stop_after_done(vdl, tstop, settle=20e-6, step="50n"):
     """Control lines that end a whole-circuit run settle after DONE, or at tstop."""
     return f"""stop when v(done) > {vdl / 2}
 tran {step} {tstop}
@@ -152,7 +157,7 @@ xb_trim1  trim1_s 0 0 dvdd dvdd trim1  sky130_fd_sc_hd__buf_2
 xb_trim2  trim2_s 0 0 dvdd dvdd trim2  sky130_fd_sc_hd__buf_2
 xb_trim3  trim3_s 0 0 dvdd dvdd trim3  sky130_fd_sc_hd__buf_2
 
-xmacro avdd 0 dvdd e1 e2 vref en strobe tg1 tg2 sk1 sk2 trim0 trim1 trim2 trim3
+xmacro avdd 0 dvdd e1 e2 vref en en strobe tg1 tg2 sk1 sk2 trim0 trim1 trim2 trim3
 + above below perigee_analog
 cabove above 0 5f
 cbelow below 0 5f
@@ -213,14 +218,21 @@ def pulse_pin(tag, code, pair, where):
 def corner_code():
     """(trim code, untrimmed charge): the process corner's code, found at 5 V and 27 C.
 
-    One untrimmed pulse gives the nearest code, and its neighbours are checked."""
+    One untrimmed pulse gives the nearest code, and its neighbour toward the
+    target is checked only where that code misses by more than half a step."""
     nominal = conditions(5.0, 27, 1.8)
     first = pulse_charge("trim_untrimmed", UNTRIMMED, 1.2, nominal)
-    guess = measure.trim_code(first, UNTRIMMED, TARGET_NC)
     charges = {UNTRIMMED: first}
-    for code in (guess - 1, guess, guess + 1):
-        if 0 <= code < measure.TRIM_CODES and code not in charges:
+
+    def measured(code):
+        if code not in charges:
             charges[code] = pulse_charge(f"trim_code{code}", code, 1.2, nominal)
+        return charges[code]
+
+    guess = measure.trim_code(first, UNTRIMMED, TARGET_NC)
+    neighbour = measure.neighbour_toward(measured(guess), guess, TARGET_NC)
+    if neighbour is not None:
+        measured(neighbour)
     return measure.nearest(charges, TARGET_NC), first
 
 
@@ -229,6 +241,9 @@ def corner_code():
 # ------------------------------------------------------------------------------
 
 CLOCK_HALF = 5e-6         # every clock edge starts at a multiple of this
+# Both gates close for the period after DONE, so the pair carries no current
+# from 0.5 us after they open until EN falls, 10 us to 15 us after DONE.
+RESIDUAL_AFTER_DONE = 14e-6
 EDGE = 20e-9
 REQUEST_LIMIT = 605e-6    # a request whose DONE never comes runs this long, past the 600 us budget
 PAIR_FARAD = 50e-9        # the two 0.1 uF electrodes in series
@@ -270,8 +285,8 @@ def now(name):
     return f"let {name} = time[length(time) - 1]\nset {name} = $&{name}\n"
 
 
-def request(table, columns, vdl, wake_after=0.0):
-    """(DONE time after WAKE in us, residual in mV) of the first request after wake_after.
+def request(table, columns, vdl, wake_after=0.0, settle=RESIDUAL_AFTER_DONE):
+    """(DONE time after WAKE in us, residual in mV settle after DONE) of the first request after wake_after.
 
     TIMEOUT or a missing edge is an error."""
     data = measure.read_table(table, columns)
@@ -279,7 +294,7 @@ def request(table, columns, vdl, wake_after=0.0):
     wake = measure.edge_time(data["time"], data["wake"], level, wake_after)
     if "timeout" in data and np.any((data["timeout"] > level) & (data["time"] > wake)):
         raise measure.MeasureError("TIMEOUT rose after WAKE")
-    return measure.balance(data["time"], data["done"], data["e1"], data["e2"], wake, level)
+    return measure.balance(data["time"], data["done"], data["e1"], data["e2"], wake, level, settle)
 
 
 # ------------------------------------------------------------------------------

@@ -15,7 +15,9 @@ xshift dvdd avdd 0 in hold out outb level_shifter
 cload out 0 20f
 
 .tran 20n 800u
+.options klu
 .control
+set num_threads=1
 run
 meas tran out_powerup max v(out) from=10u to=200u
 meas tran hold_powerup min v(hold) from=50u to=200u

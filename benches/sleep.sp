@@ -3,7 +3,9 @@
 .include benches/include/whole_circuit.inc
 
 .tran 100n 400u
+.options klu
 .control
+set num_threads=1
 run
 meas tran t_done when v(done)=0.8 rise=1
 meas tran t_wake_low when v(wake)=0.8 fall=1

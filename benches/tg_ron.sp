@@ -6,7 +6,9 @@ xdut avdd 0 en a b short_switch
 va a 0 1
 vb b a 0.01
 .dc va 0.5 4 0.25
+.options klu
 .control
+set num_threads=1
 run
 let ron = 0.01/abs(i(vb))
 meas dc ron_max max ron

@@ -7,7 +7,9 @@
 +   v(xmacro.xwin.xlatch_low.lq)=0 v(xmacro.xwin.xlatch_low.lqb)={vdd}
 
 .tran 20n 60u 0 20n
+.options klu
 .control
+set num_threads=1
 run
 wrdata wake.dat v(wake) v(clk) v(above) v(xmacro.vs) v(xmacro.xwin.high_p, xmacro.xwin.high_n)
 .endc

@@ -92,6 +92,18 @@ def trim_code(charge_nc, code_used, target_nc):
     return min(max(code, 0), TRIM_CODES - 1)
 
 
+def neighbour_toward(charge_nc, code, target_nc):
+    """The next code toward the target when a pulse at code misses it by more than half a step, else None."""
+    if not (charge_nc > 0 and target_nc > 0) or not 0 <= code < TRIM_CODES:
+        raise MeasureError(f"no step from {charge_nc} nC at code {code}")
+    step = charge_nc * TRIM_STEP / (TRIM_BASE + TRIM_STEP * code)
+    miss = target_nc - charge_nc
+    if abs(miss) <= step / 2:
+        return None
+    following = code + (1 if miss > 0 else -1)
+    return following if 0 <= following < TRIM_CODES else None
+
+
 def nearest(charges, target_nc):
     """The code whose charge lies nearest the target; charges is {code: nC}."""
     if not charges:
@@ -114,6 +126,19 @@ def edge_time(time, signal, level, after, rising=True):
         share = (level - signal[first]) / (signal[second] - signal[first])
         return float(time[first] + share * (time[second] - time[first]))
     raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {after:g} s")
+
+
+def rises(time, signal, level, after):
+    """Number of rising crossings of level after the given time."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if len(time) != len(signal) or len(time) < 2:
+        raise MeasureError(f"{len(time)} times for {len(signal)} values")
+    if not np.all(np.isfinite(signal)):
+        raise MeasureError("the signal is not finite")
+    if after < time[0] or after > time[-1]:
+        raise MeasureError(f"{after:g} s lies outside the run")
+    above = signal > level
+    return int(np.count_nonzero(above[1:] & ~above[:-1] & (time[1:] > after)))
 
 
 def balance(time, done, e1, e2, wake_time, level, settle=5e-6):

@@ -141,11 +141,14 @@ def charge_nc(parameters, volts):
 # Sequence
 # ------------------------------------------------------------------------------
 
+# residual_mv is the pair when DONE or TIMEOUT rises, settled_mv the pair at
+# zero current once the gates have opened after the period that follows.
 class Outcome(NamedTuple):
     done_us:     Optional[float]
     residual_mv: float
     pulses:      int
     timeout:     bool
+    settled_mv:  float
 
 
 class Parts(NamedTuple):
@@ -153,6 +156,7 @@ class Parts(NamedTuple):
     residual_mv: np.ndarray
     pulses:      np.ndarray
     timeout:     np.ndarray
+    settled_mv:  np.ndarray
 
 
 def first_check_us(wake_us):
@@ -247,7 +251,9 @@ def _run(parameters, v0, short_cycles, v_high, v_low, q_scale, rng, wake_us):
         timeout[give_up] = True
         residual[finish | give_up] = 1e3 * volts[finish | give_up]
 
-    return Parts(done_us, residual, pulses, timeout)
+    # both gates hold the pair on CM for the period after DONE or TIMEOUT
+    settled = residual * half_short ** 2
+    return Parts(done_us, residual, pulses, timeout, settled)
 
 
 def _draw(parameters, count, rng):
@@ -263,7 +269,7 @@ def balance(parameters, v0, short_cycles, wake_us=25.2):
                  1e-3 * parameters.v_low_mv, np.ones(1), None, wake_us)
     timeout = bool(parts.timeout[0])
     return Outcome(None if timeout else float(parts.done_us[0]), float(parts.residual_mv[0]),
-                   int(parts.pulses[0]), timeout)
+                   int(parts.pulses[0]), timeout, float(parts.settled_mv[0]))
 
 
 def balance_parts(parameters, v0, short_cycles, parts, seed, wake_us=25.2):
@@ -291,7 +297,7 @@ def yield_pct(parameters, parts=100_000, seed=1, short_cycles=26, wake_us=25.2, 
     passed = np.ones(parts, bool)
     for v0 in (2.4, -2.4):
         result = _run(parameters, np.full(parts, v0), short_cycles, *drawn, rng, wake_us)
-        passed &= balanced(result.done_us, result.residual_mv, result.timeout, limit_us, window_mv)
+        passed &= balanced(result.done_us, result.settled_mv, result.timeout, limit_us, window_mv)
     return 100.0 * np.count_nonzero(passed) / parts
 
 

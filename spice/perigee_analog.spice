@@ -4,7 +4,7 @@
 
 .include window_comparator.spice
 
-.subckt perigee_analog AVDD AVSS DVDD E1 E2 VREF EN STROBE TG1 TG2 SK1 SK2
+.subckt perigee_analog AVDD AVSS DVDD E1 E2 VREF EN CMP_EN STROBE TG1 TG2 SK1 SK2
 + TRIM0 TRIM1 TRIM2 TRIM3 ABOVE BELOW
 
 * ------------------------------------------------------------------------------
@@ -12,6 +12,7 @@
 * ------------------------------------------------------------------------------
 xguard     AVDD AVSS DVDD HOLD                              dvdd_guard
 xls_en     DVDD AVDD AVSS EN     HOLD EN_H     EN_HB        level_shifter
+xls_cmp_en DVDD AVDD AVSS CMP_EN HOLD CMP_EN_H CMP_EN_HB    level_shifter
 xls_strobe DVDD AVDD AVSS STROBE HOLD STROBE_H STROBE_HB    level_shifter
 xls_tg1    DVDD AVDD AVSS TG1    HOLD TG1_H    TG1_HB       level_shifter
 xls_tg2    DVDD AVDD AVSS TG2    HOLD TG2_H    TG2_HB       level_shifter
@@ -28,7 +29,7 @@ xls_trim3  DVDD AVDD AVSS TRIM3  HOLD TRIM3_H  TRIM3_HB     level_shifter
 * The V-to-I loop closes through VG, a net of this level, so that its bench can
 * open it.
 xamp  AVDD AVSS VREF VS VG VBP                              bias_amp
-xcore AVDD AVSS EN_H VG VS VBP ILAD ITAIL1 ITAIL2 ICM IDIS IOS
+xcore AVDD AVSS EN_H CMP_EN_H VG VS VBP ILAD ITAIL1 ITAIL2 ICM IDIS IOS
 +     TRIM0_H TRIM1_H TRIM2_H TRIM3_H                       bias_core
 
 * ------------------------------------------------------------------------------
@@ -60,6 +61,7 @@ cw_idis   IDIS   AVSS 30f
 cw_ios    IOS    AVSS 20f
 cw_hold   HOLD   AVSS 60f
 cw_en     EN_H   AVSS 50f
+cw_cmp_en CMP_EN_H AVSS 40f
 cw_strobe STROBE_H AVSS 40f
 cw_tg1    TG1_H  AVSS 20f
 cw_tg2    TG2_H  AVSS 20f

@@ -231,3 +231,70 @@ def test_common_mode_excursion_fails_without_done():
     time, done, e1, e2 = pair_after_done(-30, 20)
     with pytest.raises(MeasureError):
         measure.common_mode_excursion(time, np.zeros_like(done), e1, e2, 25e-6, 0.9)
+
+
+# ------------------------------------------------------------------------------
+# Rising edges
+# ------------------------------------------------------------------------------
+
+def pulse_train(count, start=20e-6, period=20e-6):
+    time = np.linspace(0, 200e-6, 20001)
+    level = np.zeros_like(time)
+    for k in range(count):
+        level[(time >= start + k * period) & (time < start + k * period + 10e-6)] = 1.8
+    return time, level
+
+
+def test_rises_known_answer():
+    time, level = pulse_train(4)
+    assert measure.rises(time, level, 0.9, 0.0) == 4
+
+
+def test_rises_counts_after_the_given_time_only():
+    time, level = pulse_train(4)
+    assert measure.rises(time, level, 0.9, 45e-6) == 2
+
+
+def test_rises_of_an_inverted_train_count_the_falls():
+    time, level = pulse_train(3)
+    assert measure.rises(time, 1.8 - level, 0.9, 0.0) == 3
+
+
+def test_rises_garbled_signal_fails():
+    time, level = pulse_train(2)
+    level[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.rises(time, level, 0.9, 0.0)
+
+
+def test_rises_after_the_run_fails():
+    time, level = pulse_train(2)
+    with pytest.raises(MeasureError):
+        measure.rises(time, level, 0.9, 1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Trim neighbour
+# ------------------------------------------------------------------------------
+
+def test_neighbour_not_needed_within_half_a_step():
+    # At code 8 one step is 2/91 of the charge, 0.066 nC at 3.0 nC.
+    assert measure.neighbour_toward(3.0, 8, 3.03) is None
+    assert measure.neighbour_toward(3.0, 8, 2.97) is None
+
+
+def test_neighbour_toward_the_target_in_both_directions():
+    assert measure.neighbour_toward(3.0, 8, 3.05) == 9
+    assert measure.neighbour_toward(3.0, 8, 2.95) == 7
+
+
+def test_neighbour_stays_inside_the_trim_range():
+    assert measure.neighbour_toward(3.0, 15, 3.2) is None
+    assert measure.neighbour_toward(3.0, 0, 2.8) is None
+
+
+def test_neighbour_of_a_garbled_charge_fails():
+    with pytest.raises(MeasureError):
+        measure.neighbour_toward(float("nan"), 8, 3.0)
+    with pytest.raises(MeasureError):
+        measure.neighbour_toward(3.0, 16, 3.0)

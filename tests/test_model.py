@@ -324,3 +324,25 @@ def test_sweep_report_names_a_missing_corner(tmp_path):
     assert result.returncode == 1
     assert "not run: slow_cold, fast_hot" in result.stdout
     assert run_sweep(tmp_path / "empty", tmp_path / "out").returncode != 0
+
+
+# ------------------------------------------------------------------------------
+# Power-down order
+# ------------------------------------------------------------------------------
+
+def test_pair_settles_through_the_closing_short():
+    # DONE at 140 us leaves 10 mV, and the period of short that follows takes
+    # it down by exp(-10 us / tau) before the gates open.
+    outcome = perigee.balance(SEALED, 0.25, 0)
+    closing = math.exp(-10e-6 / perigee.tau_short_s(SEALED))
+    assert outcome.residual_mv == pytest.approx(10, abs=1e-6)
+    assert outcome.settled_mv == pytest.approx(10 * closing, abs=1e-6)
+    assert 0 < outcome.settled_mv < outcome.residual_mv
+
+
+def test_timeout_settles_through_the_closing_short_too():
+    stuck = dataclasses.replace(SEALED, q_high_nc=0.01, q_low_nc=0.01)
+    outcome = perigee.balance(stuck, 2.4, 0)
+    closing = math.exp(-10e-6 / perigee.tau_short_s(stuck))
+    assert outcome.timeout
+    assert outcome.settled_mv == pytest.approx(outcome.residual_mv * closing, rel=1e-9)

@@ -44,7 +44,7 @@ def parameter_files(run):
 # ------------------------------------------------------------------------------
 
 def meets(outcome):
-    return bool(perigee.balanced(outcome.done_us, outcome.residual_mv, outcome.timeout, LIMIT_US, WINDOW_MV))
+    return bool(perigee.balanced(outcome.done_us, outcome.settled_mv, outcome.timeout, LIMIT_US, WINDOW_MV))
 
 
 def ranges(settings):
@@ -61,8 +61,8 @@ def ranges(settings):
 def described(setting, outcome):
     pulses = f"{outcome.pulses} pulse{'' if outcome.pulses == 1 else 's'}"
     if outcome.timeout:
-        return f"SHORT_CYCLES {setting}: TIMEOUT after {pulses}, {outcome.residual_mv:.1f} mV"
-    return f"SHORT_CYCLES {setting}: {outcome.done_us:.1f} us, {outcome.residual_mv:.1f} mV, {pulses}"
+        return f"SHORT_CYCLES {setting}: TIMEOUT after {pulses}, {outcome.settled_mv:.1f} mV"
+    return f"SHORT_CYCLES {setting}: {outcome.done_us:.1f} us, {outcome.settled_mv:.1f} mV, {pulses}"
 
 
 def summary(outcomes):
@@ -98,7 +98,7 @@ def report(files, results):
         for corner in corners:
             outcome = results[corner][setting]
             done = "TIMEOUT" if outcome.timeout else f"{outcome.done_us:.1f}"
-            row += f"  {done:>9} {outcome.residual_mv:>9.1f} {outcome.pulses:>6}"
+            row += f"  {done:>9} {outcome.settled_mv:>9.1f} {outcome.pulses:>6}"
         lines.append(row)
 
     for corner in corners:
@@ -114,7 +114,7 @@ def write_table(path, results):
         for corner, outcomes in results.items():
             for setting, outcome in zip(SETTINGS, outcomes):
                 done = "" if outcome.done_us is None else f"{outcome.done_us:.3f}"
-                writer.writerow([corner, setting, done, f"{outcome.residual_mv:.3f}", outcome.pulses,
+                writer.writerow([corner, setting, done, f"{outcome.settled_mv:.3f}", outcome.pulses,
                                  int(outcome.timeout)])
 
 

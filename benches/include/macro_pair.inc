@@ -45,7 +45,7 @@ xb_trim3 trim3_s 0 0 dvdd dvdd trim3 sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 * Macro
 * ------------------------------------------------------------------------------
-xmacro avdd 0 dvdd e1 e2 vref en_l strobe_l tg1_l tg2_l sk1_l sk2_l
+xmacro avdd 0 dvdd e1 e2 vref en_l cmp_en_l strobe_l tg1_l tg2_l sk1_l sk2_l
 + trim0 trim1 trim2 trim3 above below perigee_analog
 
 * ------------------------------------------------------------------------------

@@ -21,7 +21,8 @@ aseq_in [CLK RST_N WAKE ABOVE BELOW SC5 SC4 SC3 SC2 SC1 SC0]
 
 aseq [seq_clk seq_rst_n seq_wake seq_above seq_below
 +     seq_sc5 seq_sc4 seq_sc3 seq_sc2 seq_sc1 seq_sc0]
-+    [seq_en seq_strobe seq_tg1 seq_tg2 seq_sk1 seq_sk2 seq_done seq_timeout] seq_rtl
++    [seq_en seq_cmp_en seq_strobe seq_tg1 seq_tg2 seq_sk1 seq_sk2 seq_done seq_timeout]
++    seq_rtl
 .model seq_rtl d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"]
 
@@ -31,13 +32,15 @@ aseq [seq_clk seq_rst_n seq_wake seq_above seq_below
 
 * The bridges give the buffer inputs 2 ns edges, as a cell output would; the
 * buffers set the edges seen by the level shifters and the pins.
-aseq_out [seq_en seq_strobe seq_tg1 seq_tg2 seq_sk1 seq_sk2 seq_done seq_timeout]
-+        [seq_a_en seq_a_strobe seq_a_tg1 seq_a_tg2 seq_a_sk1 seq_a_sk2
+aseq_out [seq_en seq_cmp_en seq_strobe seq_tg1 seq_tg2 seq_sk1 seq_sk2 seq_done
++         seq_timeout]
++        [seq_a_en seq_a_cmp_en seq_a_strobe seq_a_tg1 seq_a_tg2 seq_a_sk1 seq_a_sk2
 +         seq_a_done seq_a_timeout] seq_dac
 .model seq_dac dac_bridge out_low=0 out_high={vdl} out_undef={vdl/2}
 + t_rise=2n t_fall=2n
 
 xseq_buf_en      seq_a_en      0 0 DVDD DVDD EN_L      sky130_fd_sc_hd__buf_2
+xseq_buf_cmp_en  seq_a_cmp_en  0 0 DVDD DVDD CMP_EN_L  sky130_fd_sc_hd__buf_2
 xseq_buf_strobe  seq_a_strobe  0 0 DVDD DVDD STROBE_L  sky130_fd_sc_hd__buf_2
 xseq_buf_tg1     seq_a_tg1     0 0 DVDD DVDD TG1_L     sky130_fd_sc_hd__buf_2
 xseq_buf_tg2     seq_a_tg2     0 0 DVDD DVDD TG2_L     sky130_fd_sc_hd__buf_2
