@@ -72,9 +72,31 @@ vmid  mid 0 {vsupply/2}
 .ic v(n1)={vsupply/2+vdiff/2} v(n2)={vsupply/2-vdiff/2}
 
 .options noinit
+.options klu
+
+* ------------------------------------------------------------------------------
+* Bias nodesets
+* ------------------------------------------------------------------------------
+
+* From cold, the bias loop converges only by gmin stepping, in about 1900
+* Newton iterations. Each run hands its bias nets to the next as nodesets, which
+* reach the same solution in about 50. VBP is carried as its drop from AVDD,
+* and CM and ILAD as offsets from AVDD/2, so the guesses of the 5 V trim still
+* hold at the run's supply. A poor guess costs only the gmin stepping.
+.param guess_vg={vsupply/2} guess_vs={vsupply/2} guess_icm={vsupply/2}
+.param guess_idis={vsupply/2} guess_ios={vsupply/2} guess_itail1={vsupply/2}
+.param guess_itail2={vsupply/2} drop_vbp={vsupply/2} offset_cm=0 offset_ilad=0
+.nodeset v(xmacro.vg)={guess_vg} v(xmacro.vs)={guess_vs} v(xmacro.icm)={guess_icm}
++ v(xmacro.idis)={guess_idis} v(xmacro.ios)={guess_ios}
++ v(xmacro.itail1)={guess_itail1} v(xmacro.itail2)={guess_itail2}
++ v(xmacro.vbp)={vsupply-drop_vbp} v(xmacro.cm)={vsupply/2+offset_cm}
++ v(xmacro.ilad)={vsupply/2+offset_ilad}
 
 .control
-save v(above) v(below) v(n1) v(n2) i(vme1)
+set num_threads=1
+save v(above) v(below) v(n1) v(n2) i(vme1) v(avdd)
+save v(xmacro.vg) v(xmacro.vs) v(xmacro.vbp) v(xmacro.icm) v(xmacro.idis)
+save v(xmacro.ios) v(xmacro.ilad) v(xmacro.itail1) v(xmacro.itail2) v(xmacro.cm)
 
 * ------------------------------------------------------------------------------
 * Trim at 5 V without mismatch, as at test
@@ -94,10 +116,10 @@ set best = 8
 set best_error = 1
 set codes = ( 8 )
 let index = 1
-while index <= $#codes
+while index le $#codes
   set position = $&index
   set code = $codes[$position]
-  if index = 1 or $code <> 8
+  if index eq 1 or $code ne 8
     let bit0 = $code - 2*floor($code/2)
     let bit1 = floor($code/2) - 2*floor($code/4)
     let bit2 = floor($code/4) - 2*floor($code/8)
@@ -108,28 +130,45 @@ while index <= $#codes
     alterparam trim3 = $&bit3
     reset
     tran 50n 13u
+    foreach net vg vs icm idis ios itail1 itail2
+      let bias_value = v(xmacro.$net)[0]
+      alterparam guess_$net = $&bias_value
+    end
+    let bias_value = v(avdd)[0] - v(xmacro.vbp)[0]
+    alterparam drop_vbp = $&bias_value
+    let bias_value = v(xmacro.cm)[0] - v(avdd)[0]/2
+    alterparam offset_cm = $&bias_value
+    let bias_value = v(xmacro.ilad)[0] - v(avdd)[0]/2
+    alterparam offset_ilad = $&bias_value
     meas tran vs_start find v(xmacro.vs) at=0.1u
-    if vs_start < 1.0
+    if vs_start lt 1.0
       set bias_failed = 1
     end
     meas tran charge integ i(vme1) from=0.2u to=13u
     let charge_nc = charge*1e9
     set charge_nc = $&charge_nc
     let error = abs(charge_nc - $target)
-    if error < $best_error
+    if error lt $best_error
       set best = $code
       set best_error = $&error
     end
-    if index = 1
-      * Charge scales with 75 + 2 x code, so one pulse gives the nearest code.
-      let guess = floor(((75 + 2*$code)*$target/charge_nc - 75)/2 + 0.5)
-      let guess = guess < 1 ? 1 : (guess > 14 ? 14 : guess)
-      let lower = guess - 1
-      let upper = guess + 1
-      set guess = $&guess
-      set lower = $&lower
-      set upper = $&upper
-      set codes = ( 8 $lower $guess $upper )
+    if index eq 1
+      * Charge scales with 75 + 2 x code, so one pulse predicts every code to
+      * about 0.02 of a step. Pulses at the two codes either side are run only
+      * when the prediction lies within 0.1 of a step of their midpoint.
+      let exact = ((75 + 2*$code)*$target/charge_nc - 75)/2
+      let exact = exact lt 0 ? 0 : (exact gt 15 ? 15 : exact)
+      let nearest = floor(exact + 0.5)
+      let tie = abs(exact - floor(exact) - 0.5)
+      if tie lt 0.1
+        let lower = floor(exact)
+        let upper = lower + 1
+        set lower = $&lower
+        set upper = $&upper
+        set codes = ( 8 $lower $upper )
+      else
+        set best = $&nearest
+      end
     end
     destroy all
   end
@@ -160,10 +199,12 @@ alterparam strobeon = 1
 set half = 0.9
 
 * Search 1 is the upper threshold with E2 on CM, search 2 the lower one with E1
-* on CM. Each bisects 30 mV to 50 mV to below 0.1 mV; an end of the range that
-* is never left means the threshold lies outside it.
+* on CM. Each bisects 37.5 mV to 42.5 mV to below 0.1 mV. When every trial
+* falls on one side, the range moves by its width less one step, keeping its
+* tested end, at most twice. Every range lies on the grid of a bisection of
+* 30 mV to 50 mV, so the search ends on the 0.078 mV step that one would.
 foreach search 1 2
-  if $search = 1
+  if $search eq 1
     set sign = 1
     set output = above
     alterparam tg1on = 0
@@ -174,35 +215,59 @@ foreach search 1 2
     alterparam tg1on = 1
     alterparam tg2on = 0
   end
-  set inside = 30m
-  set outside = 50m
+  set inside = 37.5m
+  set outside = 42.5m
   set moved_in = 0
   set moved_out = 0
-  let width = 20m
-  while width > 0.1m
-    let middle = ($inside + $outside)/2
-    let trial = middle*$sign
-    set middle = $&middle
-    alterparam vdiff = $&trial
-    reset
-    tran 100n 2.8u
-    let last = length(time) - 1
-    let decision = v($output)[last]
-    if decision > $half
-      set outside = $middle
-      set moved_out = 1
-    else
-      set inside = $middle
-      set moved_in = 1
-    end
-    destroy all
+  let attempt = 1
+  while attempt le 3
     let width = $outside - $inside
+    while width gt 0.1m
+      let middle = ($inside + $outside)/2
+      let trial = middle*$sign
+      set middle = $&middle
+      alterparam vdiff = $&trial
+      reset
+      tran 100n 2.8u
+      foreach net vg vs icm idis ios itail1 itail2
+        let bias_value = v(xmacro.$net)[0]
+        alterparam guess_$net = $&bias_value
+      end
+      let bias_value = v(avdd)[0] - v(xmacro.vbp)[0]
+      alterparam drop_vbp = $&bias_value
+      let bias_value = v(xmacro.cm)[0] - v(avdd)[0]/2
+      alterparam offset_cm = $&bias_value
+      let bias_value = v(xmacro.ilad)[0] - v(avdd)[0]/2
+      alterparam offset_ilad = $&bias_value
+      let last = length(time) - 1
+      let decision = v($output)[last]
+      if decision gt $half
+        set outside = $middle
+        set moved_out = 1
+      else
+        set inside = $middle
+        set moved_in = 1
+      end
+      destroy all
+      let width = $outside - $inside
+    end
+    if $moved_in gt 0 and $moved_out gt 0
+      break
+    end
+    if $moved_in eq 0
+      let shifted = $outside - 5m
+      set inside = $&shifted
+    else
+      let shifted = $inside + 5m
+      set outside = $&shifted
+    end
+    let attempt = attempt + 1
   end
-  if $moved_in > 0 and $moved_out > 0
+  if $moved_in gt 0 and $moved_out gt 0
     let result = $sign*($inside + $outside)/2*1000
     set result_$search = $&result
   else
-    echo "search $search: the threshold lies outside 30 mV to 50 mV"
+    echo "search $search: the threshold lies outside 27.7 mV to 52.3 mV"
   end
 end
 
@@ -218,7 +283,7 @@ alterparam pulseon = 1
 reset
 tran 50n 13u
 meas tran vs_step find v(xmacro.vs) at=0.1u
-if vs_step < 1.0
+if vs_step lt 1.0
   set bias_failed = 1
 end
 meas tran n1_before find v(n1) at=0.4u
