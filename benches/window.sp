@@ -47,7 +47,7 @@ xb_trim1  trim1_s 0 0 dvdd dvdd trim1  sky130_fd_sc_hd__buf_2
 xb_trim2  trim2_s 0 0 dvdd dvdd trim2  sky130_fd_sc_hd__buf_2
 xb_trim3  trim3_s 0 0 dvdd dvdd trim3  sky130_fd_sc_hd__buf_2
 
-xmacro avdd 0 dvdd e1 e2 vref en strobe tg1 tg2 sk1 sk2 trim0 trim1 trim2 trim3
+xmacro avdd 0 dvdd e1 e2 vref en en strobe tg1 tg2 sk1 sk2 trim0 trim1 trim2 trim3
 + above below perigee_analog
 cabove above 0 10f
 cbelow below 0 10f

@@ -140,8 +140,8 @@ is joined to AVSS.
 4.1 Balance sequence
 --------------------
 
-WAKE enables the analog supply currents at once (EN = WAKE and not DONE and not
-TIMEOUT). Comparisons are made at rising CLK edges and the sequencer acts at
+WAKE enables the analog supply currents (EN) and the comparator (CMP_EN = WAKE
+and not DONE and not TIMEOUT) at once. Comparisons are made at rising CLK edges and the sequencer acts at
 falling edges. One rising-edge flop synchronises WAKE, and the first comparison
 used is that of the second rising edge after WAKE, whatever its phase, so the
 bias and preamplifiers always have at least 10 µs to settle. The states follow
@@ -170,7 +170,7 @@ the table below.
      - SK1 and TG2 (pair above) or SK2 and TG1 (below) for one period; the top gate stays on through the next comparison
      - COMPARE
    * - DONE, TIMEOUT
-     - switches open, EN low, flag held
+     - CMP_EN low and both shorting gates on for one period, then every switch open and EN low at the next rising edge; flag held
      - SLEEP once WAKE is seen low
 
 DONE never rests on a comparison made before the pair has been connected to CM
@@ -180,6 +180,21 @@ zero electrode current. A fall of WAKE in any state opens every switch at the
 next falling edge. The one-shot in discharge opens the sink 11 µs to 15 µs
 after it closes, even if the clock stops, and without DVDD every switch is
 held open and EN low.
+
+The macro powers down in a fixed order, so that the floating pair's common
+mode does not move. At the falling edge at which DONE or TIMEOUT rises, both
+shorting gates close (or stay closed), whatever the state the balance ends
+from, and CMP_EN falls, so the comparator's tails and strobe stop while the
+pair is held on the driven CM line. The preamplifiers' input devices return
+their channel charge into CM rather than into the pins. Both gates open at the
+next falling edge, and EN falls at the rising edge after that, once the gates
+have opened with CM still driven. Every switch is therefore open at most 10 µs
+after DONE or TIMEOUT, and the pair reaches zero current by 10.5 µs. A host
+must not drive the electrodes before then. DONE's edge and the timing below do
+not move, and the extra period of short only lowers the residual. A WAKE
+withdrawn before DONE drops CMP_EN at once and opens every switch at the next
+falling edge without closing any, and EN then falls at the rising edge after
+the switches are open.
 
 4.2 Timing
 ----------

@@ -219,3 +219,48 @@ not built yet and stands in the pending list.
      - medium
      - make flow into build/flow with pin constraints.
      - Not built yet (hard macro, pending).
+   * - F9
+     - No circuit fault moved a figure of the model in CI, because both circuit faults were planted in layout scripts that only the drawn configurations simulate.
+     - high
+     - A slip carried by the netlists that perigee.toml simulates: ICM and IDIS swapped at the bias core's instance in the analog top, which leaves the sink about a sixth of its reference.
+     - Fault entry sink_reference_swap (late_pulse_pos at slow_cold); the model bench's charge figures with and without it are recorded in the design notes, section 21.
+   * - F10
+     - CI was over its CPU budget before the macro (218.8 CPU minutes by the table, 180 minutes of user CPU), with the window bench at 1.7 CPU minutes a sample.
+     - high
+     - Window bench rebuilt within 1 CPU minute a sample with its 50 samples, the trim search cut to one guess and at most one neighbour, the duplicate comparator run dropped from make blocks, and the cores shared between perigee and the other configurations so that no core is oversubscribed.
+     - README's CPU table and the user CPU of the final CI run (design notes, section 22).
+   * - F11
+     - Drawing procedures are copied between the layout scripts (33 pairs).
+     - medium
+     - One sourced drawing file for every leaf, with each leaf's extraction shown unchanged.
+     - Not done yet; it is the next change to the layout, before the hard macro.
+   * - F12
+     - The command benches and seven plain decks set no thread count, and no run used KLU.
+     - medium
+     - One thread set in every deck and in the command benches' runner, and KLU for every transient (the noise deck keeps SPARSE). On the +120 nC balance deck at typical KLU took 138 s against 163 s on SPARSE, with the same DONE time and residual to the last digit printed.
+     - The runner and the decks; design notes, section 22.
+   * - R22
+     - A DONE with no pulse ended with both gates open, so the comparator's charge still landed on the floating pair.
+     - medium
+     - CMP_EN for the preamplifier tails and the strobe apart from EN; at the DONE or TIMEOUT edge both gates close and CMP_EN falls, the gates open one period later and EN falls at the rising edge after.
+     - Logic bench order cases (DONE from COMPARE and from HOLD, TIMEOUT, withdrawn WAKE); rows cm_excursion_pos, cm_excursion_neg and cm_excursion_short with balance_short_* at slow_cold and fast_hot.
+   * - R23
+     - In a sixteen-contact below pulse a contact's gate overlaps its own sink switch.
+     - high
+     - The mirror's output runs for one period starting 1 µs after every switch has settled.
+     - Not built yet (sixteen-contact variant).
+   * - R24
+     - Sixteen-contact balances would take CI past its CPU budget.
+     - high
+     - One run timed first; full balances as a recorded make target; CI rows of at most 5 CPU minutes.
+     - Not built yet (sixteen-contact variant).
+   * - R25
+     - A one-contact mask reports DONE with all its charge left.
+     - medium
+     - A mask of fewer than two contacts raises TIMEOUT at the first falling edge.
+     - Not built yet (sixteen-contact variant).
+   * - R26
+     - A mask written during a balance gives a false DONE.
+     - medium
+     - ACTIVE registered at the edge that synchronises WAKE and held until SLEEP.
+     - Not built yet (sixteen-contact variant).
