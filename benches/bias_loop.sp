@@ -24,7 +24,7 @@ rref  vref_s vref 10k
 xamp   avdd 0 vref vs amp_out vbp bias_amp
 vprobe vg amp_out dc 0 ac 1
 iprobe 0 amp_out dc 0 ac 0
-xcore  avdd 0 en vg vs vbp ilad itail1 itail2 icm idis ios
+xcore  avdd 0 en en vg vs vbp ilad itail1 itail2 icm idis ios
 +      trim0 trim1 trim2 trim3 bias_core
 
 cw_vg  amp_out 0 10f

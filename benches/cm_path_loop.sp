@@ -44,7 +44,7 @@ rref   vref_s vref   10k
 * vprobe and iprobe open the loop between OUT (cm) and INN (inn).
 * Tian et al., Striving for small-signal stability, 2001.
 xamp   avdd 0 vref vs vg vbp bias_amp
-xcore  avdd 0 en vg vs vbp ilad itail1 itail2 icm idis ios
+xcore  avdd 0 en en vg vs vbp ilad itail1 itail2 icm idis ios
 +      trim0 trim1 trim2 trim3 bias_core
 xcmbuf avdd 0 en icm inn cm cm_buffer
 vprobe inn    cm     dc 0 ac 1

@@ -23,7 +23,7 @@ rref   vref_s vref 10k
 * Bias and CM buffer
 * ------------------------------------------------------------------------------
 xamp   avdd 0 vref vs vg vbp bias_amp
-xcore  avdd 0 en vg vs vbp ilad itail1 itail2 icm idis ios
+xcore  avdd 0 en en vg vs vbp ilad itail1 itail2 icm idis ios
 +      trim0 trim1 trim2 trim3 bias_core
 xcmbuf avdd_cm 0 en icm cm cm cm_buffer
 

@@ -27,7 +27,7 @@ ren     en_s    en      1k
 vtrimhi trim_hi 0       {vdd}
 
 xamp    avdd 0 vref vs vg vbp                               bias_amp
-xcore   avdd 0 en vg vs vbp ilad itail1 itail2 icm idis ios
+xcore   avdd 0 en en vg vs vbp ilad itail1 itail2 icm idis ios
 +       0 0 0 trim_hi                                       bias_core
 
 * The outputs that feed the CM buffer and the sink end in a diode's voltage.

@@ -28,7 +28,7 @@ rref  vref_s vref 10k
 * Bias under test
 * ------------------------------------------------------------------------------
 xamp  avdd 0 vref vs vg vbp bias_amp
-xcore avdd 0 en vg vs vbp ilad itail1 itail2 icm idis ios
+xcore avdd 0 en en vg vs vbp ilad itail1 itail2 icm idis ios
 +     trim0 trim1 trim2 trim3 bias_core
 
 cw_vg  vg  0 10f

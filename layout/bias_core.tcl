@@ -155,7 +155,8 @@ proc strips {source drain nf} {
 # ------------------------------------------------------------------------------
 
 # columns: name, w, l, nf, strips from left to right, gate
-# follower and trim switches, then power-down, then start-up
+# follower and trim switches, then power-down with the comparator enable,
+# then start-up
 set n_devices {
     XM3   10   1    2  {VS VBPC VS}  VG
     XM24  2    2    1  {T0 IDIS}     TRIM0
@@ -163,6 +164,7 @@ set n_devices {
     XM26  2    2    1  {T2 IDIS}     TRIM2
     XM27  2    2    1  {T3 IDIS}     TRIM3
     GAP   4    -    -  -             -
+    XM41  0.42 2    1  {CMPB AVSS}   CMP_EN
     XM29  3    0.5  1  {ENB AVSS}    EN
     XM31  3    0.5  1  {VG AVSS}     ENB
     GAP   4    -    -  -             -
@@ -173,7 +175,8 @@ set n_devices {
     XM35  1    20   1  {VBPC AVSS}   KICK
 }
 
-# cascodes in the order of the mirror outputs, then power-down and start-up
+# cascodes in the order of the mirror outputs, then power-down with the
+# comparator enable, then start-up
 set p_devices {}
 foreach {name out mirror nf} {
     XM2  VBP    NR       30
@@ -193,6 +196,9 @@ foreach {name out mirror nf} {
 lappend p_devices {*}{
     GAP   4    -    -  -             -
     XM28  1    0.5  1  {ENB AVDD}    EN
+    XM45  1    0.5  1  {RAMP AVDD}   EN
+    XM40  1    0.5  1  {CMPB RAMP}   CMP_EN
+    XM44  2    10   2  {RAMP AVDD RAMP}  VBP
     XM30  2    0.5  1  {VBP AVDD}    EN
     GAP   4    -    -  -             -
     XM32  1    0.5  1  {SU AVDD}     ENB
@@ -201,7 +207,8 @@ lappend p_devices {*}{
 }
 
 # Metal 2 tracks of the channel, one per net of each row in order of use.
-# Nets of both rows cross the channel in metal 3 at the jumpers.
+# Nets of both rows cross the channel in metal 3 at the jumpers. The tail
+# shunts are placed apart, and their drains have no track of their own.
 proc nets_of {devices} {
     set nets {}
     foreach {name w l nf strips gate} $devices {
@@ -213,8 +220,16 @@ proc nets_of {devices} {
     return $nets
 }
 
-set n_tracks [nets_of $n_devices]
-set p_tracks [nets_of $p_devices]
+# The comparator enable nets run between ENB and EN, both driven logic, so
+# that their edges reach no analog track. CMPB falls fast only beside ENB,
+# which XM29 then holds low.
+proc after_net {tracks anchor nets} {
+    set tracks [lmap net $tracks {expr {$net in $nets ? [continue] : $net}}]
+    linsert $tracks [expr {[lsearch -exact $tracks $anchor] + 1}] {*}$nets
+}
+
+set n_tracks [after_net [nets_of $n_devices] ENB {CMPB CMP_EN}]
+set p_tracks [after_net [nets_of $p_devices] ENB {RAMP CMPB CMP_EN}]
 set jumpers  [lmap net $n_tracks {expr {$net in $p_tracks ? $net : [continue]}}]
 
 # ------------------------------------------------------------------------------
@@ -239,6 +254,22 @@ proc track_y {row net} {
 
 set n_right [row nfet 0.0 $n_base $n_devices]
 set p_right [row pfet 0.0 $p_base $p_devices]
+
+# Tail shunts, mirrored about the axis between the tail cascodes XM7 and
+# XM9, each under the innermost drain strip of its own cascode. A drain rises
+# in metal 1 straight into that strip, so both outputs gain the same wiring
+# and neither output track grows.
+proc strip_xs {net} {
+    lmap pin $::pins {
+        lassign $pin name x - - row what
+        expr {$name eq $net && $row eq "p" && $what eq "strip" ? $x : [continue]}
+    }
+}
+set shunt_pitch [expr {0.5 + 0.29}]
+set shunt1_x [tcl::mathfunc::max {*}[strip_xs ITAIL1]]
+set shunt2_x [tcl::mathfunc::min {*}[strip_xs ITAIL2]]
+device nfet 1 0.5 1 [expr {$shunt1_x - 0.145 - $shunt_pitch}] $n_base {AVSS ITAIL1} CMPB
+device nfet 1 0.5 1 [expr {$shunt2_x - 0.145}] $n_base {ITAIL2 AVSS} CMPB
 
 proc extreme {row index pick} {
     set values {}
@@ -527,6 +558,11 @@ foreach pin $pins {
         AVSS { stub $x [expr {$far + 0.1}] $ring_y0; continue }
         AVDD { stub $x [expr {$far - 0.1}] [expr {$p_top + 0.2}]; continue }
     }
+    # shunt drains
+    if {$row eq "n" && $net ni $n_tracks} {
+        stub $x [expr {$near - 0.1}] [track_y p $net]
+        continue
+    }
     set y [track_y $row $net]
     if {$what eq "gate"} {
         rect mcon [expr {$x - 0.085}] [expr {$near - 0.085}] [expr {$x + 0.085}] [expr {$near + 0.085}]
@@ -684,7 +720,7 @@ set tap_y1 [expr {$p_top + 0.41}]
 port_label AVDD m1 [expr {$avdd_x0 + 0.5}] $p_top [expr {$avdd_x1 - 0.5}] $tap_y1 1
 port_label AVSS m1 [expr {$ring_x0 - $ring}] [expr {$ring_y0 - $ring}] [expr {$ring_x1 + $ring}] $ring_y0 2
 set index 3
-foreach net {EN VG VS VBP ILAD ITAIL1 ITAIL2 ICM IDIS IOS TRIM0 TRIM1 TRIM2 TRIM3} {
+foreach net {EN CMP_EN VG VS VBP ILAD ITAIL1 ITAIL2 ICM IDIS IOS TRIM0 TRIM1 TRIM2 TRIM3} {
     track_label $net $index
     incr index
 }

@@ -8,6 +8,7 @@ T {bias_core.sch    V-to-I core, mirror outputs and trim} 0 -420 0 0 0.4 0.4 {}
 C {iopin.sym} -200 -300 0 1 {name=p1 lab=AVDD}
 C {iopin.sym} -200 960 0 1 {name=p2 lab=AVSS}
 C {ipin.sym} 440 700 0 0 {name=p3 lab=EN}
+C {ipin.sym} 4180 750 0 0 {name=p17 lab=CMP_EN}
 C {ipin.sym} -200 330 0 0 {name=p4 lab=VG}
 C {opin.sym} -200 375 0 1 {name=p5 lab=VS}
 C {opin.sym} -200 90 0 1 {name=p6 lab=VBP}
@@ -124,6 +125,20 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2150 800 0 0 {name=C1 model=cap_mim_m3_1 W=10 
 T {KICK starts high on power-up} 1960 800 0 1 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3060 780 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 T {RUN starts low on power-up} 3240 730 0 0 0.2 0.2 {}
+T {tail shunts} 560 180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 250 0 1 {name=M42 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {narrow: 20 mV at full tail} 560 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 250 0 0 {name=M43 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {identical to M42, drawn mirrored} 1240 360 0 0 0.2 0.2 {}
+T {comparator enable} 4180 480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4300 600 0 0 {name=M44 L=10 W=4 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {two mirror units ramp the shunt gates} 4230 560 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4500 600 0 0 {name=M45 L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {holds the shunts on in sleep} 4560 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4300 700 0 0 {name=M40 L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {least size: ramp only while CMP_EN is low} 4380 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4300 800 0 0 {name=M41 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {weak: shunt gates fall in tens of ns} 4380 810 0 0 0.2 0.2 {}
 N -200 -300 20 -300 {lab=AVDD}
 N 20 -300 60 -300 {lab=AVDD}
 N 60 -300 300 -300 {lab=AVDD}
@@ -377,6 +392,27 @@ N 2320 910 2320 960 {lab=AVSS}
 N 2620 910 2620 960 {lab=AVSS}
 N 2920 910 2920 960 {lab=AVSS}
 N 3220 910 3220 960 {lab=AVSS}
+N 820 120 820 220 {lab=ITAIL1}
+N 820 280 820 320 {lab=AVSS}
+N 1220 120 1220 220 {lab=ITAIL2}
+N 1220 280 1220 320 {lab=AVSS}
+N 860 250 1180 250 {lab=CMPB}
+N 4320 520 4520 520 {lab=AVDD}
+N 4320 520 4320 570 {lab=AVDD}
+N 4520 520 4520 570 {lab=AVDD}
+N 4320 630 4320 650 {lab=RAMP}
+N 4320 650 4320 670 {lab=RAMP}
+N 4320 650 4520 650 {lab=RAMP}
+N 4520 630 4520 650 {lab=RAMP}
+N 4180 750 4240 750 {lab=CMP_EN}
+N 4240 700 4240 750 {lab=CMP_EN}
+N 4240 750 4240 800 {lab=CMP_EN}
+N 4240 700 4280 700 {lab=CMP_EN}
+N 4240 800 4280 800 {lab=CMP_EN}
+N 4320 730 4320 750 {lab=CMPB}
+N 4320 750 4320 770 {lab=CMPB}
+N 4320 750 4420 750 {lab=CMPB}
+N 4320 830 4320 880 {lab=AVSS}
 C {lab_pin.sym} 20 0 0 1 {name=l1 lab=AVDD}
 C {lab_pin.sym} 420 0 0 1 {name=l2 lab=AVDD}
 C {lab_pin.sym} 820 0 0 1 {name=l3 lab=AVDD}
@@ -441,3 +477,18 @@ C {lab_wire.sym} 3220 120 0 0 {name=l61 lab=T1}
 C {lab_wire.sym} 3620 120 0 0 {name=l62 lab=T2}
 C {lab_wire.sym} 4020 120 0 0 {name=l63 lab=T3}
 C {lab_wire.sym} 560 -60 0 0 {name=l64 lab=VBPC}
+C {lab_pin.sym} 820 250 0 0 {name=l65 lab=AVSS}
+C {lab_pin.sym} 820 320 0 0 {name=l66 lab=AVSS}
+C {lab_pin.sym} 1220 250 0 1 {name=l67 lab=AVSS}
+C {lab_pin.sym} 1220 320 0 1 {name=l68 lab=AVSS}
+C {lab_wire.sym} 1020 250 0 0 {name=l69 lab=CMPB}
+C {lab_pin.sym} 4320 520 0 0 {name=l70 lab=AVDD}
+C {lab_pin.sym} 4280 600 0 0 {name=l71 lab=VBP}
+C {lab_pin.sym} 4320 600 0 1 {name=l72 lab=AVDD}
+C {lab_pin.sym} 4480 600 0 0 {name=l73 lab=EN}
+C {lab_pin.sym} 4520 600 0 1 {name=l74 lab=AVDD}
+C {lab_wire.sym} 4420 650 0 0 {name=l75 lab=RAMP}
+C {lab_pin.sym} 4320 700 0 1 {name=l76 lab=AVDD}
+C {lab_pin.sym} 4320 800 0 1 {name=l77 lab=AVSS}
+C {lab_pin.sym} 4420 750 0 1 {name=l78 lab=CMPB}
+C {lab_pin.sym} 4320 880 0 1 {name=l79 lab=AVSS}

@@ -15,7 +15,7 @@ vtrim2  trim2   0       {vdd*(floor(trim/4)-2*floor(trim/8))}
 vtrim3  trim3   0       {vdd*(floor(trim/8)-2*floor(trim/16))}
 
 xamp    avdd 0 vref vs vg vbp                               bias_amp
-xcore   avdd 0 en vg vs vbp ilad itail1 itail2 icm idis ios
+xcore   avdd 0 en en vg vs vbp ilad itail1 itail2 icm idis ios
 +       trim0 trim1 trim2 trim3                             bias_core
 
 vload   vload   0       1.0
