@@ -169,7 +169,7 @@ cpu:
 # the CPU table counts each run's wall time and an oversubscribed core
 # stretches every run on it.
 CORES      := $(shell nproc)
-SIDE_JOBS  ?= $(shell echo $$(( $(CORES) * 3 / 8 > 1 ? $(CORES) * 3 / 8 : 1 )))
+SIDE_JOBS  ?= $(shell echo $$(( $(CORES) / 4 > 1 ? $(CORES) / 4 : 1 )))
 MAIN_JOBS  ?= $(shell echo $$(( $(CORES) - $(SIDE_JOBS) > 1 ? $(CORES) - $(SIDE_JOBS) : 1 )))
 
 test: all

@@ -47,7 +47,7 @@ H-bridge, so both pulse directions draw the same mirror current.
     E1 ─┬─ short_switch ─┐                         latch ×2 ─► ABOVE, BELOW (1.8 V)
     E2 ─┴─ short_switch ─┴─ CM                          │
     CLK, WAKE, RST_N, SHORT_CYCLES ─► sequencer (1.8 V) ◄┘
-                 level_shifter ×10 ◄── EN, STROBE, TG1, TG2, SK1, SK2, TRIM
+                 level_shifter ×11 ◄── EN, CMP_EN, STROBE, TG1, TG2, SK1, SK2, TRIM
                  dvdd_guard ─► holds every shifter low without DVDD
 
 The blocks are listed in the following table.
@@ -60,7 +60,7 @@ The blocks are listed in the following table.
      - Function
      - Drawn as
    * - bias_amp, bias_core
-     - V-to-I on res_high_po (I0 = VREF / 120 kΩ = 10 µA), start-up, power-down, 4-bit trim of the sink current
+     - V-to-I on res_high_po (I0 = VREF / 120 kΩ = 10 µA), start-up, power-down, 4-bit trim of the sink current, preamplifier tails switched by CMP_EN apart from EN
      - layout, extracted
    * - ladder
      - res_high_po string from CM, 2 µA through 20 kΩ, taps at CM and CM + 40 mV
@@ -80,7 +80,7 @@ The blocks are listed in the following table.
    * - cm_buffer
      - two-stage amplifier in unity gain on a switched AVDD/2 divider
      - layout, extracted
-   * - level_shifter ×10, dvdd_guard
+   * - level_shifter ×11, dvdd_guard
      - 1.8 V to 5 V shifters that power up low, DVDD-good detector
      - layout, extracted
    * - sequencer

@@ -158,6 +158,60 @@ kick state.
 A weak pull-up for the start-up detector (W 0.42 µm, L 20 µm) drew 4 µA. It was
 replaced by the latch, which draws nothing once the bias runs.
 
+5.5 Comparator enable kicked ICM and IDIS
+-----------------------------------------
+
+bias_core takes a second enable, CMP_EN (fourth port, AVDD logic, low while
+DVDD is absent), which switches off the two preamplifier tails while EN keeps
+the rest of the bias running. With CMP_EN low an NMOS shunt (W 1 µm, L 0.5 µm)
+on each of ITAIL1 and ITAIL2 carries the whole tail current to AVSS and holds
+the output 16 mV to 21 mV above AVSS, so the tail diodes of the preamplifier
+carry nothing. The first drive, an inverter like the one that makes ENB,
+pulled both tails from 1.3 V to AVSS in about 5 ns. The drain-to-gate
+capacitance of the tail cascodes XM7 and XM9 (their own and about 8.4 fF of
+wiring each) then pulled the shared cascode gate VBPC 82 mV down, and ICM and
+IDIS rose by 11.5 % to 14.7 % (benches/tail_enable.sp on the extraction). The
+shunt gates are now raised by two mirror units (M44) through a switch (M40),
+so the tails fall over about 70 ns and VBPC dips by 39 mV at most. M45 holds
+the shunts on in sleep, and a weak M41 releases them when CMP_EN rises. The
+kick that remains is charge drawn from VBPC and returned through R1 and R2
+from VBP, and a smaller one would need a separate cascode bias for the tails.
+No pulse runs when CMP_EN falls, and ICM and IDIS return to within 0.1 % of
+their former values after 1.1 µs.
+
+The shunts are drawn mirrored about the axis between XM7 and XM9, each drain
+rising in metal 1 into the innermost drain strip of its own cascode. Each
+output gains 3.1 fF to 3.2 fF, and the two gains differ by 0.09 fF. The tracks
+of CMP_EN, CMPB and RAMP run between those of ENB and EN, so their edges reach
+no analog track. In sleep the change adds 0.13 nA at 5.5 V, 70 °C and ff, and
+bias_core grows from 45,222 µm² to 46,333 µm². The bias configuration runs
+the deck as the row tail_off, and ``signoff sim signoff/bias.toml
+tail_enable`` gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tails off
+     - Tails on
+     - ICM, largest change
+     - IDIS, largest change
+   * - typical
+     - 364 ns
+     - 0.33 µs
+     - 2.4 %
+     - 2.6 %
+   * - slow_cold
+     - 403 ns
+     - 0.35 µs
+     - 2.6 %
+     - 2.8 %
+   * - fast_hot
+     - 330 ns
+     - 0.31 µs
+     - 2.2 %
+     - 2.3 %
+
 6 CM buffer
 ===========
 
@@ -208,6 +262,22 @@ Schmitt input would.
 If WAKE fell in the high half of the clock before a deciding edge, DONE could
 rise for one period after the request was gone. DONE and TIMEOUT are now set
 only while WAKE is still high, so a withdrawn request never reports a result.
+
+7.4 EN dropped at a DONE from COMPARE
+-------------------------------------
+
+The first form of the power-down order held EN by the switches as sampled at
+the last rising edge. A balance that ends from COMPARE has every switch open
+at that edge, so EN fell at the DONE edge, exactly as both gates closed, came
+back 5 µs later and fell again 10 µs after that. The CM buffer was off while
+the comparator's charge should have gone into a driven CM line. A WAKE
+withdrawn in the first half of PULSE dropped EN at once with SK1 and TG2 still
+closed. The logic bench found both (13 misses). A plain OR of the switches
+into EN would have mended it but left a race at the DONE edge between the
+DONE and gate flops. EN is now CMP_EN, or WAKE while no result has been seen
+at a rising edge, or any switch closed now or at the last rising edge. The
+request term holds EN across the DONE edge, so no race between those flops
+reaches it, and the bench gives 988 checks with no failure.
 
 8 Benches
 =========
@@ -269,6 +339,27 @@ That format carries no junction areas. The bias cells' output currents are set
 by their mirrors and R0, so the missing junction capacitance and leakage do not
 move the thresholds, but the bias in that bench is schematic without junctions
 and the figure says schematic bias.
+
+8.6 Window bench over its CPU budget
+------------------------------------
+
+With every leaf extracted the window bench took 1.7 CPU minutes a sample in
+CI, against the 1 minute of its budget, and most of it went into operating
+points, because from cold the bias loop converges only by gmin stepping in
+about 1,900 Newton iterations. Each run of the bench now passes its ten bias
+nets to the next run as nodesets, which reach the same operating point in about
+50 iterations. VBP is carried as its drop from AVDD and CM and ILAD as offsets
+from AVDD/2, so that the guesses of the 5 V trim still converge at 4.5 V. Both
+thresholds are bisected from 37.5 mV to 42.5 mV on the grid of the former
+30 mV to 50 mV search, and the range moves when every trial falls on one side,
+so each threshold ends on the same 0.078 mV step in 6 trials instead of 8.
+The trim code comes from the one pulse at code 8, and its neighbours are pulsed
+only when the prediction lies within a tenth of a step of a tie. The deck runs
+on KLU with one thread. One sample takes 19 s of CPU in place of 74 s. Seeds 1
+to 3 gave the same figures as the former bench to 0.0001 mV, and 50 samples
+at typical gave the same statistics as the CI run before (upper threshold
+40.572 mV, σ 0.989 mV; lower −40.364 mV, σ 0.957 mV; margin 17.247 mV to
+24.104 mV).
 
 9 Drawn window comparator
 =========================
@@ -497,11 +588,47 @@ is not made. The item stays in the pending list with its best figure, 0.11 V.
    polarities alike. The residuals were unchanged (4.0 mV and −4.0 mV at
    slow_cold).
 
-The fourth attempt is kept, and both rows stay in the pending list with the
-figures above. Holding the pair still through power-down needs the comparator's
-tails switched off while the held gate is closed and CM driven, and only then
-the gate opened and the CM buffer powered down. That needs an enable for the
-tails apart from EN in bias_core, which is drawn, and it is not made.
+The fourth attempt is kept. Holding the pair still through power-down needed
+the comparator's tails switched off while the held gate is closed and CM
+driven, and only then the gate opened and the CM buffer powered down.
+
+5. CMP_EN for the preamplifier tails and the strobe apart from EN (section
+   5.5 and rtl/sequencer.sv). At the DONE or TIMEOUT edge both gates close,
+   whatever the state, and CMP_EN falls; the gates open one period later and
+   EN falls at the rising edge after. A new balance of +15 nC, which the short
+   alone brings inside, ends from COMPARE, the commoner case, and gives the
+   row cm_excursion_short. In the final CI run (README, section 4) the move
+   after DONE is @PLACEHOLDER_ATTEMPT5@. The move at the DONE edge itself is
+   about 4 mV at slow_cold, and the preamplifiers' channel charge now goes into
+   CM. When EN falls the CM buffer's pull-down takes CM from AVDD/2 to AVSS
+   within about 2 µs, and a trace with 0 V meters at each instance's pin
+   (typical netlist, slow_cold, a pair inside the window and one short cycle)
+   found about 80 fC leaving the floating pins in the 5 µs after EN fell:
+   20 fC into each preamplifier pair (CM and ILAD fall, pull the floating
+   preamplifier outputs down through the reference pairs, and these pull the
+   input gates through their overlap), 10.5 fC through each open shorting gate
+   from the falling CM line, and a net 19 fC into the drawn sink, coupled from
+   its bias nets (IDIS falls by 1.24 V) onto E2. Against the pins' 0.55 pF this
+   is 0.15 V. The residuals are unchanged apart from the extra period of short.
+6. The CM buffer's pull-down (M16, M17) removed, on the netlists of a scratch
+   build with the comparator enable's first drive, so that CM stays near
+   AVDD/2 when EN falls. balance_short gave 46.0 mV at slow_cold and 71.0 mV
+   at fast_hot. What is left at slow_cold is a 10 ns glitch of −46 mV as both
+   gates close at DONE, and a drift of about +25 mV as the undriven CM line
+   rises on the output device's leakage and the pins follow it. At fast_hot
+   the floating pair drifts 31 mV below CM during the comparison, through
+   about 1.7 nA of off current, and snaps back when the gates close at DONE,
+   which with the glitch gives +71 mV. The change also leaves CM floating in
+   sleep, against the rule that no node floats, so it is not kept.
+
+The fifth attempt is kept, and the three rows stay in the pending list with
+the figures of the final CI run. Meeting 50 mV at both corners needs three
+changes together: CM held near AVDD/2 through EN's fall without a floating
+node in sleep, a smaller glitch from the shorting gates' edges (the NMOS and
+PMOS charge do not cancel), and less off current into the floating pins at
+fast_hot. Against a real body, whose capacitance to the implant is far above
+the bench's 0.5 pF, the same 80 fC would move the pair by well under a
+millivolt for each 100 pF (estimated, not run).
 
 10.3 Pair common mode at wake
 -----------------------------
@@ -927,3 +1054,70 @@ changed order. The wake deck now caps the step at 20 ns, and
 ``signoff sim signoff/perigee.toml wake`` then passed at all three corners
 (2 edges, 1.24 µs to 1.98 µs, 5.22 µs to 5.68 µs). The full CI was not run
 again after this change.
+
+The comparator enable (section 5.5) brought the error back at fast_hot, now
+at the first rising edge after WAKE whatever its time: a step cap of 5 ns,
+10 ns, 15 ns, 20 ns, 30 ns or 40 ns, Gear integration, trtol = 20, itl4 = 100,
+an output delay of 2 ns in d_cosim and WAKE moved one period earlier or later
+all stopped at the same edge, and the former bias_core passed. The input
+bridges took 1 ns, their default, to turn a threshold crossing into an event,
+so a clock crossing found inside an analog step was put behind the time that
+ngspice had already given Icarus. With the bridges at 1 ps (10 ns moved the
+failure by 6 ns) the wake bench passed at every corner, with the same figures
+(``signoff sim signoff/perigee.toml wake cosim_smoke balance_short``); the
+delay from WAKE to EN became 1 ns shorter.
+
+21 Planted fault that moves the model
+=====================================
+
+sink_reference_swap swaps ICM and IDIS at the bias core's instance in
+spice/perigee_analog.spice, two neighbouring nets of one line. The hand-written
+top reaches every bench of signoff/perigee.toml, and LVS of the leaves cannot
+see it. The sink then mirrors the CM buffer's bias of about 5 µA, and its trim
+currents go to the CM buffer, so every pulse carries about a sixth of its
+charge whatever the code. late_pulse at slow_cold, the shortest bench that sees
+the sink's charge, gave 0.463 nC and 0.463 nC against 2.82 nC to 3.18 nC
+(``signoff sim signoff/perigee.toml late_pulse --corner slow_cold`` on a copy
+with the patch), and CI catches it on late_pulse_pos.
+
+The model bench was run once at typical on a copy with the patch (``signoff
+sim signoff/perigee.toml model --corner typical``). Its pulse runs gave
+q_high_nc = q_low_nc = 0.518 nC, the same at trim codes 8 and 15, against
+3.031 nC and 3.023 nC in the first CI run of this change without it. The
+bench then stopped at its own whole-circuit balance, which reaches no DONE
+within its 630 µs. With the CI run's other typical parameters the model gives
+DONE at 694.8 µs after 20 pulses and a yield of 0 % over 20,000 parts,
+against 374.8 µs, 4 pulses and 100 %.
+
+22 CI time
+==========
+
+The CI run of 690a539 took 218.8 CPU minutes by its table and 180 minutes of
+user CPU. Three things made up most of it: the window bench (86.8 minutes,
+section 8.6), every command bench finding its trim code from four pulses where
+two are nearly always enough, and the CPU table's own measure, which counts
+each single-threaded run's wall time while perigee's configuration ran beside
+the others on more processes than cores. The changes were these.
+
+- The window bench within 0.3 CPU minutes a sample (section 8.6).
+- The trim search measures the untrimmed pulse and the computed code, and the
+  neighbour toward the target only when that code misses by more than half a
+  step (measure.neighbour_toward, with its tests).
+- The comparator block bench left ``make blocks``, because the
+  window_comparator configuration runs the same deck with its row.
+- ``make test`` gives perigee three quarters of the cores and the other
+  configurations a quarter (at least one each), so no core is oversubscribed.
+- One thread in every deck and in the command benches' runner, and KLU for
+  every transient. Under signoff the command benches already took one thread
+  from its start-up file (450 s of user CPU in 236 s of wall time for eight
+  benches run two at a time). On 690a539 those eight benches at typical gave
+  the same figures on KLU as on SPARSE within 0.1 %, the largest change being
+  the preamplifiers' settling in wake (5.684 µs against 5.690 µs). On the
+  +120 nC balance deck at typical KLU took 138 s of user CPU against 163 s on
+  SPARSE, with the same DONE time and residual to the last digit printed (both
+  decks run alone with signoff's start-up file). The noise deck of the model
+  bench keeps SPARSE.
+
+The first CI run of this change (8a09ad4, with the wake error of section 20)
+took 101.8 CPU minutes by its table, 101.9 minutes of user CPU and 24.4
+minutes of wall time. README, section 7, gives the table of the final run.

@@ -10,10 +10,13 @@
 
 * Between its thresholds a bridge reads x, and the wrapper holds the last
 * level. RST_N must be low at time zero, or the flops start unknown.
+* The bridges take 1 ps in place of their 1 ns default. With 1 ns a clock
+* crossing found inside a long analog step became an event behind the time
+* already given to Icarus, and ngspice stopped with a time reversal.
 aseq_in [CLK RST_N WAKE ABOVE BELOW SC5 SC4 SC3 SC2 SC1 SC0]
 +       [seq_clk seq_rst_n seq_wake seq_above seq_below
 +        seq_sc5 seq_sc4 seq_sc3 seq_sc2 seq_sc1 seq_sc0] seq_adc
-.model seq_adc adc_bridge in_low={vdl/3} in_high={2*vdl/3}
+.model seq_adc adc_bridge in_low={vdl/3} in_high={2*vdl/3} rise_delay=1p fall_delay=1p
 
 * ------------------------------------------------------------------------------
 * Sequencer

@@ -12,7 +12,7 @@ perigee-balance is a hard macro for the charge balancing of a spinal-cord-stimul
  E1 ─┬─ short_switch ─┐                         latch ×2 ─► ABOVE, BELOW (1.8 V)
  E2 ─┴─ short_switch ─┴─ CM                          │
  CLK, WAKE, RST_N, SHORT_CYCLES ─► sequencer (1.8 V) ◄┘
-              level_shifter ×10 ◄── EN, STROBE, TG1, TG2, SK1, SK2, TRIM
+              level_shifter ×11 ◄── EN, CMP_EN, STROBE, TG1, TG2, SK1, SK2, TRIM
               dvdd_guard ─► holds every shifter low without DVDD
 ```
 
@@ -26,6 +26,7 @@ The two shorting gates are the top switches and the two sink switches of dischar
 - Cascoded 1:10 NMOS sink with a low-voltage cascode, a 4-bit trim from −16.7 % to +16.7 % in 2.2 % steps, and a one-shot with a cascoded timer mirror that opens the sink 11.6 µs to 14.2 µs after it closes (benches/discharge_block.sp, extracted), so a stopped clock cannot leave it on and a stopped pulse carries at most 4.26 nC at slow_cold.
 - CM buffer with indirect Miller compensation, stable with the electrode load in every switch state.
 - Shorting gates of 124 Ω to 209 Ω over every corner and crossing (benches/tg_ron.sp, doc/crossings.rst), kept below the specification's 600 Ω on purpose: the short phase's time constant falls from about 160 µs to 113 µs, which leaves more of the 600 µs for pulses at slow_cold, for gate charge that the trim absorbs and 0.66 nA of leakage a gate.
+- A fixed power-down order: at DONE or TIMEOUT both shorting gates close and the comparator stops (CMP_EN, apart from EN), so its channel charge goes into the driven CM line; every switch is open 10 µs after DONE and EN falls 5 µs later.
 - Level shifters that power up low and a DVDD guard with no static current.
 - Sequencer in SystemVerilog on sky130_fd_sc_hd, co-simulated in ngspice through d_cosim and Icarus in every whole-circuit bench, and placed and routed by the stock OpenROAD-flow-scripts flow (245 cells with taps, 80 µm × 80 µm, no violation, hold slack 0.207 ns at the fast corner with a 5 % derate).
 - Python model (model/perigee.py) that follows the sequencer clock by clock, with its parameters from block runs at each corner, and a SHORT_CYCLES sweep: settings from 6 to 56 meet 600 µs at every corner.
@@ -97,7 +98,7 @@ The table below gives every row of the specification, of the drawn configuration
 
 Notes, each naming its bench:
 
-1. benches/balance.py: each run finds its process corner's trim code from one untrimmed pulse at 5 V and 27 °C and its neighbours (8 at typical, 14 at slow_cold, 2 at fast_hot), then runs the whole macro with the sequencer in d_cosim at the corner's supply. The electrode model is 1 kΩ, 0.1 µF and 1 MΩ each, tissue returned to AVDD/2 through 10 MΩ, charged to ±2.4 V, SHORT_CYCLES = 26, WAKE 0.2 µs after a rising edge. The residual is E1 − E2 5 µs after DONE, with no current flowing, and the run stops 55 µs after DONE. The common-mode row is the largest move of (E1 + E2) / 2 from its value at DONE over the following 50 µs, a project row at slow_cold and fast_hot that stays in the pending list (section 6). Min and max are over the three corners.
+1. benches/balance.py: each run finds its process corner's trim code from one untrimmed pulse at 5 V and 27 °C and its neighbours (8 at typical, 14 at slow_cold, 2 at fast_hot), then runs the whole macro with the sequencer in d_cosim at the corner's supply. The electrode model is 1 kΩ, 0.1 µF and 1 MΩ each, tissue returned to AVDD/2 through 10 MΩ, charged to ±2.4 V, SHORT_CYCLES = 26, WAKE 0.2 µs after a rising edge. The residual is E1 − E2 14 µs after DONE, once the gates closed at DONE have opened and with no current flowing, and the run stops 55 µs after DONE. The common-mode row is the largest move of (E1 + E2) / 2 from its value at DONE over the following 50 µs, a project row at slow_cold and fast_hot that stays in the pending list (section 6). Min and max are over the three corners.
 2. benches/window.sp: 50 mismatch samples at typical and 4.5 V. In each run the trim code is found at 5 V without mismatch and applied unchanged to the sample, both thresholds are bisected to 0.08 mV with the gate of the low electrode closed onto CM, and one pulse step is measured on the sample. Typ is the mean of the samples. A 200-sample run (`make threshold200`) is recorded in doc/design_notes.rst.
 3. benches/comparator.sp in signoff/window_comparator.toml: the drawn comparator alone at 4.5 V and each corner, fed by the macro's own bias_amp and bias_core (schematic, VREF through 10 kΩ), without mismatch. That configuration also passes DRC in Magic and KLayout, LVS and extraction for the three leaves.
 4. benches/pulse.py: one untrimmed pulse at 5 V and 27 °C gives the code for the process corner, its neighbours are checked, and the chosen code fires a pulse in each direction into a pair at ±1.2 V at 4.5 V and 5.5 V and at 0 °C and 70 °C, 12 points in all. Typ is typical at 4.5 V, 0 °C.
