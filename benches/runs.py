@@ -23,7 +23,7 @@ PULSE = (12e-6, 22e-6)    # command window of a single pulse
 WINDOW = (11e-6, 26e-6)   # charge integration window
 
 # One thread a run, because signoff already runs benches side by side. KLU
-# gives the transients the same waveforms in about half the time; a body that
+# gave the +120 nC balance the same figures in 15 % less time; a body that
 # needs another solver names it after this line (.noise takes sparse).
 SOLVER = ".options klu\n.control\nset num_threads=1\n.endc\n"
 

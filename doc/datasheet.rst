@@ -261,7 +261,8 @@ time to DONE is not monotonic in SHORT_CYCLES.
 
 The trim is set once per part at 5 V and 27 °C. One pulse at code 8 into a
 pair at 1.2 V gives the code nearest 3.015 nC (0.5 % high, so that the drift
-to 0 °C and 70 °C splits evenly), and its neighbours are checked. The 16 codes
+to 0 °C and 70 °C splits evenly), and the next code toward the target is
+checked when that code misses it by more than half a step. The 16 codes
 span −16.7 % to +16.7 % of the sink current in 2.2 % steps. The trim acts on
 the sink current alone and never moves the window.
 
@@ -764,13 +765,17 @@ carries the summed width and so the mismatch of its whole area.
 6.3 Planted fault that moves the model
 --------------------------------------
 
-The planted circuit fault sink_mirror_count leaves ten of the twenty output
-units of the drawn sink off its output strap in layout/discharge.tcl, a 1:5
-sink. In CI it is caught by the row sink_charge_sk1_drawn of the discharge
-configuration. Run once outside CI on a copy with the fault applied and the
-sink extracted finger by finger, the model bench at slow_cold gave charges of
-1.574 nC and 1.569 nC against 3.065 nC and 3.058 nC, and late_pulse gave
-1.569 nC at the last trim code.
+The planted circuit fault sink_reference_swap swaps ICM and IDIS at the bias
+core's instance in the hand-written analog top, a slip that every netlist of
+the main configuration carries and that no leaf's LVS can see. The sink then
+mirrors the CM buffer's 5 µA and its trim no longer acts. In CI it is caught
+by the row late_pulse_pos at slow_cold (0.463 nC). Run once outside CI at
+typical on a copy with the fault applied, the model bench's pulse runs gave
+0.518 nC for both charges against 3.031 nC and 3.023 nC, and with those
+charges the model predicts DONE at 694.8 µs after 20 pulses and a yield of
+0 %, against 374.8 µs, 4 pulses and 100 % (design notes, section 21). The
+layout faults sink_mirror_count and cmbuf_input_swap stay in the discharge
+and cm_path configurations.
 
 7 Layout
 ========

@@ -98,10 +98,10 @@ The table below gives every row of the specification, of the drawn configuration
 
 Notes, each naming its bench:
 
-1. benches/balance.py: each run finds its process corner's trim code from one untrimmed pulse at 5 V and 27 °C and its neighbours (8 at typical, 14 at slow_cold, 2 at fast_hot), then runs the whole macro with the sequencer in d_cosim at the corner's supply. The electrode model is 1 kΩ, 0.1 µF and 1 MΩ each, tissue returned to AVDD/2 through 10 MΩ, charged to ±2.4 V, SHORT_CYCLES = 26, WAKE 0.2 µs after a rising edge. The residual is E1 − E2 14 µs after DONE, once the gates closed at DONE have opened and with no current flowing, and the run stops 55 µs after DONE. The common-mode row is the largest move of (E1 + E2) / 2 from its value at DONE over the following 50 µs, a project row at slow_cold and fast_hot that stays in the pending list (section 6). Min and max are over the three corners.
+1. benches/balance.py: each run finds its process corner's trim code from one untrimmed pulse at 5 V and 27 °C and the computed code, with the next code toward the target where that code misses by more than half a step (8 at typical, 14 at slow_cold, 2 at fast_hot), then runs the whole macro with the sequencer in d_cosim at the corner's supply. The electrode model is 1 kΩ, 0.1 µF and 1 MΩ each, tissue returned to AVDD/2 through 10 MΩ, charged to ±2.4 V, SHORT_CYCLES = 26, WAKE 0.2 µs after a rising edge. The residual is E1 − E2 14 µs after DONE, once the gates closed at DONE have opened and with no current flowing, and the run stops 55 µs after DONE. The common-mode row is the largest move of (E1 + E2) / 2 from its value at DONE over the following 50 µs, a project row at slow_cold and fast_hot that stays in the pending list (section 6). Min and max are over the three corners.
 2. benches/window.sp: 50 mismatch samples at typical and 4.5 V. In each run the trim code is found at 5 V without mismatch and applied unchanged to the sample, both thresholds are bisected to 0.08 mV with the gate of the low electrode closed onto CM, and one pulse step is measured on the sample. Typ is the mean of the samples. A 200-sample run (`make threshold200`) is recorded in doc/design_notes.rst.
 3. benches/comparator.sp in signoff/window_comparator.toml: the drawn comparator alone at 4.5 V and each corner, fed by the macro's own bias_amp and bias_core (schematic, VREF through 10 kΩ), without mismatch. That configuration also passes DRC in Magic and KLayout, LVS and extraction for the three leaves.
-4. benches/pulse.py: one untrimmed pulse at 5 V and 27 °C gives the code for the process corner, its neighbours are checked, and the chosen code fires a pulse in each direction into a pair at ±1.2 V at 4.5 V and 5.5 V and at 0 °C and 70 °C, 12 points in all. Typ is typical at 4.5 V, 0 °C.
+4. benches/pulse.py: one untrimmed pulse at 5 V and 27 °C gives the code for the process corner, the next code toward the target is checked where that code misses by more than half a step, and the chosen code fires a pulse in each direction into a pair at ±1.2 V at 4.5 V and 5.5 V and at 0 °C and 70 °C, 12 points in all. Typ is typical at 4.5 V, 0 °C.
 5. benches/wake.sp with benches/wake_post.py: whole circuit, WAKE 0.2 µs before a rising edge, pair at +60 mV, both latches starting at inside. A comparison counts as valid once the bias and the preamplifier have settled (1 % and 5 % bands).
 6. benches/sleep.sp: whole circuit after one short wake, average from 300 µs to 400 µs of a transient. `make leakage` gives each instance's share (doc/design_notes.rst, section 11).
 7. benches/active.sp with benches/active_post.py: whole circuit in the compare and pulse loop with a pair at 1 V, five cycles averaged, less the current sourced into the electrodes.
