@@ -272,11 +272,14 @@ the sink current alone and never moves the window.
 5.1 Conditions and sources
 --------------------------
 
-Every figure in this section is from one run of .ci/run on commit 1550cf7 in a
+Every figure in this section is from one run of .ci/run on commit 828322a in a
 fresh clone with an empty HOME (`make test`, which runs pytest, the block
 benches and `signoff run` on every configuration in signoff/), unless its note
-names another run. Every row of the specification was met in it; the rows
-not met and the open items are in section 8. The corners are typical (tt,
+names another run; figures whose row did not move since the run of 1550cf7
+were checked against it and kept. Every row of the specification was met in
+it; the rows not met and the open items are in section 8. A balance of
++15 nC, which the short alone brings inside, reached DONE 294.8 µs after WAKE
+with no pulse and a residual of 26.7 mV to 28.3 mV at slow_cold and fast_hot. The corners are typical (tt,
 5.0 V, 27 °C), slow_cold (ss, 4.5 V, 0 °C, resistors and capacitors high) and
 fast_hot (ff, 5.5 V, 70 °C, resistors and capacitors low). Min, typ and max
 are over the three corners and, where a row names them, over the mismatch
@@ -307,17 +310,17 @@ The table below gives the main function's figures.
      - Netlist
      - Note
    * - Residual after +120 nC
-     - −4.56
-     - −3.68
-     - 4.00
+     - −4.16
+     - −3.36
+     - 3.69
      - −50 to 50
      - mV
      - extracted
      - [1]
    * - Residual after −120 nC
-     - −4.04
-     - 3.64
-     - 4.52
+     - −3.69
+     - 3.33
+     - 4.12
      - −50 to 50
      - mV
      - extracted
@@ -331,25 +334,25 @@ The table below gives the main function's figures.
      - extracted
      - [1]
    * - Upper threshold, mean ± 3σ of 50 samples, 4.5 V
-     - 37.60
-     - 40.57
-     - 43.54
+     - 37.66
+     - 40.45
+     - 43.25
      - 35 to 45
      - mV
      - extracted
      - [2]
    * - Lower threshold, mean ± 3σ of 50 samples, 4.5 V
-     - −43.24
-     - −40.36
-     - −37.49
+     - −43.56
+     - −40.46
+     - −37.35
      - −45 to −35
      - mV
      - extracted
      - [2]
    * - Window width less pulse step, every sample (stretch)
-     - 17.2
-     - 20.5
-     - 24.1
+     - 17.7
+     - 20.7
+     - 24.5
      - ≥ 5
      - mV
      - extracted
@@ -430,9 +433,9 @@ The table below gives the figures of wake, power and the feedback loops.
      - extracted
      - [6]
    * - Bias settled after WAKE
-     - 1.25
-     - 1.50
-     - 1.98
+     - 1.24
+     - 1.49
+     - 1.96
      - ≤ 10
      - µs
      - extracted
@@ -448,7 +451,7 @@ The table below gives the figures of wake, power and the feedback loops.
    * - AVDD current in power-down, 5.5 V, 70 °C, ff
      -
      -
-     - 16.1
+     - 16.8
      - ≤ 200
      - nA
      - extracted
@@ -478,8 +481,8 @@ The table below gives the figures of wake, power and the feedback loops.
      - extracted
      - [9]
    * - CM droop on a 300 µA step
-     - 108
-     - 114
+     - 106
+     - 115
      - 128
      -
      - mV
@@ -557,7 +560,7 @@ run at slow_cold, where its case is worst.
      - Unit
      - Note
    * - Pair left at 3.8 V and 3.3 V: residual, DONE
-     - −9.5, 314.8
+     - −8.7, 314.8
      - ±50, ≤ 600
      - mV, µs
      - [14] far_pair
@@ -567,7 +570,7 @@ run at slow_cold, where its case is worst.
      - nC, µA
      - [14] supply_order
    * - DVDD lost in mid-pulse: charge, AVDD current
-     - 2.33, 0.013
+     - 2.33, 0.011
      - ≤ 4.5, ≤ 1
      - nC, µA
      - [14] supply_order
@@ -577,7 +580,7 @@ run at slow_cold, where its case is worst.
      - nC
      - [14] stopped_clock
    * - Second request 30 µs after DONE falls: DONE, residual
-     - 210.0, −8.6
+     - 210.0, −7.9
      - ≤ 600, ±50
      - µs, mV
      - [14] back_to_back
@@ -596,7 +599,7 @@ The table below gives the logic bench and the OpenROAD flow of the sequencer.
      - Limit
      - Note
    * - Logic bench: failures, unknowns after reset, checks
-     - 0, 0, 524
+     - 0, 0, 988
      - 0, 0, ≥ 20
      - [15] RTL in Icarus
    * - Routing and antenna violations
@@ -604,11 +607,11 @@ The table below gives the logic bench and the OpenROAD flow of the sequencer.
      - 0, 0
      - [16] routed
    * - Setup slack, slow and fast library, 5 % derate
-     - 996.69, 998.77 ns
+     - 995.71, 998.58 ns
      - ≥ 0
      - [16] routed, extracted
    * - Hold slack, slow and fast library, 5 % derate
-     - 0.385, 0.154 ns
+     - 0.275, 0.122 ns
      - ≥ 0
      - [16] routed, extracted
    * - Derate read back from the final SDC
@@ -616,7 +619,7 @@ The table below gives the logic bench and the OpenROAD flow of the sequencer.
      - ≥ 5 %
      - [16]
    * - Cells (245 with 46 taps), cell area, die
-     - 1,982 µm², 80 µm × 80 µm
+     - 2,063 µm², 80 µm × 80 µm
      -
      - [16]
 
@@ -683,7 +686,7 @@ parameter comes from block runs that the model bench makes at the same corner.
 ----------------------------
 
 The model bench (benches/model.py) printed the figures below in the CI run of
-1550cf7. Each parameter comes from a run at the corner through the same
+828322a. Each parameter comes from a run at the corner through the same
 netlists as the other benches (every analog leaf extracted). The model's
 balance time is computed for the whole-circuit case of note 1, +120 nC,
 SHORT_CYCLES = 26, WAKE 0.2 µs after a rising edge, and compared with the
@@ -718,21 +721,21 @@ bench's own whole-circuit run.
      - 0.030
      - 0.035
    * - Preamplifier offset σ, 20 seeds (mV)
-     - 0.703
-     - 0.711
-     - 0.697
+     - 0.859
+     - 0.872
+     - 0.847
    * - Sink current σ, 20 seeds (%)
-     - 0.98
-     - 1.05
-     - 0.88
+     - 1.07
+     - 1.17
+     - 0.95
    * - Transistors: DONE (µs), residual (mV)
-     - 374.807, −3.68
-     - 374.807, 4.00
-     - 374.807, −4.56
-   * - Model: DONE (µs), residual (mV), pulses
-     - 374.800, −3.82, 4
-     - 374.800, 3.53, 4
-     - 374.800, −4.57, 4
+     - 374.806, −3.36
+     - 374.806, 3.69
+     - 374.806, −4.16
+   * - Model: DONE (µs), residual once the gates open (mV), pulses
+     - 374.800, −3.50, 4
+     - 374.800, 3.24, 4
+     - 374.800, −4.18, 4
    * - Model against transistors (%)
      - 0.002
      - 0.002
@@ -755,8 +758,9 @@ Some limits of the model stay with its figures. σ_n is an estimate, because
 ngspice has no periodic noise analysis and the latch is clocked: it is the
 upper preamplifier's output noise from 1 kHz to 100 MHz referred to its input
 through its gain at 1 kHz, with the latches in reset. The threshold spread is
-the preamplifier's input offset alone (0.70 mV), while the window bench gives
-about 0.9 mV with the ladder and latch included, and the charge spread holds
+the preamplifier's input offset alone (0.85 mV to 0.87 mV over 20 seeds, a
+new draw since bias_core gained devices, against 0.70 mV before), while the
+window bench gives 0.93 mV and 1.04 mV with the ladder and latch included, and the charge spread holds
 the bias and trim DAC without the per-part trim. The stepped thresholds have
 0.5 mV steps, so each reads the midpoint of its step (±0.25 mV). The sink's
 1:10 ratio is simulated from the merged extraction, where each merged device
@@ -878,9 +882,9 @@ Every row of the specification is met with every analog leaf extracted (section
    * - Hard macro
      - not built: the analog top and the sequencer are not yet in one layout with a LEF and a black box, so the locked rows of the macro configuration are not run
      - signoff/pending
-   * - Pair common mode after DONE (cm_excursion_pos, cm_excursion_neg)
-     - 0.29 V to 0.34 V against 50 mV, from the preamplifiers' power-down 5 µs after DONE; the move while the held gate opens is 9 mV; the differential voltage is unchanged
-     - benches/balance.py at slow_cold and fast_hot, four attempts in the design notes (section 10.2)
+   * - Pair common mode after DONE (cm_excursion_pos, cm_excursion_neg, cm_excursion_short)
+     - 150.7 mV to 212.8 mV for ±120 nC and 148.1 mV to 183.5 mV for +15 nC against 50 mV, mostly from the CM line falling to AVSS when EN falls with the pins floating; the move at the DONE edge is a few millivolts at slow_cold, and the differential voltage is unchanged
+     - benches/balance.py at slow_cold and fast_hot, six attempts in the design notes (section 10.2)
    * - Shorting gate resistance
      - 124 Ω to 205 Ω against about 600 Ω in the plan, kept on purpose (section 5.6, note 13)
      - ``make blocks``, benches/tg_ron.sp

@@ -597,8 +597,9 @@ driven, and only then the gate opened and the CM buffer powered down.
    whatever the state, and CMP_EN falls; the gates open one period later and
    EN falls at the rising edge after. A new balance of +15 nC, which the short
    alone brings inside, ends from COMPARE, the commoner case, and gives the
-   row cm_excursion_short. In the final CI run (README, section 4) the move
-   after DONE is @PLACEHOLDER_ATTEMPT5@. The move at the DONE edge itself is
+   row cm_excursion_short. In the CI run of 828322a the move after DONE was
+   150.7 mV at slow_cold and 212.8 mV at fast_hot for ±120 nC, and 148.1 mV
+   and 183.5 mV for +15 nC. The move at the DONE edge itself is
    about 4 mV at slow_cold, and the preamplifiers' channel charge now goes into
    CM. When EN falls the CM buffer's pull-down takes CM from AVDD/2 to AVSS
    within about 2 µs, and a trace with 0 V meters at each instance's pin

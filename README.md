@@ -28,7 +28,7 @@ The two shorting gates are the top switches and the two sink switches of dischar
 - Shorting gates of 124 Ω to 209 Ω over every corner and crossing (benches/tg_ron.sp, doc/crossings.rst), kept below the specification's 600 Ω on purpose: the short phase's time constant falls from about 160 µs to 113 µs, which leaves more of the 600 µs for pulses at slow_cold, for gate charge that the trim absorbs and 0.66 nA of leakage a gate.
 - A fixed power-down order: at DONE or TIMEOUT both shorting gates close and the comparator stops (CMP_EN, apart from EN), so its channel charge goes into the driven CM line; every switch is open 10 µs after DONE and EN falls 5 µs later.
 - Level shifters that power up low and a DVDD guard with no static current.
-- Sequencer in SystemVerilog on sky130_fd_sc_hd, co-simulated in ngspice through d_cosim and Icarus in every whole-circuit bench, and placed and routed by the stock OpenROAD-flow-scripts flow (245 cells with taps, 80 µm × 80 µm, no violation, hold slack 0.207 ns at the fast corner with a 5 % derate).
+- Sequencer in SystemVerilog on sky130_fd_sc_hd, co-simulated in ngspice through d_cosim and Icarus in every whole-circuit bench, and placed and routed by the stock OpenROAD-flow-scripts flow (245 cells with taps, 80 µm × 80 µm, no violation, hold slack 0.122 ns at the fast corner with a 5 % derate).
 - Python model (model/perigee.py) that follows the sequencer clock by clock, with its parameters from block runs at each corner, and a SHORT_CYCLES sweep: settings from 6 to 56 meet 600 µs at every corner.
 - Sleep current 17 nA at 5.5 V, 70 °C, fast corner; active current 125 µA at 5 V, typical.
 
@@ -52,54 +52,57 @@ The macro has these pins. Logic pins are 1.8 V and referred to DVSS, which is jo
 
 ## 4 Results
 
-The table below gives every row of the specification, of the drawn configurations and of the design review's mode changes. Unless a note names another run, every figure is from one run of .ci/run (`make test`, which runs `signoff run` on every configuration in signoff/) in a fresh clone of commit 1550cf7 with an empty HOME, at the corners typical (tt, 5.0 V, 27 °C), slow_cold (ss, 4.5 V, 0 °C, resistors and capacitors high) and fast_hot (ff, 5.5 V, 70 °C, resistors and capacitors low). In that run every row of the specification was met, and bias, cm_path, discharge and window_comparator ended SIGNOFF PASS; perigee ended SIGNOFF FAIL because its two circuit faults, then planted in the layout scripts and aimed at perigee's rows, were refused by the check that a merged netlist matches its schematic (design notes, section 16). They are now caught in the discharge and cm_path configurations. The CI run of 17be1d8, with the faults moved, gave the same figures to the digits shown (the drawn sink and CM path rows are from it), and ended SIGNOFF PASS for bias, cm_path, discharge and window_comparator and SIGNOFF OPEN for perigee, whose only failures are the two common-mode rows of the pending list; all four planted faults were caught. The Netlist column says what was simulated. "Extracted" means that all ten analog leaves were simulated from their Magic extraction (capacitance only, parallel fingers merged) while the nets between leaves keep the estimated loads of the hand-written parents; signoff prints the perigee rows as met "on the schematic" because each whole-circuit bench also holds the kit's buffer cells, while each run's cells.spice shows every analog leaf as extracted by the project. "Model" means a figure of model/perigee.py from the block runs of its bench. Only SIGNOFF PASS is a sign-off. The datasheet (doc/datasheet.rst) gives the layout and the rows not met.
+The table below gives every row of the specification, of the drawn configurations and of the design review's mode changes. Unless a note names another run, every figure is from one run of .ci/run (`make test`, which runs `signoff run` on every configuration in signoff/) in a fresh clone of commit 828322a with ../shared beside it, an empty HOME and CI=true, at the corners typical (tt, 5.0 V, 27 °C), slow_cold (ss, 4.5 V, 0 °C, resistors and capacitors high) and fast_hot (ff, 5.5 V, 70 °C, resistors and capacitors low). In that run every row of the specification was met; bias, cm_path, discharge and window_comparator ended SIGNOFF PASS, and perigee ended SIGNOFF OPEN, because its only failures are the three common-mode rows of the pending list (section 6). All four planted faults were caught. The later commits change documents and one comment, and the final run of .ci/run is named in section 7. The Netlist column says what was simulated. "Extracted" means that all ten analog leaves were simulated from their Magic extraction (capacitance only, parallel fingers merged) while the nets between leaves keep the estimated loads of the hand-written parents; signoff prints the perigee rows as met "on the schematic" because each whole-circuit bench also holds the kit's buffer cells, while each run's cells.spice shows every analog leaf as extracted by the project. "Model" means a figure of model/perigee.py from the block runs of its bench. Only SIGNOFF PASS is a sign-off. The datasheet (doc/datasheet.rst) gives the layout and the rows not met.
 
 | Parameter | Min | Typ | Max | Limit | Unit | Netlist | Note |
 |---|---|---|---|---|---|---|---|
-| Residual after +120 nC | −4.56 | −3.68 | 4.00 | −50 to 50 | mV | extracted | [1] |
-| Residual after −120 nC | −4.04 | 3.64 | 4.52 | −50 to 50 | mV | extracted | [1] |
+| Residual after +120 nC | −4.16 | −3.36 | 3.69 | −50 to 50 | mV | extracted | [1] |
+| Residual after −120 nC | −3.69 | 3.33 | 4.12 | −50 to 50 | mV | extracted | [1] |
 | DONE after wake, ±120 nC | 374.8 | 374.8 | 374.8 | ≤ 600 | µs | extracted | [1] |
-| Pair common mode, largest move in the 50 µs after DONE, ±120 nC, slow_cold and fast_hot | 295.3 | | 336.3 | ≤ 50 (project row, not met) | mV | extracted | [1] |
-| Upper threshold, mean ± 3σ, 50 samples | 37.60 | 40.57 | 43.54 | 35 to 45 | mV | extracted | [2] |
-| Lower threshold, mean ± 3σ, 50 samples | −43.24 | −40.36 | −37.49 | −45 to −35 | mV | extracted | [2] |
-| Window width less pulse step, every sample | 17.2 | 20.5 | 24.1 | ≥ 5 (stretch) | mV | extracted | [2] |
+| Balance of +15 nC without a pulse: DONE, residual, slow_cold and fast_hot | | 294.8, 26.7 to 28.3 | | ≤ 600, −50 to 50 | µs, mV | extracted | [1] |
+| Pair common mode, largest move in the 50 µs after DONE, ±120 nC, slow_cold and fast_hot | 150.7 | | 212.8 | ≤ 50 (project row, not met) | mV | extracted | [1] |
+| Pair common mode, largest move in the 50 µs after DONE, +15 nC, slow_cold and fast_hot | 148.1 | | 183.5 | ≤ 50 (project row, not met) | mV | extracted | [1] |
+| Upper threshold, mean ± 3σ, 50 samples | 37.66 | 40.45 | 43.25 | 35 to 45 | mV | extracted | [2] |
+| Lower threshold, mean ± 3σ, 50 samples | −43.56 | −40.46 | −37.35 | −45 to −35 | mV | extracted | [2] |
+| Window width less pulse step, every sample | 17.7 | 20.7 | 24.5 | ≥ 5 (stretch) | mV | extracted | [2] |
 | Upper threshold of the drawn comparator alone, 4.5 V | 39.88 | 39.88 | 39.96 | 35 to 45 | mV | extracted, bias schematic | [3] |
 | Charge per pulse, both directions, after trim | 2.950 | 3.066 | 3.113 | 2.82 to 3.18 | nC | extracted | [4] |
 | First valid comparison after WAKE | | 2 | 2 | ≤ 2 | edge | extracted | [5] |
-| Bias settled after WAKE | 1.25 | 1.50 | 1.98 | ≤ 10 | µs | extracted | [5] |
+| Bias settled after WAKE | 1.24 | 1.49 | 1.96 | ≤ 10 | µs | extracted | [5] |
 | Preamplifiers settled after WAKE | 5.22 | 5.68 | 5.68 | ≤ 10 | µs | extracted | [5] |
-| AVDD current in power-down, 5.5 V, 70 °C, ff | | | 16.1 | ≤ 200 | nA | extracted | [6] |
+| AVDD current in power-down, 5.5 V, 70 °C, ff | | | 16.8 | ≤ 200 | nA | extracted | [6] |
 | AVDD current while balancing, 5 V, 27 °C, tt | | 125.4 | | ≤ 300 | µA | extracted | [7] |
 | CM buffer phase margin, three load cases | 89.9 | 90.2 | 91.5 | ≥ 45 | ° | extracted | [8] |
 | CM buffer gain margin, three load cases | 13.0 | 20.9 | 21.7 | ≥ 10 | dB | extracted | [8] |
 | V-to-I loop phase margin | 79.0 | 80.2 | 81.3 | ≥ 45 | ° | extracted | [9] |
-| V-to-I loop gain margin | 40.5 | 41.6 | 42.5 | ≥ 10 | dB | extracted | [9] |
+| V-to-I loop gain margin | 40.5 | 41.6 | 42.6 | ≥ 10 | dB | extracted | [9] |
 | Bias settled after a 1 ms AVDD ramp | | 0 | 0 | ≤ 10 | µs | extracted | [10] |
-| Drawn bias alone: every output within 1 % after EN | 1.96 | 2.20 | 2.62 | ≤ 10 | µs | extracted | [16] |
+| Drawn bias alone: every output within 1 % after EN | 1.96 | 2.22 | 2.62 | ≤ 10 | µs | extracted | [16] |
+| Drawn bias alone: both preamplifier tails below 1 % after CMP_EN falls | 330 | 364 | 403 | ≤ 1000 (project row) | ns | extracted | [19] |
 | Drawn sink alone: charge through SK1 and SK2, after trim | 2.929 | 3.031 | 3.065 | 2.82 to 3.18 | nC | extracted, bias schematic | [17] |
 | Drawn CM path: phase margin, 300 µA sunk | 91.11 | 91.23 | 91.43 | ≥ 45 | ° | extracted, sink schematic | [18] |
 | Drawn shorting gate: largest resistance over AVDD/2 ± 1.2 V | 148.3 | 174.6 | 202.9 | ≤ 600 | Ω | extracted | [18] |
 | Model balance time against transistors | 0.002 | 0.002 | 0.002 | ≤ 10 | % | model, extracted | [11] |
 | Model balance yield, 100,000 parts, 4.5 V, ss, 0 °C | | 100 | | ≥ 99.9 (stretch) | % | model | [11] |
-| Sequencer bench: failures, unknowns after reset, checks | | 0, 0, 524 | | 0, 0, ≥ 20 | | RTL | [12] |
+| Sequencer bench: failures, unknowns after reset, checks | | 0, 0, 988 | | 0, 0, ≥ 20 | | RTL | [12] |
 | Sequencer flow: routing and antenna violations | | 0, 0 | | 0, 0 | | routed | [13] |
-| Sequencer flow: setup slack, slow and fast library | | 996.69, 998.77 | | ≥ 0 | ns | routed | [13] |
-| Sequencer flow: hold slack, slow and fast library | | 0.385, 0.154 | | ≥ 0 | ns | routed | [13] |
+| Sequencer flow: setup slack, slow and fast library | | 995.71, 998.58 | | ≥ 0 | ns | routed | [13] |
+| Sequencer flow: hold slack, slow and fast library | | 0.275, 0.122 | | ≥ 0 | ns | routed | [13] |
 | Sequencer flow: derate | | 5 | | ≥ 5 | % | routed | [13] |
-| Far pair (3.8 V, 3.3 V): residual, DONE, slow_cold | | −9.5, 314.8 | | −50 to 50, ≤ 600 | mV, µs | extracted | [14] |
+| Far pair (3.8 V, 3.3 V): residual, DONE, slow_cold | | −8.7, 314.8 | | −50 to 50, ≤ 600 | mV, µs | extracted | [14] |
 | Supply order: charge into the pair, AVDD before DVDD and DVDD lost in a pulse, slow_cold | | 0.000, 2.33 | | ≤ 4.5 | nC | extracted | [14] |
-| Supply order: AVDD current 20 µs after DVDD is absent, both cases, slow_cold | | 0.004, 0.013 | | ≤ 1 | µA | extracted | [14] |
+| Supply order: AVDD current 20 µs after DVDD is absent, both cases, slow_cold | | 0.004, 0.011 | | ≤ 1 | µA | extracted | [14] |
 | Stopped clock, high and low: charge of the stopped pulse, slow_cold | | 4.260, 4.260 | | ≤ 4.5 | nC | extracted | [14] |
 | Late pulse into a pair at +0.1 V and −0.1 V, 4.5 V, slow_cold | | 3.061, 3.061 | | 2.82 to 3.18 | nC | extracted | [14] |
-| Back-to-back wakes: second DONE, residual, slow_cold | | 210.0, −8.6 | | ≤ 600, −50 to 50 | µs, mV | extracted | [14] |
+| Back-to-back wakes: second DONE, residual, slow_cold | | 210.0, −7.9 | | ≤ 600, −50 to 50 | µs, mV | extracted | [14] |
 | Window comparator area (assembly of five leaves) | | 33,749 | | | µm² | layout | [15] |
-| Leaf areas: bias_core, discharge, cm_buffer, preamp, bias_amp | | 45,222, 37,294, 11,728, 12,203, 4,820 | | | µm² | layout | [15] |
+| Leaf areas: bias_core, discharge, cm_buffer, preamp, bias_amp | | 46,333, 37,294, 11,728, 12,203, 4,820 | | | µm² | layout | [15] |
 | Leaf areas: dvdd_guard, short_switch, latch, level_shifter, ladder | | 2,197, 1,330, 877, 710, 354 | | | µm² | layout | [15] |
 
 Notes, each naming its bench:
 
-1. benches/balance.py: each run finds its process corner's trim code from one untrimmed pulse at 5 V and 27 °C and the computed code, with the next code toward the target where that code misses by more than half a step (8 at typical, 14 at slow_cold, 2 at fast_hot), then runs the whole macro with the sequencer in d_cosim at the corner's supply. The electrode model is 1 kΩ, 0.1 µF and 1 MΩ each, tissue returned to AVDD/2 through 10 MΩ, charged to ±2.4 V, SHORT_CYCLES = 26, WAKE 0.2 µs after a rising edge. The residual is E1 − E2 14 µs after DONE, once the gates closed at DONE have opened and with no current flowing, and the run stops 55 µs after DONE. The common-mode row is the largest move of (E1 + E2) / 2 from its value at DONE over the following 50 µs, a project row at slow_cold and fast_hot that stays in the pending list (section 6). Min and max are over the three corners.
-2. benches/window.sp: 50 mismatch samples at typical and 4.5 V. In each run the trim code is found at 5 V without mismatch and applied unchanged to the sample, both thresholds are bisected to 0.08 mV with the gate of the low electrode closed onto CM, and one pulse step is measured on the sample. Typ is the mean of the samples. A 200-sample run (`make threshold200`) is recorded in doc/design_notes.rst.
+1. benches/balance.py: each run finds its process corner's trim code from one untrimmed pulse at 5 V and 27 °C and the computed code, with the next code toward the target where that code misses by more than half a step (8 at typical, 14 at slow_cold, 2 at fast_hot), then runs the whole macro with the sequencer in d_cosim at the corner's supply. The electrode model is 1 kΩ, 0.1 µF and 1 MΩ each, tissue returned to AVDD/2 through 10 MΩ, charged to ±2.4 V, SHORT_CYCLES = 26, WAKE 0.2 µs after a rising edge. The residual is E1 − E2 14 µs after DONE, once the gates closed at DONE have opened and with no current flowing, and the run stops 55 µs after DONE. The +15 nC case (benches/balance.py short) is brought inside by the short alone and ends from COMPARE, with no pulse fired, a project row at slow_cold and fast_hot. The common-mode rows are the largest move of (E1 + E2) / 2 from its value at DONE over the following 50 µs, project rows at slow_cold and fast_hot that stay in the pending list (section 6). Min and max are over the three corners.
+2. benches/window.sp: 50 mismatch samples at typical and 4.5 V. In each run the trim code is found at 5 V without mismatch and applied unchanged to the sample, both thresholds are bisected to 0.08 mV with the gate of the low electrode closed onto CM, and one pulse step is measured on the sample. Typ is the mean of the samples. bias_core gained six devices in this change, so every mismatch draw after them in the netlist is a new one; the σ of 0.93 mV and 1.04 mV compares with 0.99 mV and 0.96 mV before. A 200-sample run (`make threshold200`) is recorded in doc/design_notes.rst.
 3. benches/comparator.sp in signoff/window_comparator.toml: the drawn comparator alone at 4.5 V and each corner, fed by the macro's own bias_amp and bias_core (schematic, VREF through 10 kΩ), without mismatch. That configuration also passes DRC in Magic and KLayout, LVS and extraction for the three leaves.
 4. benches/pulse.py: one untrimmed pulse at 5 V and 27 °C gives the code for the process corner, the next code toward the target is checked where that code misses by more than half a step, and the chosen code fires a pulse in each direction into a pair at ±1.2 V at 4.5 V and 5.5 V and at 0 °C and 70 °C, 12 points in all. Typ is typical at 4.5 V, 0 °C.
 5. benches/wake.sp with benches/wake_post.py: whole circuit, WAKE 0.2 µs before a rising edge, pair at +60 mV, both latches starting at inside. A comparison counts as valid once the bias and the preamplifier have settled (1 % and 5 % bands).
@@ -109,15 +112,16 @@ Notes, each naming its bench:
 9. benches/bias_loop.sp: Tian's probe in the follower gate net between bias_amp and bias_core.
 10. benches/startup.sp: AVDD ramped over 1 ms with EN high. The bias is within 1 % before the ramp ends, which the bench prints as 0.
 11. benches/model.py at each corner: the shorting gate's resistance at CM, the corner's trim code and pulses into a pair at 1.2 V and 0.1 V, both thresholds from a stepped run on the macro's own bias, the preamplifier's noise from .noise (an estimate), 20 mismatch seeds as operating points, and its own whole-circuit +120 nC balance; then model/perigee.py. The model and the transistors both reach DONE at 374.8 µs after 4 pulses at every corner. The yield is printed at every corner and judged (as a stretch row) at slow_cold.
-12. benches/logic.sh: the self-checking Icarus bench benches/logic/tb_sequencer.sv with its reset test.
+12. benches/logic.sh: the self-checking Icarus bench benches/logic/tb_sequencer.sv with its reset test, including the power-down order at DONE from COMPARE and from HOLD, at TIMEOUT and for a WAKE withdrawn in every state.
 13. flow/flow.py: the stock OpenROAD-flow-scripts flow on sky130hd with CORNERS = slow fast (the kit's ss and ff Liberty), the 5 % derate in flow/constraint.sdc, read back from the final SDC, and the router's violation counts.
 14. The design review's mode changes, whole circuit with the sequencer in d_cosim, each at slow_cold, where its case is worst, after finding the corner's trim code: benches/far_pair.py (tissue held at the pair's mid-point), benches/supply_order.py (charge from the pair voltage times 50 nF), benches/stopped_clock.py (CLK held high or low from mid-pulse, charge from the electrode current), benches/late_pulse.py and benches/back_to_back.py (SHORT_CYCLES = 12, the pair moved to +0.5 V by a bench current pulse, a second request 30 µs after DONE falls). Each is a project row in signoff/perigee.toml.
 15. `make layout`, the assembly script layout/window_comparator.tcl: 307.3 µm × 109.8 µm. The leaf areas are the figures of the drawn configurations (window_comparator, bias, discharge, cm_path); doc/datasheet.rst section 7 gives each leaf's width and height.
 16. benches/bias_wake.sp in signoff/bias.toml: the drawn bias_amp and bias_core alone, VREF through 10 kΩ, EN stepped, each output into a copy of its next stage's input devices, trim code 8; the latest time at which an output enters and stays within 1 % of its final value.
-17. benches/sink_pulse.py in signoff/discharge.toml: the drawn discharge, level shifters and DVDD guard from Magic's own extraction, bias cells as schematic subcircuits, the corner's trim code found at 5 V and 27 °C, SK1 or SK2 commanded for 10 µs at 1.8 V through the drawn shifters, the sunk pin fed as in a pulse into a pair at 1.2 V. Figures from the CI run of 17be1d8, which also caught the fault sink_mirror_count there; the CI run of 1550cf7 gave 3.001 nC to 3.069 nC on the merged extraction.
-18. benches/cm_path_loop.sp and benches/tg_drawn.sp in signoff/cm_path.toml, from Magic's own extraction: Tian's probe with one drawn gate on to the electrode model while the sink (schematic subcircuit, its trim searched to 300 µA ± 1 %) draws 300 µA through the other electrode; the gate's resistance over AVDD/2 ± 1.2 V. Figures from the CI run of 17be1d8, which also caught the fault cmbuf_input_swap there.
+17. benches/sink_pulse.py in signoff/discharge.toml: the drawn discharge, level shifters and DVDD guard from Magic's own extraction, bias cells as schematic subcircuits, the corner's trim code found at 5 V and 27 °C, SK1 or SK2 commanded for 10 µs at 1.8 V through the drawn shifters, the sunk pin fed as in a pulse into a pair at 1.2 V. The fault sink_mirror_count is caught there.
+18. benches/cm_path_loop.sp and benches/tg_drawn.sp in signoff/cm_path.toml, from Magic's own extraction: Tian's probe with one drawn gate on to the electrode model while the sink (schematic subcircuit, its trim searched to 300 µA ± 1 %) draws 300 µA through the other electrode; the gate's resistance over AVDD/2 ± 1.2 V. The fault cmbuf_input_swap is caught there.
+19. benches/tail_enable.sp in signoff/bias.toml: the drawn bias_amp and bias_core with EN high and CMP_EN stepped low and high through 1 kΩ, each tail into four diode units of the preamplifier's mirror; the time from CMP_EN's fall until both tails are below 1 % of their current.
 
-Block benches that no row uses run in `make blocks`, all on the extracted leaves: tg_ron (shorting gate 116 Ω to 194 Ω), shifter (shifters and guard through supply events), discharge_block (sink 300 µA, one-shot 11.6 µs at fast_hot to 14.2 µs at slow_cold), comparator (thresholds at each corner from the macro's bias), latch_decide (2.41 ns to 2.69 ns on 1 mV), bias_block (every bias current and the trim codes), cmbuf_step (CM droop 108 mV to 128 mV on a 300 µA step) and cosim_smoke. doc/crossings.rst gives each block's shortest bench at the crossings of the ranges, run on the schematics before the leaves were drawn.
+Block benches that no row uses run in `make blocks`, all on the extracted leaves: tg_ron (shorting gate 116 Ω to 194 Ω), shifter (shifters and guard through supply events), discharge_block (sink 300 µA, one-shot 11.6 µs at fast_hot to 14.2 µs at slow_cold), latch_decide (2.41 ns to 2.69 ns on 1 mV), bias_block (every bias current and the trim codes), cmbuf_step (CM droop 106 mV to 128 mV on a 300 µA step) and cosim_smoke. The comparator bench runs in the window_comparator configuration with its row. doc/crossings.rst gives each block's shortest bench at the crossings of the ranges, run on the schematics before the leaves were drawn.
 
 ## 5 Getting started
 
@@ -143,35 +147,36 @@ signoff/pending lists every row, part and planted fault that is not met or not b
 
 | Item | Figure | Reason |
 |---|---|---|
-| macro | not built | The hard macro (analog top and sequencer in one layout, its LEF and black box, signoff/macro.toml) comes with the next piece of work, so its locked rows are not run. |
-| cm_excursion_pos, cm_excursion_neg | 0.29 V to 0.34 V against 50 mV | EN now falls after the last gate has opened, which took the move at DONE from 0.11 V to 9 mV, but when EN falls the preamplifiers' input pairs return their inversion charge to the floating pins. Four attempts are recorded in doc/design_notes.rst (section 10.2). |
+| macro | not built | The hard macro (analog top and sequencer in one layout, its LEF and black box, signoff/macro.toml) comes with a later piece of work, so its locked rows are not run. |
+| cm_excursion_pos, cm_excursion_neg, cm_excursion_short | 148 mV to 213 mV against 50 mV | The comparator now powers down while both gates hold the pair on CM, which removed the preamplifiers' charge from the pins, but when EN falls the CM buffer's pull-down takes CM to AVSS and about 80 fC couples into the floating pins through the open gates, the preamplifiers' reference pairs and the sink's bias nets. At fast_hot the floating pair also drifts about 30 mV from CM during the last comparison. Six attempts are recorded in doc/design_notes.rst (section 10.2). These are project rows; the differential residual is not affected. |
 
 ## 7 CPU time
 
-CI must finish in 30 minutes on 8 cores, a budget of 200 CPU minutes (design review R12 and R14). `make test` runs perigee's configuration beside the block benches and the four drawn configurations, because perigee's whole-circuit runs set the wall time. The table below is from the run of .ci/run on commit 17be1d8 in a fresh clone with an empty HOME, which took 22.4 minutes of wall time and 155.9 minutes of user CPU time, with every analog leaf of perigee simulated from its merged extraction. `make test` prints it at the end of every run (`make cpu`, tools/cpu_table.py, which takes each single-threaded simulation's time from its command file to its last log write, planted-fault runs included). Rows named after a planted fault in parentheses are that fault's reruns. Because the configurations now run side by side, each simulation shares the machine with more others, so these wall-clock times exceed the same runs alone: the window bench read 75.4 minutes here against 59.5 in the run of 1550cf7, where the drawn configurations ran after perigee. One balance run on the merged extraction took 2.9 CPU minutes at typical alone, against 4.9 with discharge and cm_buffer extracted finger by finger.
+CI must finish in 30 minutes on 8 cores, and the table must stay within 200 CPU minutes with the hard macro still to come, so this change holds it to 170 and the user CPU of the whole .ci/run to 110 minutes. `make test` runs perigee's configuration on three quarters of the cores (`-j 6` on 8) and the block benches and the four drawn configurations on the rest (`-j 2`), at least one core each, so that no core runs two simulations. `make test` prints the table at the end of every run (`make cpu`, tools/cpu_table.py, which takes each single-threaded simulation's time from its command file to its last log write, planted-fault runs included). Rows named after a planted fault in parentheses are that fault's reruns. The table below is from the run of .ci/run on commit 828322a in a fresh clone with ../shared beside it and an empty HOME, which took 18.1 minutes of wall time and 91.6 minutes of user CPU (`/usr/bin/time`). The run of 690a539 before this change took 25.7 minutes, 218.8 CPU minutes by its table and 180 minutes of user CPU. doc/design_notes.rst (sections 8.6 and 22) says what changed: the window bench at 0.4 CPU minutes a sample, a shorter trim search, no duplicate comparator run, KLU with one thread, and the cores shared without oversubscription.
 
 | Bench | Runs | CPU min |
 |---|---|---|
-| window | 50 | 75.4 |
-| balance_neg | 3 | 18.3 |
-| balance_pos | 3 | 18.2 |
-| pulse | 12 | 14.6 |
-| model | 3 | 12.2 |
-| sink_pulse (discharge) | 3 | 8.5 |
-| sink_pulse (sink_mirror_count) | 3 | 8.2 |
-| comparator (make blocks) | 3 | 8.1 |
-| comparator (window_comparator) | 3 | 5.9 |
-| back_to_back | 1 | 3.7 |
-| far_pair | 1 | 2.8 |
-| supply_order | 1 | 1.9 |
-| flow | 1 | 1.7 |
-| late_pulse | 1 | 1.6 |
-| active | 1 | 1.6 |
-| startup | 3 | 1.5 |
-| wake | 3 | 1.5 |
-| stopped_clock | 1 | 1.5 |
-| cmbuf_step, sleep, bias_block, cm_path_loop, cm_path_loop (cmbuf_input_swap), latch_decide, shifter, discharge_block, bias_wake, cosim_smoke, cmbuf_loop, bias_loop, tg_drawn, tg_ron, logic (wake_two_flops), logic | 40 | 3.7 |
-| total | | 191.2 |
+| window | 50 | 19.9 |
+| model | 3 | 10.7 |
+| balance_neg | 3 | 8.4 |
+| balance_pos | 3 | 8.4 |
+| pulse | 12 | 8.2 |
+| balance_short | 2 | 4.7 |
+| comparator (window_comparator) | 3 | 3.8 |
+| sink_pulse (discharge) | 3 | 3.4 |
+| sink_pulse (sink_mirror_count) | 3 | 3.0 |
+| back_to_back | 1 | 3.0 |
+| late_pulse (sink_reference_swap) | 1 | 2.7 |
+| far_pair | 1 | 2.1 |
+| flow | 1 | 2.1 |
+| startup | 3 | 1.7 |
+| late_pulse | 1 | 1.3 |
+| active | 1 | 1.3 |
+| supply_order | 1 | 1.2 |
+| stopped_clock | 1 | 1.1 |
+| wake | 3 | 1.0 |
+| cm_path_loop, sleep, tail_enable, cmbuf_step, bias_wake, cm_path_loop (cmbuf_input_swap), bias_block, latch_decide, shifter, discharge_block, cmbuf_loop, cosim_smoke, bias_loop, tg_ron, tg_drawn, logic (wake_two_flops), logic | 43 | 3.3 |
+| total | | 91.5 |
 
 ## 8 Repository
 
