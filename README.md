@@ -152,7 +152,7 @@ signoff/pending lists every row, part and planted fault that is not met or not b
 
 ## 7 CPU time
 
-CI must finish in 30 minutes on 8 cores, and the table must stay within 200 CPU minutes with the hard macro still to come, so this change holds it to 170 and the user CPU of the whole .ci/run to 110 minutes. `make test` runs perigee's configuration on three quarters of the cores (`-j 6` on 8) and the block benches and the four drawn configurations on the rest (`-j 2`), at least one core each, so that no core runs two simulations. `make test` prints the table at the end of every run (`make cpu`, tools/cpu_table.py, which takes each single-threaded simulation's time from its command file to its last log write, planted-fault runs included). Rows named after a planted fault in parentheses are that fault's reruns. The table below is from the run of .ci/run on commit 828322a in a fresh clone with ../shared beside it and an empty HOME, which took 18.1 minutes of wall time and 91.6 minutes of user CPU (`/usr/bin/time`). The run of 690a539 before this change took 25.7 minutes, 218.8 CPU minutes by its table and 180 minutes of user CPU. doc/design_notes.rst (sections 8.6 and 22) says what changed: the window bench at 0.4 CPU minutes a sample, a shorter trim search, no duplicate comparator run, KLU with one thread, and the cores shared without oversubscription.
+CI must finish in 30 minutes on 8 cores, and the table must stay within 200 CPU minutes with the hard macro still to come, so this change holds it to 170 and the user CPU of the whole .ci/run to 110 minutes. `make test` runs perigee's configuration on three quarters of the cores (`-j 6` on 8) and the block benches and the four drawn configurations on the rest (`-j 2`), at least one core each, so that no core runs two simulations. `make test` prints the table at the end of every run (`make cpu`, tools/cpu_table.py, which takes each single-threaded simulation's time from its command file to its last log write, planted-fault runs included). Rows named after a planted fault in parentheses are that fault's reruns. The table below is from the run of .ci/run on commit 828322a in a fresh clone with ../shared beside it and an empty HOME, which took 18.1 minutes of wall time and 91.6 minutes of user CPU (`/usr/bin/time`). The run of 690a539 before this change took 25.7 minutes, 218.8 CPU minutes by its table and 180 minutes of user CPU. The final run of .ci/run, on commit 5adb967 (the sources of 828322a with these documents), gave the same verdicts and figures in 21.7 minutes, 108.4 CPU minutes by its table and 108.3 minutes of user CPU; every bench took 15 % to 20 % longer than in the run of 828322a on the same machine, so the user CPU of one .ci/run varies by that much from run to run and keeps little margin under 110 minutes when the machine is slow. doc/design_notes.rst (sections 8.6 and 22) says what changed: the window bench at 0.4 CPU minutes a sample, a shorter trim search, no duplicate comparator run, KLU with one thread, and the cores shared without oversubscription.
 
 | Bench | Runs | CPU min |
 |---|---|---|
