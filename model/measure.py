@@ -115,13 +115,18 @@ def nearest(charges, target_nc):
 # Balance
 # ------------------------------------------------------------------------------
 
+def _crossings(time, signal, level, after, rising=True):
+    """Indices n at which signal crosses level between samples n and n + 1, after the given time."""
+    beyond = signal > level if rising else signal < level
+    return np.nonzero(beyond[1:] & ~beyond[:-1] & (time[1:] > after))[0]
+
+
 def edge_time(time, signal, level, after, rising=True):
     """First crossing of level after the given time, by linear interpolation."""
     time, signal = np.asarray(time, float), np.asarray(signal, float)
     if after < time[0] or after > time[-1]:
         raise MeasureError(f"{after:g} s lies outside the run")
-    above = signal > level if rising else signal < level
-    for n in np.nonzero(above[1:] & ~above[:-1] & (time[1:] > after))[0]:
+    for n in _crossings(time, signal, level, after, rising):
         first, second = n, n + 1
         share = (level - signal[first]) / (signal[second] - signal[first])
         return float(time[first] + share * (time[second] - time[first]))
@@ -137,8 +142,7 @@ def rises(time, signal, level, after):
         raise MeasureError("the signal is not finite")
     if after < time[0] or after > time[-1]:
         raise MeasureError(f"{after:g} s lies outside the run")
-    above = signal > level
-    return int(np.count_nonzero(above[1:] & ~above[:-1] & (time[1:] > after)))
+    return len(_crossings(time, signal, level, after))
 
 
 def balance(time, done, e1, e2, wake_time, level, settle=5e-6):
