@@ -55,7 +55,7 @@ MERGED   := $(patsubst %,build/merged/%.spice,$(LEAVES))
 
 layout: $(LAYOUTS) $(MERGED)
 
-build/layout/%.gds: layout/%.tcl layout/leaf_drawing.tcl
+build/layout/%.gds: layout/%.tcl $(wildcard layout/drawing/*.tcl)
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 \
 	    || { cat build/layout/$*.log; exit 1; }

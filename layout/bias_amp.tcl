@@ -3,7 +3,8 @@
 # ==============================================================================
 
 set leaf bias_amp
-source layout/leaf_drawing.tcl
+source layout/drawing/primitives.tcl
+source layout/drawing/devices.tcl
 
 # ------------------------------------------------------------------------------
 # Placement
