@@ -2,42 +2,7 @@
 # ladder.tcl    threshold ladder, four units and two dummies
 # ==============================================================================
 
-# ------------------------------------------------------------------------------
-# Drawing helpers (um)
-# ------------------------------------------------------------------------------
-
-proc rect {layer x0 y0 x1 y1} {
-    box values {*}[lmap v [list $x0 $y0 $x1 $y1] {format %.3fum $v}]
-    paint $layer
-}
-
-proc measure {types} {
-    select top cell
-    select clear
-    select area $types
-    set scale [cif scale out]
-    return [lmap v [select bbox] {expr {$v * $scale}}]
-}
-
-proc tap_ring {x0 y0 x1 y1 width} {
-    set inset [expr {($width - 0.17) / 2}]
-    foreach {layer grow} [list psd 0 psc $inset li 0 mcon $inset m1 0] {
-        set a [expr {$x0 - $width + $grow}]
-        set b [expr {$y0 - $width + $grow}]
-        set c [expr {$x1 + $width - $grow}]
-        set d [expr {$y1 + $width - $grow}]
-        rect $layer $a $b $c [expr {$y0 - $grow}]
-        rect $layer $a [expr {$y1 + $grow}] $c $d
-        rect $layer $a $b [expr {$x0 - $grow}] $d
-        rect $layer [expr {$x1 + $grow}] $b $c $d
-    }
-}
-
-proc port_label {name layer x0 y0 x1 y1 index} {
-    box values {*}[lmap v [list $x0 $y0 $x1 $y1] {format %.3fum $v}]
-    label $name c $layer
-    port make $index
-}
+source layout/drawing/primitives.tcl
 
 # ------------------------------------------------------------------------------
 # Resistor row
@@ -77,6 +42,21 @@ for {set index 0} {$index < $units} {incr index} {
 # ------------------------------------------------------------------------------
 # Guard ring on AVSS
 # ------------------------------------------------------------------------------
+
+# Contact and mcon run unbroken round the corners, unlike the 5 V leaves' rings
+proc tap_ring {x0 y0 x1 y1 width} {
+    set inset [expr {($width - 0.17) / 2}]
+    foreach {layer grow} [list psd 0 psc $inset li 0 mcon $inset m1 0] {
+        set a [expr {$x0 - $width + $grow}]
+        set b [expr {$y0 - $width + $grow}]
+        set c [expr {$x1 + $width - $grow}]
+        set d [expr {$y1 + $width - $grow}]
+        rect $layer $a $b $c [expr {$y0 - $grow}]
+        rect $layer $a [expr {$y1 + $grow}] $c $d
+        rect $layer $a $b [expr {$x0 - $grow}] $d
+        rect $layer [expr {$x1 + $grow}] $b $c $d
+    }
+}
 
 set gap    0.6
 set ring   0.41
