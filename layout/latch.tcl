@@ -2,119 +2,10 @@
 # latch.tcl    StrongARM latch, hold latch and DVDD output inverter
 # ==============================================================================
 
-# ------------------------------------------------------------------------------
-# Drawing helpers (um)
-# ------------------------------------------------------------------------------
-
-proc rect {layer x0 y0 x1 y1} {
-    box values {*}[lmap v [list $x0 $y0 $x1 $y1] {format %.3fum $v}]
-    paint $layer
-}
-
-proc tap {diff contact x0 y0 x1 y1} {
-    rect $diff $x0 $y0 $x1 $y1
-    rect $contact [expr {$x0 + 0.12}] [expr {$y0 + 0.12}] [expr {$x1 - 0.12}] [expr {$y1 - 0.12}]
-    rect li $x0 $y0 $x1 $y1
-    rect mcon [expr {$x0 + 0.12}] [expr {$y0 + 0.12}] [expr {$x1 - 0.12}] [expr {$y1 - 0.12}]
-    rect m1 $x0 $y0 $x1 $y1
-}
-
-proc via1 {x y} {
-    rect m1   [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m3   [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
-}
-
-proc port_label {name layer x0 y0 x1 y1 index} {
-    box values {*}[lmap v [list $x0 $y0 $x1 $y1] {format %.3fum $v}]
-    label $name c $layer
-    port make $index
-}
-
-# ------------------------------------------------------------------------------
-# Devices
-# ------------------------------------------------------------------------------
-
-# One cell per size, drawn by the kit with nmos gate contacts up and pmos ones
-# down, facing the routing channel between the rows. Gates keep only local
-# interconnect, because the kit's gate contact carries metal 1 as wide as the
-# gate and would block the drain and source stubs beside it. Each gate gets a
-# narrow metal 1 stub below instead.
-set cells [dict create]
-set pins  {}
-
-proc diff_width {l nf} { expr {$nf * ($l + 0.29) + 0.29} }
-
-proc measure {types} {
-    select top cell
-    select clear
-    select area $types
-    set scale [cif scale out]
-    return [lmap v [select bbox] {expr {$v * $scale}}]
-}
-
-proc device_cell {kind w l nf} {
-    set name [string map {. p} "latch_${kind}_w${w}_l${l}_nf${nf}"]
-    if {[dict exists $::cells $name]} { return $name }
-    load $name
-    if {$kind eq "nfet"} {
-        set contacts {topc 1 botc 0}
-        set diffc mvndiffc
-    } else {
-        set contacts {topc 0 botc 1}
-        set diffc mvpdiffc
-    }
-    set params [dict merge [sky130::sky130_fd_pr__${kind}_g5v0d10v5_defaults] \
-        [list w $w l $l nf $nf guard 0 viagate 0] $contacts]
-    sky130::sky130_fd_pr__${kind}_g5v0d10v5_draw $params
-    dict set ::cells $name [list [measure $diffc] [measure polycont]]
-    load latch_draft
-    return $name
-}
-
-# device from a diffusion edge towards side, returning its far edge
-proc device {kind w l nf edge side base strips gate} {
-    set cell [device_cell $kind $w $l $nf]
-    lassign [dict get $::cells $cell] contacts pads
-    lassign $contacts cx0 cy0 cx1 cy1
-    set width [diff_width $l $nf]
-    set left  [expr {$side > 0 ? $edge : $edge - $width}]
-    set dx    [expr {$left + 0.06 - $cx0}]
-    if {$kind eq "nfet"} {
-        set dy [expr {$base - ($cy1 + 0.06)}]
-    } else {
-        set dy [expr {$base - ($cy0 - 0.06)}]
-    }
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [format %.3fum $dx] [format %.3fum $dy]
-
-    set row   [expr {$kind eq "nfet" ? "n" : "p"}]
-    set pitch [expr {$l + 0.29}]
-    set far   [expr {$kind eq "nfet" ? $cy0 - 0.06 + $dy : $cy1 + 0.06 + $dy}]
-    set pad_y [expr {([lindex $pads 1] + [lindex $pads 3]) / 2 + $dy}]
-    for {set i 0} {$i <= $nf} {incr i} {
-        set x [expr {$cx0 + 0.085 + $i * $pitch + $dx}]
-        lappend ::pins [list [lindex $strips $i] $x $base $far $row strip]
-    }
-    for {set i 0} {$i < $nf} {incr i} {
-        set x [expr {$cx0 + 0.085 + ($i + 0.5) * $pitch + $dx}]
-        lappend ::pins [list $gate $x $pad_y $pad_y $row gate]
-    }
-    return [expr {$edge + $side * $width}]
-}
-
-# half row from the axis outwards
-proc half_row {kind edge side base devices} {
-    foreach {name w l nf strips gate} $devices {
-        set edge [device $kind $w $l $nf $edge $side $base $strips $gate]
-        set edge [expr {$edge + $side * $::spacing}]
-    }
-    return $edge
-}
+set leaf latch
+source layout/drawing/primitives.tcl
+source layout/drawing/devices.tcl
+source layout/drawing/channel.tcl
 
 # ------------------------------------------------------------------------------
 # Placement
@@ -123,13 +14,9 @@ proc half_row {kind edge side base devices} {
 cellname rename (UNNAMED) latch_draft
 load latch_draft
 
-set spacing  0.6
-set n_base   0.0
-
-# Metal 2 tracks, counted from each row into the channel. A name ending in -
-# or + is the left or right half of a net that changes track at the axis,
-# where the two nets of a cross-coupled pair trade tracks and stay mirror
-# images. Tracks holding only outer nets keep the crossings apart in metal 3.
+# A net split into - and + halves changes track at the axis, where the two
+# nets of a cross-coupled pair trade tracks and stay mirror images. Tracks
+# holding only outer nets keep the crossings apart in metal 3.
 set n_tracks {
     {P Q OUT}  CLKI  {TAIL XS XR}  {INP- INN+}  {INN- INP+}  CLKB
     {OM- OP+}  {OP- OM+}  CLK  {LQB- LQ+}  {LQ- LQB+}
@@ -138,10 +25,7 @@ set p_tracks {
     {P Q LQBA LQA}  CLKI  {XS XR CLKB}  {OM- OP+}  {OP- OM+}  CLK
     {LQB- LQ+}  {LQ- LQB+}  OUT
 }
-set pitch    0.5
-set n_track0 1.0
-set p_track0 [expr {$n_track0 + ([llength $n_tracks] + [llength $p_tracks] - 1) * $pitch}]
-set p_base   [expr {$p_track0 + 0.32 + 0.6}]
+place_tracks
 
 # mirror partners, nets on the axis map to themselves
 set mirror {
@@ -159,24 +43,6 @@ set crossings {
     p  LQ   LQB  left
 }
 set cross_x 0.8
-
-# track name of a net at x, with the half suffix where the net is split
-proc track_name {row net x} {
-    set half [expr {$x < 0 ? "$net-" : "$net+"}]
-    foreach track [set ::${row}_tracks] {
-        if {$half in $track} { return $half }
-    }
-    return $net
-}
-
-proc track_y {row name} {
-    set tracks [set ::${row}_tracks]
-    for {set i 0} {$i < [llength $tracks]} {incr i} {
-        if {$name in [lindex $tracks $i]} { break }
-    }
-    if {$row eq "n"} { return [expr {$::n_track0 + $i * $::pitch}] }
-    return [expr {$::p_track0 - $i * $::pitch}]
-}
 
 proc mirror_name {name} {
     set half [string index $name end]
@@ -244,97 +110,33 @@ set p_end [half_row pfet $dvdd_right -1 $p_base {
     XM23  2  0.5  1  {OUT DVDD}             LQB
 }]
 
+row_edges
+
 # ------------------------------------------------------------------------------
-# Wells, taps and guard ring
+# Wells and guard ring
 # ------------------------------------------------------------------------------
 
-proc extreme {row index pick} {
-    set values {}
-    foreach pin $::pins {
-        if {[lindex $pin 4] eq $row} { lappend values [lindex $pin $index] }
-    }
-    return [tcl::mathfunc::$pick {*}$values]
-}
-
-set n_bottom [extreme n 3 min]
-set p_top    [expr {[extreme p 3 max] + 0.6}]
-set p_pads   [expr {[extreme p 2 min] - 0.5}]
-set avdd_x0  [expr {$p_left + $spacing - 0.8}]
-set avdd_x1  [expr {$p_right - $spacing + 0.8}]
-set dvdd_x0  [expr {$p_end + $spacing - 0.8}]
-set dvdd_x1  [expr {$dvdd_right + 0.8}]
-set well_top [expr {$p_top + 0.41 + 0.5}]
-
-rect nwell $avdd_x0 $p_pads $avdd_x1 $well_top
-rect nwell $dvdd_x0 $p_pads $dvdd_x1 $well_top
-tap mvnsd mvnsc [expr {$avdd_x0 + 0.5}] $p_top [expr {$avdd_x1 - 0.5}] [expr {$p_top + 0.41}]
-tap mvnsd mvnsc [expr {$dvdd_x0 + 0.5}] $p_top [expr {$dvdd_x1 - 0.5}] [expr {$p_top + 0.41}]
-
-# p tap ring on AVSS, its lower side doubling as the nmos source rail
-set ring_x0 [expr {min($n_left + $spacing, $dvdd_x0) - 0.8}]
-set ring_x1 [expr {max($n_right - $spacing, $avdd_x1) + 0.8}]
-set ring_y0 [expr {$n_bottom - 0.13 - 0.6}]
-set ring_y1 [expr {$well_top + 0.8}]
-set ring    0.41
-tap mvpsd mvpsc [expr {$ring_x0 - $ring}] [expr {$ring_y0 - $ring}] [expr {$ring_x1 + $ring}] $ring_y0
-tap mvpsd mvpsc [expr {$ring_x0 - $ring}] $ring_y1 [expr {$ring_x1 + $ring}] [expr {$ring_y1 + $ring}]
-tap mvpsd mvpsc [expr {$ring_x0 - $ring}] $ring_y0 $ring_x0 $ring_y1
-tap mvpsd mvpsc $ring_x1 $ring_y0 [expr {$ring_x1 + $ring}] $ring_y1
+well AVDD [row_end $p_left -1] [row_end $p_right 1]
+well DVDD [row_end $p_end -1] [expr {$dvdd_right + 0.8}]
+ring_round $n_left $n_right [expr {$well_top + 0.8}]
 
 # ------------------------------------------------------------------------------
 # Stubs, tracks and jumpers
 # ------------------------------------------------------------------------------
 
-# Each terminal rises in metal 1 to the metal 2 track of its net. All nmos
-# tracks lie below the pmos ones, which keeps the stubs of the two rows apart.
-set spans [dict create]
-
-proc stub {x y0 y1} {
-    rect m1 [expr {$x - 0.115}] [expr {min($y0, $y1)}] [expr {$x + 0.115}] [expr {max($y0, $y1)}]
-}
-
-foreach pin $pins {
-    lassign $pin net x near far row what
-    set up [expr {$row eq "n" ? 1 : -1}]
-    switch $net {
-        AVSS    { stub $x [expr {$far + 0.1}] $ring_y0; continue }
-        AVDD -
-        DVDD    { stub $x [expr {$far - 0.1}] [expr {$p_top + 0.2}]; continue }
-    }
-    set name [track_name $row $net $x]
-    set y [track_y $row $name]
-    if {$what eq "gate"} {
-        rect mcon [expr {$x - 0.085}] [expr {$near - 0.085}] [expr {$x + 0.085}] [expr {$near + 0.085}]
-        stub $x [expr {$near - $up * 0.145}] [expr {$y + $up * 0.16}]
-    } else {
-        stub $x [expr {$near - $up * 0.1}] [expr {$y + $up * 0.16}]
-    }
-    via1 $x $y
-    dict lappend spans "$row $name" $x
-}
+# All nmos tracks lie below the pmos ones, which keeps the stubs of the two
+# rows apart.
+pins_to_tracks
 
 # nets on both rows cross the channel in metal 3, mirrored pairs at mirrored x
 # and the strobe at both
-set jumpers {
+foreach {net x} {
     OUT  -14.8  LQB -12.0  XS  -8.8  OM -6.0  CLKI -3.8  P -2.6
     Q      2.6  CLKI  3.8  OP   6.0  XR  8.8  LQ  12.0  CLKB 13.0  CLK 15.2
+} {
+    jumper $net $x
 }
-foreach {net x} $jumpers {
-    set n_name [track_name n $net $x]
-    set p_name [track_name p $net $x]
-    set y0 [track_y n $n_name]
-    set y1 [track_y p $p_name]
-    rect m3 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
-    via2 $x $y0
-    via2 $x $y1
-    dict lappend spans "n $n_name" $x
-    dict lappend spans "p $p_name" $x
-}
-
-dict for {key xs} $spans {
-    dict set spans $key [list [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]]
-}
+close_spans
 
 # Spans are widened to their partner's mirror image, which gives the
 # neighbouring tracks the same overlap on both halves.
@@ -363,51 +165,30 @@ foreach {row first second side} $crossings {
     set y_right [track_y $row "$first+"]
     span_end "$row $first-" 1 [expr {-$cross_x + 0.25}]
     span_end "$row $first+" 0 [expr {$cross_x - 0.25}]
-    span_end "$row $second-" 1 0.16
-    span_end "$row $second+" 0 -0.16
+    span_end "$row $second-" 1 $track_half
+    span_end "$row $second+" 0 -$track_half
     via2 -$cross_x $y_left
     via2 $cross_x $y_right
     set y_run [expr {$side eq "left" ? $y_left : $y_right}]
     set x_rise [expr {$side eq "left" ? $cross_x : -$cross_x}]
     rect m3 [expr {-$cross_x - 0.2}] [expr {$y_run - 0.2}] [expr {$cross_x + 0.2}] [expr {$y_run + 0.2}]
-    rect m3 [expr {$x_rise - 0.2}] [expr {min($y_left, $y_right) - 0.2}] \
-        [expr {$x_rise + 0.2}] [expr {max($y_left, $y_right) + 0.2}]
-    rect m2 -0.16 [expr {min($y_left, $y_right) - 0.16}] \
-        0.16 [expr {max($y_left, $y_right) + 0.16}]
+    riser $x_rise [expr {min($y_left, $y_right) - 0.2}] [expr {max($y_left, $y_right) + 0.2}]
+    rect m2 -$track_half [expr {min($y_left, $y_right) - $track_half}] \
+        $track_half [expr {max($y_left, $y_right) + $track_half}]
 }
 
-dict for {key span} $spans {
-    lassign $key row name
-    lassign $span x0 x1
-    set y [track_y $row $name]
-    rect m2 $x0 [expr {$y - 0.16}] $x1 [expr {$y + 0.16}]
-}
+paint_spans
 
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 
-proc track_label {net name index} {
-    lassign [dict get $::spans "n $name"] x0 x1
-    set y [track_y n $name]
-    port_label $net m2 $x0 [expr {$y - 0.16}] $x1 [expr {$y + 0.16}] $index
-}
-
-set tap_y1 [expr {$p_top + 0.41}]
-port_label AVDD m1 [expr {$avdd_x0 + 0.5}] $p_top [expr {$avdd_x1 - 0.5}] $tap_y1 1
-port_label AVSS m1 [expr {$ring_x0 - $ring}] [expr {$ring_y0 - $ring}] [expr {$ring_x1 + $ring}] $ring_y0 2
-port_label DVDD m1 [expr {$dvdd_x0 + 0.5}] $p_top [expr {$dvdd_x1 - 0.5}] $tap_y1 3
-track_label INP INP- 4
-track_label INN INN+ 5
-track_label CLK CLK  6
-track_label OUT OUT  7
+label_ports AVDD AVSS DVDD {INP INP-} {INN INN+} CLK OUT
 
 # The hold latch's nodes are probed by the wake bench, so their labels keep
 # the names through extraction.
 foreach {net name} {LQ LQ+ LQB LQB+} {
-    lassign [dict get $::spans "n $name"] x0 x1
-    set y [track_y n $name]
-    box values {*}[lmap v [list $x0 [expr {$y - 0.16}] $x1 [expr {$y + 0.16}]] {format %.3fum $v}]
+    box values {*}[lmap v [track_box $name] {format %.3fum $v}]
     label $net c m2
 }
 
