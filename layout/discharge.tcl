@@ -2,105 +2,37 @@
 # discharge.tcl    cascoded 1:10 sink, bottom switches and one-shot
 # ==============================================================================
 
-# ------------------------------------------------------------------------------
-# Drawing helpers (um)
-# ------------------------------------------------------------------------------
-
-proc rect {layer x0 y0 x1 y1} {
-    lassign [lsort -real [list $x0 $x1]] left right
-    lassign [lsort -real [list $y0 $y1]] bottom top
-    box values {*}[lmap v [list $left $bottom $right $top] {format %.3fum $v}]
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {
-    square m1 $x $y 0.32
-    square m2 $x $y 0.32
-    square via1 $x $y 0.26
-}
-
-proc via2 {x y} {
-    square m2 $x $y 0.4
-    square m3 $x $y 0.4
-    square via2 $x $y 0.28
-}
-
-proc via3 {x y} {
-    square m3 $x $y 0.46
-    square m4 $x $y 0.46
-    square via3 $x $y 0.32
-}
-
-# Tap strip in local interconnect only, so that metal 1 stubs cross it freely
-proc tap {diff contact x0 y0 x1 y1} {
-    rect $diff $x0 $y0 $x1 $y1
-    rect $contact [expr {$x0 + 0.12}] [expr {$y0 + 0.12}] [expr {$x1 - 0.12}] [expr {$y1 - 0.12}]
-    rect li $x0 $y0 $x1 $y1
-}
-
-proc port_label {name layer x0 y0 x1 y1 index} {
-    box values {*}[lmap v [list $x0 $y0 $x1 $y1] {format %.3fum $v}]
-    label $name c $layer
-    port make $index
-}
-
-proc measure {types} {
-    select top cell
-    select clear
-    select area $types
-    set scale [cif scale out]
-    return [lmap v [select bbox] {expr {$v * $scale}}]
-}
+set leaf discharge
+source layout/drawing/primitives.tcl
+source layout/drawing/devices.tcl
 
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
 
-# One cell per size, gate contacts on top only. Each pin is a stub: source and
-# drain strips drop to the channel below their row, gates rise to the channel
-# above it. A pin is {net x y channel layer}.
-set cells [dict create]
-set pins  {}
-
-proc device_cell {kind w l nf} {
-    set name [string map {. p} "discharge_${kind}_w${w}_l${l}_nf${nf}"]
-    if {[dict exists $::cells $name]} { return $name }
-    load $name
-    set params [dict merge [sky130::sky130_fd_pr__${kind}_g5v0d10v5_defaults] \
-        [list w $w l $l nf $nf guard 0 topc 1 botc 0]]
-    sky130::sky130_fd_pr__${kind}_g5v0d10v5_draw $params
-    set diffc [expr {$kind eq "nfet" ? "mvndiffc" : "mvpdiffc"}]
-    dict set ::cells $name [list [measure $diffc] [measure polycont]]
-    load discharge_draft
-    return $name
-}
-
-proc diff_width {l nf} { expr {$nf * ($l + 0.29) + 0.29} }
-
-# device with its diffusion's lower left corner at (left, base); returns its right edge
-proc device {kind w l nf left base strips gates row} {
-    set cell [device_cell $kind $w $l $nf]
+# One cell per size, gate contacts on top only and keeping the kit's metal 1
+# over them (viagate 100), placed with the diffusion's lower left corner at
+# (left, base). Each pin is a stub: source and drain strips drop to the
+# channel below their row, gates rise to the channel above it. A pin is
+# {net x y channel layer}. Returns the device's right edge.
+proc place_device {kind w l nf left base strips gates row} {
+    set cell [device_cell $kind $w $l $nf top {viagate 100}]
     lassign [dict get $::cells $cell] contacts pads
     lassign $contacts cx0 cy0
-    set dx [expr {$left + 0.06 - $cx0}]
-    set dy [expr {$base + 0.06 - $cy0}]
+    set dx [expr {$left + $::contact_edge - $cx0}]
+    set dy [expr {$base + $::contact_edge - $cy0}]
     box values 0 0 0 0
     getcell $cell child 0 0 parent [format %.3fum $dx] [format %.3fum $dy]
 
-    set pitch [expr {$l + 0.29}]
+    set pitch [expr {$l + $::finger_space}]
     set pad_y [expr {([lindex $pads 1] + [lindex $pads 3]) / 2 + $dy}]
     if {[llength $gates] == 1} { set gates [lrepeat $nf $gates] }
     for {set i 0} {$i <= $nf} {incr i} {
-        set x [expr {$cx0 + 0.085 + $i * $pitch + $dx}]
+        set x [expr {$cx0 + $::strip_offset + $i * $pitch + $dx}]
         lappend ::pins [list [lindex $strips $i] $x [expr {$base + 0.2}] "$row.sd" m1]
     }
     for {set i 0} {$i < $nf} {incr i} {
-        set x [expr {$cx0 + 0.085 + ($i + 0.5) * $pitch + $dx}]
+        set x [expr {$cx0 + $::strip_offset + ($i + 0.5) * $pitch + $dx}]
         lappend ::pins [list [lindex $gates $i] $x $pad_y "$row.gate" m1]
     }
     return [expr {$left + [diff_width $l $nf]}]
@@ -262,7 +194,7 @@ foreach {row kind devices} $rows {
             set edge [expr {$edge + $ring_gap + $ring}]
             set start $edge
         }
-        set edge [device $kind $w $l $nf $edge $base $strips $gates $row]
+        set edge [place_device $kind $w $l $nf $edge $base $strips $gates $row]
         if {$name in $switches} {
             lappend rings [list $start $base $edge [expr {$base + $w}]]
             set edge [expr {$edge + $ring_gap + $ring}]
@@ -277,9 +209,9 @@ foreach {row kind devices} $rows {
     set strip_y0 [expr {$strip_y1 - $ring}]
     set strip_x0 [expr {$left - 2.0}]
     if {$kind eq "nfet"} {
-        tap mvpsd mvpsc $strip_x0 $strip_y0 $right $strip_y1
+        tap mvpsd mvpsc $strip_x0 $strip_y0 $right $strip_y1 li
     } else {
-        tap mvnsd mvnsc $strip_x0 $strip_y0 $right $strip_y1
+        tap mvnsd mvnsc $strip_x0 $strip_y0 $right $strip_y1 li
     }
     set strip_x [expr {$strip_x0 + 0.6}]
     set strip_y [expr {($strip_y0 + $strip_y1) / 2}]
@@ -321,9 +253,9 @@ foreach switch $rings {
     set b [expr {$y0 - $ring_gap - $ring}]
     set c [expr {$x1 + $ring_gap + $ring}]
     set d [expr {$y1 + 0.1 + $ring_gap + $ring}]
-    tap mvpsd mvpsc $a [expr {$d - $ring}] $c $d
-    tap mvpsd mvpsc $a $b [expr {$a + $ring}] $d
-    tap mvpsd mvpsc [expr {$c - $ring}] $b $c $d
+    tap mvpsd mvpsc $a [expr {$d - $ring}] $c $d li
+    tap mvpsd mvpsc $a $b [expr {$a + $ring}] $d li
+    tap mvpsd mvpsc [expr {$c - $ring}] $b $c $d li
 }
 
 # ------------------------------------------------------------------------------
@@ -442,11 +374,11 @@ foreach pin $pins {
     lassign $pin net x y channel layer
     set ty [dict get $track_y $channel $net]
     if {$layer eq "m1"} {
-        rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $ty
-        via1 $x $ty
+        stub $x $y $ty
+        via1_square $x $ty
     } else {
         rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $ty
-        via2 $x $ty
+        via2_square $x $ty
     }
 }
 
@@ -459,7 +391,7 @@ dict for {key span} $spans {
         set tx [dict get $trunk_x $net]
         set x0 [expr {min($x0, $tx)}]
         set x1 [expr {max($x1, $tx)}]
-        via2 $tx $ty
+        via2_square $tx $ty
     }
     rect m2 [expr {$x0 - 0.2}] [expr {$ty - 0.16}] [expr {$x1 + 0.2}] [expr {$ty + 0.16}]
 }
