@@ -2,17 +2,14 @@
 # bias_amp.tcl    error amplifier of the V-to-I converter
 # ==============================================================================
 
-set leaf bias_amp
 source layout/drawing/primitives.tcl
 source layout/drawing/devices.tcl
 source layout/drawing/channel.tcl
+begin_leaf bias_amp
 
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
-
-cellname rename (UNNAMED) bias_amp_draft
-load bias_amp_draft
 
 # Nets of both rows cross the channel in metal 3 at the jumpers right of the
 # rows and cap.
@@ -67,8 +64,4 @@ label_ports AVDD AVSS INP INN OUT VBP
 # Output
 # ------------------------------------------------------------------------------
 
-flatten bias_amp
-load bias_amp
-gds write build/layout/bias_amp.gds
-save build/layout/bias_amp.mag
-quit -noprompt
+write_leaf

@@ -2,10 +2,10 @@
 # bias_core.tcl    V-to-I core, current mirror array and trim
 # ==============================================================================
 
-set leaf bias_core
 source layout/drawing/primitives.tcl
 source layout/drawing/devices.tcl
 source layout/drawing/channel.tcl
+begin_leaf bias_core
 
 # ------------------------------------------------------------------------------
 # Netlist of the two rows
@@ -101,9 +101,6 @@ set jumpers  [lmap net $n_tracks {expr {$net in $p_tracks ? $net : [continue]}}]
 # ------------------------------------------------------------------------------
 # Placement of the two rows
 # ------------------------------------------------------------------------------
-
-cellname rename (UNNAMED) bias_core_draft
-load bias_core_draft
 
 place_tracks
 set n_right [half_row nfet 0.0 1 $n_base $n_devices]
@@ -474,8 +471,4 @@ label_ports AVDD AVSS EN CMP_EN VG VS VBP ILAD ITAIL1 ITAIL2 ICM IDIS IOS \
 # Output
 # ------------------------------------------------------------------------------
 
-flatten bias_core
-load bias_core
-gds write build/layout/bias_core.gds
-save build/layout/bias_core.mag
-quit -noprompt
+write_leaf

@@ -2,12 +2,9 @@
 # cm_buffer.tcl    CM line buffer, two-stage Miller, and its divider
 # ==============================================================================
 
-set leaf cm_buffer
 source layout/drawing/primitives.tcl
 source layout/drawing/channel_rows.tcl
-
-cellname rename (UNNAMED) cm_buffer_draft
-load cm_buffer_draft
+begin_leaf cm_buffer
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -187,8 +184,4 @@ port_label OUT  m2 140.0 $bus_y0 142.0 $bus_y1 6
 # Output
 # ------------------------------------------------------------------------------
 
-flatten cm_buffer
-load cm_buffer
-gds write build/layout/cm_buffer.gds
-save build/layout/cm_buffer.mag
-quit -noprompt
+write_leaf

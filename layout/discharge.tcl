@@ -2,9 +2,9 @@
 # discharge.tcl    cascoded 1:10 sink, bottom switches and one-shot
 # ==============================================================================
 
-set leaf discharge
 source layout/drawing/primitives.tcl
 source layout/drawing/devices.tcl
+begin_leaf discharge
 
 # ------------------------------------------------------------------------------
 # Devices
@@ -137,9 +137,6 @@ set switches {XM6 XM7}
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
-
-cellname rename (UNNAMED) discharge_draft
-load discharge_draft
 
 set track_pitch 0.7
 set margin      0.6
@@ -422,8 +419,4 @@ foreach net $ports {
 # Output
 # ------------------------------------------------------------------------------
 
-flatten discharge
-load discharge
-gds write build/layout/discharge.gds
-save build/layout/discharge.mag
-quit -noprompt
+write_leaf

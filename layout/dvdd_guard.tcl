@@ -2,17 +2,14 @@
 # dvdd_guard.tcl    DVDD-good detector in the AVDD domain
 # ==============================================================================
 
-set leaf dvdd_guard
 source layout/drawing/primitives.tcl
 source layout/drawing/devices.tcl
 source layout/drawing/channel.tcl
+begin_leaf dvdd_guard
 
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
-
-cellname rename (UNNAMED) dvdd_guard_draft
-load dvdd_guard_draft
 
 # Nets of both rows cross the channel in metal 3 at the jumpers right of the
 # rows and caps. DVDD is a gate input here, so it has a track of its own.
@@ -64,8 +61,4 @@ label_ports AVDD AVSS DVDD HOLD
 # Output
 # ------------------------------------------------------------------------------
 
-flatten dvdd_guard
-load dvdd_guard
-gds write build/layout/dvdd_guard.gds
-save build/layout/dvdd_guard.mag
-quit -noprompt
+write_leaf

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 source layout/drawing/primitives.tcl
+begin_leaf ladder
 
 # ------------------------------------------------------------------------------
 # Resistor row
@@ -13,7 +14,6 @@ set width  1.41
 set length 20.5
 set units  6
 
-cellname rename (UNNAMED) ladder_units
 load ladder_units
 sky130::sky130_fd_pr__res_high_po_1p41_draw [dict merge \
     [sky130::sky130_fd_pr__res_high_po_1p41_defaults] \
@@ -96,8 +96,4 @@ port_label CM   m1 {*}[head 4 top] 3
 # Output
 # ------------------------------------------------------------------------------
 
-flatten ladder
-load ladder
-gds write build/layout/ladder.gds
-save build/layout/ladder.mag
-quit -noprompt
+write_leaf

@@ -2,17 +2,14 @@
 # latch.tcl    StrongARM latch, hold latch and DVDD output inverter
 # ==============================================================================
 
-set leaf latch
 source layout/drawing/primitives.tcl
 source layout/drawing/devices.tcl
 source layout/drawing/channel.tcl
+begin_leaf latch
 
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
-
-cellname rename (UNNAMED) latch_draft
-load latch_draft
 
 # A net split into - and + halves changes track at the axis, where the two
 # nets of a cross-coupled pair trade tracks and stay mirror images. Tracks
@@ -196,8 +193,4 @@ foreach {net name} {LQ LQ+ LQB LQB+} {
 # Output
 # ------------------------------------------------------------------------------
 
-flatten latch
-load latch
-gds write build/layout/latch.gds
-save build/layout/latch.mag
-quit -noprompt
+write_leaf

@@ -2,17 +2,14 @@
 # level_shifter.tcl    1.8 V to 5 V level shifter with hold
 # ==============================================================================
 
-set leaf level_shifter
 source layout/drawing/primitives.tcl
 source layout/drawing/devices.tcl
 source layout/drawing/channel.tcl
+begin_leaf level_shifter
 
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
-
-cellname rename (UNNAMED) level_shifter_draft
-load level_shifter_draft
 
 # Nets of both rows cross the channel in metal 3 at the jumpers right of the
 # rows.
@@ -82,8 +79,4 @@ label_ports DVDD AVDD AVSS IN HOLD OUT OUTB
 # Output
 # ------------------------------------------------------------------------------
 
-flatten level_shifter
-load level_shifter
-gds write build/layout/level_shifter.gds
-save build/layout/level_shifter.mag
-quit -noprompt
+write_leaf

@@ -2,12 +2,9 @@
 # short_switch.tcl    shorting gate to CM and its 5 V driver
 # ==============================================================================
 
-set leaf short_switch
 source layout/drawing/primitives.tcl
 source layout/drawing/channel_rows.tcl
-
-cellname rename (UNNAMED) short_switch_draft
-load short_switch_draft
+begin_leaf short_switch
 
 # ------------------------------------------------------------------------------
 # Switch
@@ -122,8 +119,4 @@ port_label B    m2 12.5 1.2 13.5 3.2 5
 # Output
 # ------------------------------------------------------------------------------
 
-flatten short_switch
-load short_switch
-gds write build/layout/short_switch.gds
-save build/layout/short_switch.mag
-quit -noprompt
+write_leaf

@@ -136,3 +136,23 @@ proc measure {types} {
     set scale [cif scale out]
     return [lmap v [select bbox] {expr {$v * $scale}}]
 }
+
+# ------------------------------------------------------------------------------
+# Leaf cell
+# ------------------------------------------------------------------------------
+
+# A leaf is drawn in ${leaf}_draft, which holds its device cells as
+# instances, and written flattened under its own name.
+proc begin_leaf {name} {
+    set ::leaf $name
+    cellname rename (UNNAMED) ${name}_draft
+    load ${name}_draft
+}
+
+proc write_leaf {} {
+    flatten $::leaf
+    load $::leaf
+    gds write build/layout/$::leaf.gds
+    save build/layout/$::leaf.mag
+    quit -noprompt
+}
