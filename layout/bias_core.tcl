@@ -292,14 +292,9 @@ set res_width  1.41
 set res_length 85.6
 set res_units  10
 
-load bias_core_res
-sky130::sky130_fd_pr__res_high_po_1p41_draw [dict merge \
-    [sky130::sky130_fd_pr__res_high_po_1p41_defaults] \
-    [list w $res_width l $res_length nx $res_units guard 0]]
-lassign [measure ppolyres] body_x0 body_y0 body_x1 body_y1
-lassign [measure xpolycontact] head_x0 head_y0 head_x1 head_y1
-set res_pitch [expr {($body_x1 - $body_x0 - $res_width) / ($res_units - 1)}]
-load bias_core_draft
+lassign [poly_resistors bias_core_res $res_width $res_length $res_units] body heads res_pitch
+lassign $body body_x0 body_y0 body_x1 body_y1
+lassign $heads head_x0 head_y0 head_x1 head_y1
 
 # placed left of the rows, lower heads just above the guard ring
 set res_dx  [expr {-6.0 - $body_x1}]

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 source layout/drawing/primitives.tcl
+source layout/drawing/devices.tcl
 begin_leaf ladder
 
 # ------------------------------------------------------------------------------
@@ -14,15 +15,9 @@ set width  1.41
 set length 20.5
 set units  6
 
-load ladder_units
-sky130::sky130_fd_pr__res_high_po_1p41_draw [dict merge \
-    [sky130::sky130_fd_pr__res_high_po_1p41_defaults] \
-    [list w $width l $length nx $units guard 0]]
-lassign [measure ppolyres] body_x0 body_y0 body_x1 body_y1
-lassign [measure xpolycontact] - head_y0 - head_y1
-set pitch [expr {($body_x1 - $body_x0 - $width) / ($units - 1)}]
-
-load ladder_draft
+lassign [poly_resistors ladder_units $width $length $units] body heads pitch
+lassign $body body_x0 body_y0 body_x1 body_y1
+lassign $heads - head_y0 - head_y1
 box values 0 0 0 0
 getcell ladder_units child 0 0 parent 0 0
 

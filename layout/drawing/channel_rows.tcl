@@ -2,8 +2,8 @@
 # channel_rows.tcl    device rows stubbed onto a channel of tracks
 # ==============================================================================
 
-# Sourced after primitives.tcl. The leaf sets leaf before, and draws into
-# ${leaf}_draft. Its nmos row ends at n_top and its pmos row starts at
+# Sourced after primitives.tcl. Devices are drawn into the draft cell that
+# begin_leaf opened. The nmos row ends at n_top and its pmos row starts at
 # p_bottom, with the metal 2 tracks between them given as n_track and p_track
 # (net, then y). Stubs also need rail_y, the nmos rail, and p_top, the pmos
 # well tap.

@@ -2,8 +2,8 @@
 # devices.tcl    the kit's 5 V transistors placed in rows
 # ==============================================================================
 
-# Sourced after primitives.tcl. The leaf sets leaf to its name before; its
-# devices are drawn as cells named after it and placed into ${leaf}_draft.
+# Sourced after primitives.tcl. Devices are drawn as cells named after the
+# leaf and placed into the draft cell that begin_leaf opened.
 
 # Each device is one cell per size, drawn by the kit without guard ring. Gate
 # contacts keep only local interconnect, because the kit's gate contact
@@ -95,4 +95,19 @@ proc extreme {row index pick} {
         if {[lindex $pin 4] eq $row} { lappend values [lindex $pin $index] }
     }
     return [tcl::mathfunc::$pick {*}$values]
+}
+
+# Row of nx high-resistance poly units of width w (1.41 um) and length l, in
+# a cell of its own. Returns the box over the bodies, the box over the heads
+# and the unit pitch.
+proc poly_resistors {cell w l nx} {
+    load $cell
+    sky130::sky130_fd_pr__res_high_po_1p41_draw [dict merge \
+        [sky130::sky130_fd_pr__res_high_po_1p41_defaults] \
+        [list w $w l $l nx $nx guard 0]]
+    set body  [measure ppolyres]
+    set heads [measure xpolycontact]
+    set pitch [expr {([lindex $body 2] - [lindex $body 0] - $w) / ($nx - 1)}]
+    load ${::leaf}_draft
+    return [list $body $heads $pitch]
 }
