@@ -1122,3 +1122,123 @@ the others on more processes than cores. The changes were these.
 The first CI run of this change (8a09ad4, with the wake error of section 20)
 took 101.8 CPU minutes by its table, 101.9 minutes of user CPU and 24.4
 minutes of wall time. README, section 7, gives the table of the final run.
+
+23 Shared drawing procedures
+============================
+
+Every leaf script used to carry its own copy of the same small procedures
+(rect, the vias, tap, measure, port_label, device_cell and others), and
+``duplicates --repo layout --most 40`` listed 33 pairs in 12 files on 690a539.
+They now live in four files under layout/drawing/, which the leaves source.
+
+- primitives.tcl holds the kit's rule values as the leaves draw them, the
+  shapes, the via variants, taps and rings, labels, and begin_leaf and
+  write_leaf, which open the draft cell and write the flattened leaf.
+- devices.tcl places the kit's 5 V transistors in rows (device_cell, device,
+  half_row, extreme) and draws the high-resistance poly arrays of ladder and
+  bias_core.
+- channel.tcl holds the floorplan of bias_amp, dvdd_guard, level_shifter,
+  latch and bias_core: two device rows joined by a channel of metal 2 tracks,
+  with jumpers, spans, wells, the tap ring and the MIM terminals.
+- channel_rows.tcl holds the device placement, stubs and tracks that
+  cm_buffer and short_switch share.
+
+The via variants differ between leaves in their pads (for example via1 with a
+metal 1 pad along a stub, with both pads, or with square pads), and each is
+kept as drawn, because a change of pad would change the drawing and the
+extraction for no gain. discharge and bias_core keep the kit's metal over
+their gate contacts (viagate 100), which they pass to the shared
+device_cell. preamp draws in a frame of its own, with arithmetic coordinates
+from the input array's axis, its own cut table and a 0.8 µm ring, and shares
+no procedure body with another leaf, so it sources nothing.
+
+Before the move, each leaf's GDS, merged extraction and per-finger extraction
+were built from ab283c2 and kept outside the project. After it (5fc9d83),
+tools/compare_extraction.py compared each leaf with its copy: ports, every
+device with its sizes and nets (nets named only by position are matched
+through the devices on them), each net's total capacitance, and the XOR of the
+two GDS files on every layer. No leaf changed, so no repair is recorded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Devices, per finger
+     - Devices, merged
+     - Largest net capacitance change
+     - GDS XOR
+   * - ladder
+     - 6, same
+     - 6, same
+     - 0.000 %
+     - empty
+   * - preamp
+     - 124, same
+     - 74, same
+     - 0.000 %
+     - empty
+   * - latch
+     - 35, same
+     - 31, same
+     - 0.000 %
+     - empty
+   * - bias_amp
+     - 13, same
+     - 6, same
+     - 0.000 %
+     - empty
+   * - bias_core
+     - 518, same
+     - 60, same
+     - 0.000 %
+     - empty
+   * - discharge
+     - 258, same
+     - 48, same
+     - 0.000 %
+     - empty
+   * - short_switch
+     - 12, same
+     - 8, same
+     - 0.000 %
+     - empty
+   * - cm_buffer
+     - 52, same
+     - 31, same
+     - 0.000 %
+     - empty
+   * - level_shifter
+     - 14, same
+     - 14, same
+     - 0.000 %
+     - empty
+   * - dvdd_guard
+     - 11, same
+     - 11, same
+     - 0.000 %
+     - empty
+
+The assembly window_comparator.gds gave an empty XOR as well. The three layout
+faults were rewritten against the new scripts, and each patched leaf was
+compared in the same way with the patched leaf before the move: the same
+devices, 0.000 % and an empty XOR for cmbuf_input_swap, sink_mirror_count and
+latch_output_short.
+
+``duplicates --repo layout`` now lists five pairs, each by shape alone, and in
+each the two runs draw different devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - What the two runs draw
+   * - discharge.tcl:124-133 ~ latch.tcl:74-83
+     - Device tables of the one-shot and of the StrongARM's nmos half-rows
+   * - dvdd_guard.tcl:23-30 ~ level_shifter.tcl:23-30
+     - Device tables of the guard's rows and of the shifter's nmos half-rows
+   * - latch.tcl:62-67 ~ latch.tcl:71-76
+     - The latch's left and right nmos half-rows
+   * - latch.tcl:100-110 ~ level_shifter.tcl:42-49
+     - The DVDD-well output pmos of each, after rows of different devices
+   * - level_shifter.tcl:24-30 ~ level_shifter.tcl:36-42
+     - The shifter's nmos and pmos half-rows

@@ -232,8 +232,8 @@ not built yet and stands in the pending list.
    * - F11
      - Drawing procedures are copied between the layout scripts (33 pairs).
      - medium
-     - One sourced drawing file for every leaf, with each leaf's extraction shown unchanged.
-     - Not done yet; it is the next change to the layout, before the hard macro.
+     - The shared procedures moved into four sourced files under layout/drawing/ (primitives, devices, the two-row channel, and the rows of cm_buffer and short_switch), with each leaf's extraction and GDS shown unchanged.
+     - ``duplicates --repo layout`` (five pairs left, by shape alone, each in the design notes) and tools/compare_extraction.py on every leaf against its extraction before the move (design notes, section 23).
    * - F12
      - The command benches and seven plain decks set no thread count, and no run used KLU.
      - medium
