@@ -185,13 +185,13 @@ The repository is organised as follows.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics |
-| layout/ | Magic Tcl of the ten analog leaves and of the comparator's assembly |
+| layout/ | Magic Tcl of the ten analog leaves and of the comparator's assembly; layout/drawing/ holds the procedures they share |
 | spice/ | window_comparator.spice and perigee_analog.spice, the hand-written parents |
 | rtl/ | sequencer.sv and its d_cosim wrapper |
 | benches/ | ngspice decks, post-processing and command scripts, the logic bench |
 | model/ | the balance model (perigee.py) and the waveform measurements |
 | flow/ | ORFS configuration, SDC and flow script of the sequencer |
 | tests/ | pytest cases and planted faults |
-| tools/ | the leaf extraction and finger merge, the CPU time table, the 200-sample statistics, the SHORT_CYCLES sweep and the plot generators |
+| tools/ | the leaf extraction and finger merge, the comparison of a leaf's extraction and GDS before and after a change, the CPU time table, the 200-sample statistics, the SHORT_CYCLES sweep and the plot generators |
 | signoff/ | perigee.toml, window_comparator.toml, bias.toml, discharge.toml, cm_path.toml, the locked limits and the pending list |
 | doc/ | datasheet and its plots, design review, design notes, crossings |
