@@ -65,22 +65,9 @@ def comparator():
             + runs.source("benches/include/model_comparator.inc"))
 
 
-def staircase():
-    """(trial voltages, PWL points) of alternating +v and -v trials after one priming -v trial.
-
-    Every trial thus starts from the opposite decision of the comparator it tests."""
-    levels = LEVELS_MV * 1e-3
-    trials = [-levels[-1]] + [value for level in levels for value in (level, -level)]
-    points = [(0.0, trials[0])]
-    for k in range(1, len(trials)):
-        start = FIRST_EDGE + PERIOD * (k - 1) + CHANGE
-        points += [(start, trials[k - 1]), (start + RAMP, trials[k])]
-    return trials, points
-
-
 def thresholds(vdl, where):
     """(upper, lower) threshold in mV, read trial by trial from one stepped run."""
-    trials, points = staircase()
+    trials, points = runs.staircase(LEVELS_MV * 1e-3, FIRST_EDGE, PERIOD, CHANGE, RAMP)
     edges = FIRST_EDGE + PERIOD * np.arange(len(trials))
     table = runs.folder() / "threshold.dat"
     table.unlink(missing_ok=True)

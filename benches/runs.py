@@ -72,8 +72,24 @@ def whole_circuit(pair_state=None):
     gives .ic lines of its own."""
     return (f'.include "{ROOT}/spice/perigee_analog.spice"\n'
             + source("benches/include/sequencer_cosim.inc")
+            + source("benches/include/pins.inc")
             + source("benches/include/macro_pair.inc")
+            + source("benches/include/pair.inc")
             + (pair_state or source("benches/include/whole_circuit.inc")))
+
+
+def staircase(levels, first_edge, period, change, ramp):
+    """(trial voltages, PWL points) of alternating +v and -v trials after one priming -v trial.
+
+    Every trial thus starts from the opposite decision of the comparator it
+    tests. Trial k is strobed at first_edge + k periods, and the stimulus
+    moves to it change after the strobe before, within ramp."""
+    trials = [-levels[-1]] + [value for level in levels for value in (level, -level)]
+    points = [(0.0, trials[0])]
+    for k in range(1, len(trials)):
+        start = first_edge + period * (k - 1) + change
+        points += [(start, trials[k - 1]), (start + ramp, trials[k])]
+    return trials, points
 
 
 def simulate(tag, body, where, header=None):
