@@ -788,15 +788,95 @@ and cm_path configurations.
 ---------------------
 
 The window comparator is drawn in Magic Tcl (layout/), one script a leaf and
-one for the assembly. The assembly holds one ladder, two preamplifiers and two
-latches in 307.3 µm × 109.8 µm (33,749 µm²). The leaves measure 12,203 µm²
-(preamp), 877 µm² (latch) and 354 µm² (ladder). In each preamplifier the four
-input devices share one common-centroid array of 40 fingers in ABBA/BAAB rows
-with end dummies tied to their tail net, and the tail mirror units are
-interleaved with dummies. The ladder's four units lie between two dummies, and
-the latch is drawn as a mirror image about one axis. In the CI run of c091a23
-the three leaves passed DRC (Magic and KLayout), LVS (Netgen) and extraction,
-and the planted layout fault latch_output_short was caught by LVS.
+one for the assembly. The assembly places one ladder, two preamplifiers and
+two latches and draws every net between them, in 307.3 µm × 121.8 µm
+(37,437 µm²). The leaves measure 12,203 µm² (preamp), 877 µm² (latch) and
+354 µm² (ladder). In each preamplifier the four input devices share one
+common-centroid array of 40 fingers in ABBA/BAAB rows with end dummies tied to
+their tail net, and the tail mirror units are interleaved with dummies. The
+ladder's four units lie between two dummies, and the latch is drawn as a
+mirror image about one axis. In the CI run of c091a23 the three leaves passed
+DRC (Magic and KLayout), LVS (Netgen) and extraction, and the planted layout
+fault latch_output_short was caught by LVS.
+
+The nets between the leaves are straight straps on a fixed track plan. E1,
+E2, CM and ILAD run on metal 2 in a 7 µm channel under the preamplifiers and
+the ladder, and every connection into it is metal 3. Each latch sits on its
+preamplifier's output axis, so each output of a pair (HIGH_P and HIGH_N, LOW_P
+and LOW_N) rises 10.95 µm in metal 3 from the preamplifier's edge to the
+latch's input track, the two halves mirror images of each other. AVSS shields
+in metal 3, 8.64 µm long, run on both outer sides of each pair from the
+preamplifier's guard ring into the latch's. Inside the latch the pair's
+neighbours are the latch's own mirrored nets. STROBE joins the latches' clock
+inputs on their far side from the pairs and above them, and the extraction
+shows no capacitance between STROBE and any pair. STROBE, DVDD, ABOVE and
+BELOW leave in metal 4 through the top edge, over metal 3 tracks for STROBE
+and DVDD and a metal 3 AVDD strip along that edge.
+
+The assembly's ports lie at its edges, as the table below gives them (x from
+the left edge, in µm).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 20 50
+
+   * - Port
+     - Metal
+     - Edge
+     - Place
+   * - AVDD
+     - 3
+     - top
+     - strip over the whole width, 2 µm deep
+   * - AVSS
+     - 4
+     - bottom
+     - strip over the whole width, 7.9 µm deep
+   * - DVDD
+     - 4
+     - top
+     - x = 155.17, 0.46 µm wide
+   * - STROBE
+     - 4
+     - top
+     - x = 152.17, 0.46 µm wide
+   * - ABOVE
+     - 4
+     - top
+     - x = 71.70, 0.46 µm wide
+   * - BELOW
+     - 4
+     - top
+     - x = 235.64, 0.46 µm wide
+   * - E1
+     - 3
+     - bottom
+     - x = 144.07, 0.6 µm wide
+   * - E2
+     - 3
+     - bottom
+     - x = 163.27, 0.6 µm wide
+   * - ILAD
+     - 3
+     - bottom
+     - x = 150.84, 0.6 µm wide
+   * - CM
+     - 3
+     - bottom
+     - x = 156.51, 0.6 µm wide
+   * - ITAIL1
+     - 3
+     - bottom
+     - x = 131.80, 0.6 µm wide
+   * - ITAIL2
+     - 3
+     - bottom
+     - x = 175.54, 0.6 µm wide
+
+The assembly was run through ``signoff run --only drc,lvs`` on a configuration
+that lists it as its one cell, against window_comparator.spice without its
+estimated wire loads and with the three leaves' netlists. Magic and KLayout
+report no DRC error, and the 108 devices and 12 ports match.
 
 .. figure:: window_comparator_layout.png
 

@@ -1242,3 +1242,55 @@ each the two runs draw different devices.
      - The DVDD-well output pmos of each, after rows of different devices
    * - level_shifter.tcl:24-30 ~ level_shifter.tcl:36-42
      - The shifter's nmos and pmos half-rows
+
+24 Wired window comparator
+==========================
+
+layout/window_comparator.tcl now draws every net between its five leaves, so
+the assembly is the whole subcircuit of spice/window_comparator.spice without
+its estimated loads. The placement procedures (outline, place, at) and the
+straps moved into layout/drawing/assembly.tcl, which the analog top can source
+as well. Every leaf's GDS was rebuilt after the move and gave an empty XOR
+against the one before.
+
+The latches were first centred on the midpoint of their INP and INN labels,
+which lies 0.18 µm off the latch's own axis because the INN+ track reaches
+across the axis where INN steps between tracks. Each latch is now placed with
+its drawn axis on the preamplifier's output axis, which lets both outputs of a
+pair be exact mirror images. Each output steps out by 1.1 µm to a lane at
+±1.7 µm from the axis, where the latch's input tracks can be reached in metal 3
+from below between its P and Q jumpers (±2.6 µm) and its input crossing
+(±1.0 µm).
+The AVSS shields use the jumpers' x below the latch's lowest metal 3 and stop
+0.3 µm short of it, so the last 2 µm of each lane has the latch's own
+mirrored nets as neighbours.
+
+The metal 3 between a via2 and a via3 stacked on a supply strip is smaller
+than the 0.24 µm² minimum area (met3.6) with the narrow via3 pads, so the
+supply drops use the wide ones.
+
+A match of the assembly by ``signoff extract`` gives the capacitances below
+on the upper pair, next to the sum of the same nets in the preamp and latch
+leaves extracted alone; the lower pair has the same values. The straps add
+1.19 fF and 1.10 fF to AVSS, and nothing to STROBE. The larger differences
+between the two outputs lie inside the preamplifier leaf.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - HIGH_P (fF)
+     - HIGH_N (fF)
+     - Leaves alone, P and N (fF)
+   * - the other output
+     - 27.55
+     - 27.55
+     - 27.23
+   * - AVSS
+     - 7.67
+     - 10.82
+     - 6.48 and 9.73
+   * - STROBE
+     - 0
+     - 0
+     - 0

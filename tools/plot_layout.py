@@ -41,6 +41,12 @@ LAYERS = [
     (69, 20, "met2",  0xe08a00, 1, 2),
 ]
 
+# the assembly's own straps, drawn over the leaves
+WIRING = [
+    (70, 20, "met3",  0x2ca02c, 1, 2),
+    (71, 20, "met4",  0x9467bd, 1, 2),
+]
+
 # frames and names, on a spare layer of the copy in memory
 NOTE_LAYER = (1000, 0)
 
@@ -123,9 +129,9 @@ def new_view():
     return view
 
 
-def show_layers(view):
+def show_layers(view, layers=LAYERS):
     view.clear_layers()
-    for entry in LAYERS:
+    for entry in layers:
         view.insert_layer(view.end_layers(), layer_style(*entry))
     view.insert_layer(view.end_layers(), layer_style(*NOTE_LAYER, "notes", 0x000000, 1, 1))
     view.max_hier()
@@ -190,7 +196,7 @@ def main():
     instances = label_instances(layout, top, size)
     detail = add_detail(layout, top, size, instances[DETAIL_INSTANCE])
 
-    show_layers(view)
+    show_layers(view, LAYERS + WIRING)
     frame = db.DBox(size.left - MARGIN_UM, detail.bottom - LABEL_UM,
                     size.right + MARGIN_UM, size.top + LABEL_UM)
     print(f"{TOP}: {size.width():.3f} um x {size.height():.3f} um, "

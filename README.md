@@ -21,7 +21,7 @@ The two shorting gates are the top switches and the two sink switches of dischar
 ## 2 Key features
 
 - Hybrid balancing: shorting to CM for SHORT_CYCLES periods, then 3 nC pulses, each after a window comparison.
-- Window comparator of two differential difference preamplifiers (NMOS inputs of 600 µm², tails from one common-centroid mirror) into StrongARM latches with kickback neutralisation, drawn in Magic: the four input devices of each preamplifier in one ABBA/BAAB array of 40 fingers with end dummies, the tail units interleaved with dummies, the ladder's four units between two dummies. The assembly of one ladder, two preamplifiers and two latches measures 307.3 µm × 109.8 µm (0.034 mm², doc/window_comparator_layout.png).
+- Window comparator of two differential difference preamplifiers (NMOS inputs of 600 µm², tails from one common-centroid mirror) into StrongARM latches with kickback neutralisation, drawn in Magic: the four input devices of each preamplifier in one ABBA/BAAB array of 40 fingers with end dummies, the tail units interleaved with dummies, the ladder's four units between two dummies. The assembly of one ladder, two preamplifiers and two latches, with every net between them drawn, measures 307.3 µm × 121.8 µm (0.037 mm², doc/window_comparator_layout.png).
 - Every other analog leaf drawn in Magic as well (doc/plots/analog_leaves.png): bias_core's mirror as one array of unit fingers with ITAIL1 and ITAIL2 interleaved at its centre, the 1:10 sink as one array with its reference units at the centre, interleaved input pairs, resistor units side by side with end dummies, and guard rings round the shorting gates and the sink switches. Each leaf passes DRC (Magic and KLayout) and LVS in one of four drawn configurations, and the benches simulate a finger-merged extraction of it (tools/merge_fingers.py).
 - Cascoded 1:10 NMOS sink with a low-voltage cascode, a 4-bit trim from −16.7 % to +16.7 % in 2.2 % steps, and a one-shot with a cascoded timer mirror that opens the sink 11.6 µs to 14.2 µs after it closes (benches/discharge_block.sp, extracted), so a stopped clock cannot leave it on and a stopped pulse carries at most 4.26 nC at slow_cold.
 - CM buffer with indirect Miller compensation, stable with the electrode load in every switch state.
@@ -115,7 +115,7 @@ Notes, each naming its bench:
 12. benches/logic.sh: the self-checking Icarus bench benches/logic/tb_sequencer.sv with its reset test, including the power-down order at DONE from COMPARE and from HOLD, at TIMEOUT and for a WAKE withdrawn in every state.
 13. flow/flow.py: the stock OpenROAD-flow-scripts flow on sky130hd with CORNERS = slow fast (the kit's ss and ff Liberty), the 5 % derate in flow/constraint.sdc, read back from the final SDC, and the router's violation counts.
 14. The design review's mode changes, whole circuit with the sequencer in d_cosim, each at slow_cold, where its case is worst, after finding the corner's trim code: benches/far_pair.py (tissue held at the pair's mid-point), benches/supply_order.py (charge from the pair voltage times 50 nF), benches/stopped_clock.py (CLK held high or low from mid-pulse, charge from the electrode current), benches/late_pulse.py and benches/back_to_back.py (SHORT_CYCLES = 12, the pair moved to +0.5 V by a bench current pulse, a second request 30 µs after DONE falls). Each is a project row in signoff/perigee.toml.
-15. `make layout`, the assembly script layout/window_comparator.tcl: 307.3 µm × 109.8 µm. The leaf areas are the figures of the drawn configurations (window_comparator, bias, discharge, cm_path); doc/datasheet.rst section 7 gives each leaf's width and height.
+15. `make layout`, the assembly script layout/window_comparator.tcl: 307.3 µm × 121.8 µm. The leaf areas are the figures of the drawn configurations (window_comparator, bias, discharge, cm_path); doc/datasheet.rst section 7 gives each leaf's width and height.
 16. benches/bias_wake.sp in signoff/bias.toml: the drawn bias_amp and bias_core alone, VREF through 10 kΩ, EN stepped, each output into a copy of its next stage's input devices, trim code 8; the latest time at which an output enters and stays within 1 % of its final value.
 17. benches/sink_pulse.py in signoff/discharge.toml: the drawn discharge, level shifters and DVDD guard from Magic's own extraction, bias cells as schematic subcircuits, the corner's trim code found at 5 V and 27 °C, SK1 or SK2 commanded for 10 µs at 1.8 V through the drawn shifters, the sunk pin fed as in a pulse into a pair at 1.2 V. The fault sink_mirror_count is caught there.
 18. benches/cm_path_loop.sp and benches/tg_drawn.sp in signoff/cm_path.toml, from Magic's own extraction: Tian's probe with one drawn gate on to the electrode model while the sink (schematic subcircuit, its trim searched to 300 µA ± 1 %) draws 300 µA through the other electrode; the gate's resistance over AVDD/2 ± 1.2 V. The fault cmbuf_input_swap is caught there.
