@@ -7,11 +7,11 @@ CELLS    := bias_amp bias_core ladder preamp latch discharge short_switch \
             cm_buffer level_shifter dvdd_guard
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists rtl layout test logic flow blocks cpu crossings threshold200 stopped_clock10 leakage sweep plots clean
+.PHONY: all netlists rtl layout test logic flow macro blocks cpu crossings threshold200 stopped_clock10 leakage sweep plots clean
 
 JOBS ?= 4
 
-all: netlists rtl layout
+all: netlists rtl layout macro
 
 # ------------------------------------------------------------------------------
 # Leaf netlists
@@ -91,9 +91,32 @@ build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 logic: rtl
 	bash benches/logic.sh
 
-# Sequencer through the stock ORFS flow on sky130hd
-flow:
-	signoff sim signoff/perigee.toml flow --out build/signoff/flow
+# The sequencer's block for the macro, through the same ORFS run as the flow
+# bench, with its final GDS, DEF, netlist and abstract kept in build/flow.
+FLOW_INPUTS := rtl/sequencer.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.py)
+FLOW_VIEWS  := $(patsubst %,build/flow/sequencer.%,gds def v lef)
+
+flow: $(FLOW_VIEWS)
+
+$(FLOW_VIEWS) &: $(FLOW_INPUTS)
+	@mkdir -p build/flow
+	python3 flow/flow.py --out build/flow
+
+# ------------------------------------------------------------------------------
+# Macro netlists
+# ------------------------------------------------------------------------------
+
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+macro: build/flow/sequencer.spice build/macro/perigee.spice
+
+build/flow/sequencer.spice: build/flow/sequencer.v tools/gates_to_spice.py
+	python3 tools/gates_to_spice.py $< $(KIT_SPICE) $@
+
+build/macro/perigee.spice: spice/perigee_analog.spice spice/window_comparator.spice \
+                           build/flow/sequencer.spice $(NETLISTS) tools/macro_netlist.py
+	python3 tools/macro_netlist.py $@ spice/perigee_analog.spice build/flow/sequencer.spice \
+	    $(NETLISTS)
 
 # ------------------------------------------------------------------------------
 # Tests

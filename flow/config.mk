@@ -17,6 +17,10 @@ export SDC_FILE      = $(PROJECT_ROOT)/flow/constraint.sdc
 
 export SYNTH_ARGS = -noabc
 
+# Magic's full rules find licon.8a errors inside the kit's clkdlybuf4s15 cells,
+# which hold repair would otherwise place, and the macro's DRC runs those rules.
+export DONT_USE_CELLS = sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2
+
 # ------------------------------------------------------------------------------
 # Timing corners
 # ------------------------------------------------------------------------------
@@ -35,6 +39,14 @@ export HOLD_SLACK_MARGIN = 0.05
 
 export DIE_AREA  = 0 0 80 80
 export CORE_AREA = 10 10 70 70
+
+# Pins toward perigee_analog on the left edge, the macro's own on the right
+export IO_CONSTRAINTS = $(PROJECT_ROOT)/flow/pins.tcl
+
+# Supplies named as the macro's, DVDD and its one ground AVSS
+export PDN_TCL           = $(PROJECT_ROOT)/flow/pdn.tcl
+export PWR_NETS_VOLTAGES = DVDD 1.8
+export GND_NETS_VOLTAGES = AVSS 0.0
 
 # ------------------------------------------------------------------------------
 # Reports

@@ -87,10 +87,8 @@ def derate_pct(sdc):
 # Flow run
 # ------------------------------------------------------------------------------
 
-def main():
-    if "SIGNOFF_DIR" not in os.environ or "FLOW_HOME" not in os.environ:
-        fail("SIGNOFF_DIR and FLOW_HOME must be set")
-    work = Path(os.environ["SIGNOFF_DIR"]).resolve() / "orfs"
+def run_orfs(work, targets=()):
+    """Runs the stock flow with every output under work, and returns its results folder."""
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
 
@@ -99,7 +97,7 @@ def main():
     command = ["make", "-C", os.environ["FLOW_HOME"],
                f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
                f"PROJECT_ROOT={ROOT}", f"WORK_HOME={work}",
-               "FLOW_VARIANT=base", "NUM_CORES=1"]
+               "FLOW_VARIANT=base", "NUM_CORES=1", *targets]
     environment = {name: os.environ[name] for name in KEPT_ENV if name in os.environ}
     start, before = time.time(), os.times()
     with open(work / "make.log", "w") as log:
@@ -112,20 +110,87 @@ def main():
     if status:
         sys.stderr.writelines(read(work / "make.log").splitlines(True)[-40:])
         fail(f"make exited with {status}, see {work / 'make.log'}")
+    return work
 
-    # Figures
+
+def figures(work):
     design = Path("sky130hd", "sequencer", "base")
     logs, reports, results = (work / folder / design for folder in ("logs", "reports", "results"))
     drc, antenna = route_counts(logs, reports)
-    figures = {"drc_violations": drc, "antenna_violations": antenna}
+    found = {"drc_violations": drc, "antenna_violations": antenna}
     for corner in CORNERS:
         setup, hold = worst_slacks(reports / f"6_slack_{corner}.rpt")
-        figures[f"setup_slack_{corner}_ns"] = setup
-        figures[f"hold_slack_{corner}_ns"] = hold
-    figures["derate_pct"] = round(derate_pct(results / "6_final.sdc"), 3)
-    for name, value in figures.items():
+        found[f"setup_slack_{corner}_ns"] = setup
+        found[f"hold_slack_{corner}_ns"] = hold
+    found["derate_pct"] = round(derate_pct(results / "6_final.sdc"), 3)
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Build for the macro
+# ------------------------------------------------------------------------------
+
+# KLayout's DEF reader writes the block's pins on the pin purpose alone, and a
+# routed wire can stop short of its pin's label. Each pin is drawn on its metal
+# too, so that the label sits on metal and a strap of the macro lands on it.
+def draw_pins(gds):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    for metal in (68, 69, 70, 71, 72):
+        pins = layout.find_layer(metal, 16)
+        if pins is not None:
+            top.shapes(layout.layer(metal, 20)).insert(top.shapes(pins))
+    layout.write(str(gds))
+
+
+def keep_results(work, out):
+    results = work / "results" / "sky130hd" / "sequencer" / "base"
+    for source in ("6_final.gds", "6_final.def", "6_final.odb"):
+        if not (results / source).is_file():
+            fail(f"the flow wrote no {source}")
+    copies = {"6_final.gds": "sequencer.gds", "6_final.def": "sequencer.def",
+              "6_final.sdc": "sequencer.sdc", "sequencer.lef": "sequencer.lef"}
+    for corner in CORNERS:
+        copies[f"sequencer_{corner}.lib"] = f"sequencer_{corner}.lib"
+    for source, target in copies.items():
+        if (results / source).is_file():
+            shutil.copyfile(results / source, out / target)
+    draw_pins(out / "sequencer.gds")
+
+    # 6_final.v leaves out the physical-only cells, antenna diodes among them,
+    # so the netlist kept is written again from the final database with every
+    # instance of the layout.
+    script = work / "write_netlist.tcl"
+    script.write_text(f"read_db {results / '6_final.odb'}\n"
+                      f"write_verilog {out / 'sequencer.v'}\n")
+    with open(work / "write_netlist.log", "w") as log:
+        status = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(script)],
+                                stdout=log, stderr=subprocess.STDOUT).returncode
+    if status or not (out / "sequencer.v").is_file():
+        fail(f"the full netlist was not written, see {work / 'write_netlist.log'}")
+
+
+def main(argv):
+    if "FLOW_HOME" not in os.environ:
+        fail("FLOW_HOME must be set")
+
+    # As a sign-off bench the flow runs in the bench's folder and only prints
+    # its figures; with --out it also keeps the block's views there.
+    if argv[:1] == ["--out"] and len(argv) == 2:
+        out = Path(argv[1]).resolve()
+        work = run_orfs(out / "orfs", ["all", "generate_abstract"])
+        keep_results(work, out)
+    elif not argv and "SIGNOFF_DIR" in os.environ:
+        work = run_orfs(Path(os.environ["SIGNOFF_DIR"]).resolve() / "orfs")
+    else:
+        fail("usage: flow.py (in a sign-off bench) or flow.py --out FOLDER")
+
+    for name, value in figures(work).items():
         print(f"{name} = {value}")
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

@@ -133,13 +133,15 @@ The main job, the +120 nC balance at the typical corner, netlists the schematics
 make && signoff sim signoff/perigee.toml balance_pos --corner typical
 ```
 
+`make` also runs the sequencer's flow into build/flow/ (`make flow`, its final GDS, DEF, LEF and gate netlist, rerun only when the RTL or flow/ changes) and writes the macro's netlists (`make macro`): build/flow/sequencer.spice, the routed gates as the kit's subcircuits on DVDD and AVSS, and build/macro/perigee.spice, perigee_analog without its estimated wire loads beside that sequencer.
+
 The tests, as CI runs them (pytest, the block benches and `signoff run` on every configuration in signoff/):
 
 ```
 make test
 ```
 
-Runs too long for CI are make targets whose results are recorded in doc/design_notes.rst, doc/crossings.rst and doc/datasheet.rst: `make crossings` (each block's shortest bench at the crossings of the ranges), `make threshold200` (the window bench over 200 samples), `make leakage` (AVDD leakage of each instance at fast_hot), `make sweep` (the model over SHORT_CYCLES 0 to 63 at three corners, written to build/sweep.txt), `make flow` (the sequencer's flow alone) and `make plots` (the datasheet's plots, from a sign-off run named by RUN and the sweep's table).
+Runs too long for CI are make targets whose results are recorded in doc/design_notes.rst, doc/crossings.rst and doc/datasheet.rst: `make crossings` (each block's shortest bench at the crossings of the ranges), `make threshold200` (the window bench over 200 samples), `make leakage` (AVDD leakage of each instance at fast_hot), `make sweep` (the model over SHORT_CYCLES 0 to 63 at three corners, written to build/sweep.txt) and `make plots` (the datasheet's plots, from a sign-off run named by RUN and the sweep's table).
 
 ## 6 Open items
 
@@ -187,11 +189,11 @@ The repository is organised as follows.
 | xschem/ | leaf schematics |
 | layout/ | Magic Tcl of the ten analog leaves and of the comparator's assembly; layout/drawing/ holds the procedures they share |
 | spice/ | window_comparator.spice and perigee_analog.spice, the hand-written parents |
-| rtl/ | sequencer.sv and its d_cosim wrapper |
+| rtl/ | sequencer.sv, its d_cosim wrapper and the macro's black box (perigee_blackbox.v) |
 | benches/ | ngspice decks, post-processing and command scripts, the logic bench |
 | model/ | the balance model (perigee.py) and the waveform measurements |
-| flow/ | ORFS configuration, SDC and flow script of the sequencer |
+| flow/ | ORFS configuration, SDC, pin plan (pins.tcl) and flow script of the sequencer |
 | tests/ | pytest cases and planted faults |
-| tools/ | the leaf extraction and finger merge, the comparison of a leaf's extraction and GDS before and after a change, the CPU time table, the 200-sample statistics, the SHORT_CYCLES sweep and the plot generators |
+| tools/ | the leaf extraction and finger merge, the macro's netlist writers (gates_to_spice.py, macro_netlist.py), the comparison of a leaf's extraction and GDS before and after a change, the CPU time table, the 200-sample statistics, the SHORT_CYCLES sweep and the plot generators |
 | signoff/ | perigee.toml, window_comparator.toml, bias.toml, discharge.toml, cm_path.toml, the locked limits and the pending list |
 | doc/ | datasheet and its plots, design review, design notes, crossings |
