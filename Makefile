@@ -50,7 +50,7 @@ build/xschem_subckt/%.spice: xschem/%.sch
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES   := ladder preamp latch bias_amp bias_core discharge short_switch \
             cm_buffer level_shifter dvdd_guard
-LAYOUTS  := $(patsubst %,build/layout/%.gds,$(LEAVES) window_comparator)
+LAYOUTS  := $(patsubst %,build/layout/%.gds,$(LEAVES) window_comparator perigee_analog)
 MERGED   := $(patsubst %,build/merged/%.spice,$(LEAVES))
 
 layout: $(LAYOUTS) $(MERGED)
@@ -70,6 +70,9 @@ build/merged/%.spice: build/layout/%.gds build/xschem_subckt/%.spice tools/extra
 	python3 tools/merge_fingers.py build/merged/$*.magic.spice build/xschem_subckt/$*.spice $@
 
 build/layout/window_comparator.gds: $(patsubst %,build/layout/%.gds,ladder preamp latch)
+
+# The analog top places every leaf and the comparator as one cell.
+build/layout/perigee_analog.gds: $(patsubst %,build/layout/%.gds,$(LEAVES) window_comparator)
 
 # ------------------------------------------------------------------------------
 # Sequencer

@@ -185,7 +185,7 @@ The repository is organised as follows.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics |
-| layout/ | Magic Tcl of the ten analog leaves and of the comparator's assembly; layout/drawing/ holds the procedures they share |
+| layout/ | Magic Tcl of the ten analog leaves, of the comparator's assembly and of the analog top perigee_analog; layout/drawing/ holds the procedures they share |
 | spice/ | window_comparator.spice and perigee_analog.spice, the hand-written parents |
 | rtl/ | sequencer.sv and its d_cosim wrapper |
 | benches/ | ngspice decks, post-processing and command scripts, the logic bench |
