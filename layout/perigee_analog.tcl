@@ -30,9 +30,10 @@ proc size {cell} {
 
 # Three rows about two channels. The sink and the bias core face the lower
 # channel from below and the comparator, its shorting gates and the CM buffer
-# from above, so E1, E2 and CM stay in one place. The shifters, the guard and
-# the bias amplifier face the upper channel from above, which also takes the
-# comparator's decisions and strobe and leads the logic to the right edge.
+# from above, so E1, E2 and CM stay in one place. The shifters face the upper
+# channel from above and the bias amplifier and the guard from below; it also
+# takes the comparator's decisions and strobe and leads the logic to the
+# right edge.
 set gap       2.0     ;# between outlines, the 5 V n-well spacing (nwell.8)
 set ring      3.0     ;# width of each supply ring
 set ring_gap  1.0
@@ -76,7 +77,7 @@ foreach net {SK1_H SK2_H TG2_H TG1_H EN_H CMP_EN_H TRIM0_H TRIM1_H TRIM2_H TRIM3
 }
 foreach {key width} {E1 2.0 E2 2.0 CM 2.0 AVDD:2 2.0 AVSS:2 2.0} { lappend lower_plan $key $width 0.8 }
 
-set upper_plan {AVDD:3 2.0 0.8}
+set upper_plan {AVSS:3 2.0 0.8 AVDD:3 2.0 0.8}
 foreach net {BELOW ABOVE SK2 SK1 TG2 TG1 STROBE CMP_EN EN} {
     lappend upper_plan $net $narrow 1.6
 }
@@ -128,18 +129,26 @@ foreach {cell name} {cm_buffer xcmbuf short_switch xtg1 window_comparator xwin s
 set right_corridor [expr {max($x, $sink_left + $sink_w + $gap)}]
 set row2_top [expr {$lower_top + max($win_h, $cmbuf_h, $tg_h)}]
 
+# The bias amplifier and the guard stand upside down over the CM buffer,
+# their ports facing up.
+set x [expr {$inset + $corridor_w}]
+foreach {cell name} {bias_amp xamp dvdd_guard xguard} {
+    place $cell $name $x [expr {$row2_top - [lindex [size $cell] 1]}] v
+    set x [expr {$x + [lindex [size $cell] 0] + $gap}]
+}
+if {$row2_top - max($amp_h, $guard_h) < $lower_top + $cmbuf_h + $gap} {
+    error "no room for the bias amplifier and the guard over the CM buffer"
+}
+
 set upper_top [lay_tracks upper $row2_top $upper_plan]
 
-# Upper row, ports facing down. The strobe's shifter stands over the
-# comparator's STROBE port, the others in the order of their loads.
-set x $inset
-foreach {cell name} {bias_amp xamp dvdd_guard xguard
-                     level_shifter xls_trim0 level_shifter xls_trim1
-                     level_shifter xls_trim2 level_shifter xls_trim3
-                     level_shifter xls_en level_shifter xls_cmp_en
-                     level_shifter xls_tg1} {
-    place $cell $name $x $upper_top
-    set x [expr {$x + [lindex [size $cell] 0] + $gap}]
+# Upper row of shifters, ports facing down, clear of the left corridor. The
+# strobe's shifter stands over the comparator's STROBE port, the others in the
+# order of their loads.
+set x [expr {$inset + $corridor_w}]
+foreach name {xls_trim0 xls_trim1 xls_trim2 xls_trim3 xls_en xls_cmp_en xls_tg1} {
+    place level_shifter $name $x $upper_top
+    set x [expr {$x + $shift_w + $gap}]
 }
 lassign [at xwin {*}[label_at window_comparator STROBE]] strobe_x
 load perigee_analog
@@ -148,7 +157,7 @@ foreach name {xls_strobe xls_tg2 xls_sk1 xls_sk2} {
     place level_shifter $name $x $upper_top
     set x [expr {$x + $shift_w + $gap}]
 }
-set row3_top [expr {$upper_top + max($amp_h, $guard_h, $shift_h)}]
+set row3_top [expr {$upper_top + $shift_h}]
 
 lassign [extent] - - cells_right -
 set top_width  [expr {max($cells_right, $right_corridor + [llength $right_trunks] * $pitch + 1.0) + $inset}]
@@ -263,9 +272,9 @@ dict for {inst ports} $lower_ports {
     connect_leaf $inst lower $ports
 }
 
-# upper row
-connect_leaf xamp   upper {AVDD AVDD:4 INP VREF INN VS OUT VG VBP VBP}
-connect_leaf xguard upper {AVDD AVDD:4 DVDD DVDD HOLD HOLD}
+# upper channel
+connect_leaf xamp   upper {AVDD AVDD:3 INP VREF INN VS OUT VG VBP VBP}
+connect_leaf xguard upper {AVDD AVDD:3 DVDD DVDD HOLD HOLD}
 foreach net {EN CMP_EN STROBE TG1 TG2 SK1 SK2 TRIM0 TRIM1 TRIM2 TRIM3} {
     connect_leaf xls_[string tolower $net] upper \
         [list IN $net OUT ${net}_H HOLD HOLD DVDD DVDD AVDD AVDD:4]
@@ -296,7 +305,8 @@ proc tie_ring {inst channel key} {
 
 tie_ring xcore lower AVSS:1
 foreach inst {xcmbuf xtg1 xtg2} { tie_ring $inst lower AVSS:2 }
-foreach inst {xamp xguard xls_en xls_cmp_en xls_strobe xls_tg1 xls_tg2 xls_sk1 xls_sk2
+foreach inst {xamp xguard} { tie_ring $inst upper AVSS:3 }
+foreach inst {xls_en xls_cmp_en xls_strobe xls_tg1 xls_tg2 xls_sk1 xls_sk2
               xls_trim0 xls_trim1 xls_trim2 xls_trim3} {
     tie_ring $inst upper AVSS:4
 }
