@@ -50,7 +50,7 @@ build/xschem_subckt/%.spice: xschem/%.sch
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES   := ladder preamp latch bias_amp bias_core discharge short_switch \
             cm_buffer level_shifter dvdd_guard
-LAYOUTS  := $(patsubst %,build/layout/%.gds,$(LEAVES) window_comparator perigee_analog)
+LAYOUTS  := $(patsubst %,build/layout/%.gds,$(LEAVES) window_comparator perigee_analog perigee)
 MERGED   := $(patsubst %,build/merged/%.spice,$(LEAVES))
 
 layout: $(LAYOUTS) $(MERGED)
@@ -93,6 +93,10 @@ build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 
 logic: rtl
 	bash benches/logic.sh
+
+# The macro reads the analog top and the sequencer's routed block, and
+# writes its LEF beside its GDS.
+build/layout/perigee.gds: build/layout/perigee_analog.gds build/flow/sequencer.gds
 
 # The sequencer's block for the macro, through the same ORFS run as the flow
 # bench, with its final GDS, DEF, netlist and abstract kept in build/flow.

@@ -355,6 +355,8 @@ foreach net {DVDD VREF TRIM0 TRIM1 TRIM2 TRIM3} {
     lassign [dict get $tracks "upper $net"] y w
     dict set pins $net [list m3 0 [expr {$y - $w / 2}] $pin_length [expr {$y + $w / 2}]]
 }
+# DVDD also reaches the right edge, where the sequencer's grid joins it
+dict lappend spans "upper DVDD" [expr {$top_width - 0.25}]
 foreach net {EN CMP_EN STROBE TG1 TG2 SK1 SK2 ABOVE BELOW} {
     dict lappend spans "upper $net" [expr {$top_width - 0.25}]
     lassign [dict get $tracks "upper $net"] y w
