@@ -52,8 +52,9 @@ LEAVES   := ladder preamp latch bias_amp bias_core discharge short_switch \
             cm_buffer level_shifter dvdd_guard
 LAYOUTS  := $(patsubst %,build/layout/%.gds,$(LEAVES) window_comparator perigee_analog perigee)
 MERGED   := $(patsubst %,build/merged/%.spice,$(LEAVES))
+WIRING   := build/wiring/perigee_wiring.spice
 
-layout: $(LAYOUTS) $(MERGED)
+layout: $(LAYOUTS) $(MERGED) $(WIRING)
 
 build/layout/%.gds: layout/%.tcl $(wildcard layout/drawing/*.tcl)
 	@mkdir -p build/layout
@@ -98,6 +99,17 @@ logic: rtl
 # writes its LEF beside its GDS.
 build/layout/perigee.gds: build/layout/perigee_analog.gds build/flow/sequencer.gds
 
+# The analog top's own wiring, from its flat extraction less the leaves' own,
+# which spice/perigee_analog.spice includes in place of estimates.
+$(WIRING): build/layout/perigee_analog.gds $(MERGED) spice/perigee_analog.spice \
+           spice/window_comparator.spice tools/extract_leaf.tcl tools/wiring_netlist.py
+	@mkdir -p build/wiring
+	CELL=perigee_analog OUT=build/wiring magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    tools/extract_leaf.tcl > build/wiring/perigee_analog.log 2>&1 \
+	    || { cat build/wiring/perigee_analog.log; exit 1; }
+	python3 tools/wiring_netlist.py build/wiring/perigee_analog.magic.spice $@ \
+	    spice/perigee_analog.spice spice/window_comparator.spice build/xschem_subckt build/merged
+
 # The sequencer's block for the macro, through the same ORFS run as the flow
 # bench, with its final GDS, DEF, netlist and abstract kept in build/flow.
 FLOW_INPUTS := rtl/sequencer.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.py)
@@ -120,7 +132,7 @@ macro: build/flow/sequencer.spice build/macro/perigee.spice
 build/flow/sequencer.spice: build/flow/sequencer.v tools/gates_to_spice.py
 	python3 tools/gates_to_spice.py $< $(KIT_SPICE) $@
 
-build/macro/perigee.spice: spice/perigee_analog.spice spice/window_comparator.spice \
+build/macro/perigee.spice: spice/perigee_analog.spice spice/window_comparator.spice $(WIRING) \
                            build/flow/sequencer.spice $(NETLISTS) tools/macro_netlist.py
 	python3 tools/macro_netlist.py $@ spice/perigee_analog.spice build/flow/sequencer.spice \
 	    $(NETLISTS)
@@ -193,24 +205,27 @@ sweep: all
 cpu:
 	python3 tools/cpu_table.py $(CPU_RUNS)
 
-# perigee's whole-circuit runs set the wall time, so the block benches and the
-# drawn configurations run beside it on their own share of the cores; its
-# report is printed once it ends. The two shares add up to the machine, since
-# the CPU table counts each run's wall time and an oversubscribed core
-# stretches every run on it.
+# perigee's whole-circuit runs and the macro's runs on its whole extraction
+# set the wall time, so each gets its own share of the cores beside the block
+# benches and the leaves' drawn configurations. The shares add up to the
+# machine, since the CPU table counts each run's wall time and an
+# oversubscribed core stretches every run on it.
 CORES      := $(shell nproc)
-SIDE_JOBS  ?= $(shell echo $$(( $(CORES) / 4 > 1 ? $(CORES) / 4 : 1 )))
-MAIN_JOBS  ?= $(shell echo $$(( $(CORES) - $(SIDE_JOBS) > 1 ? $(CORES) - $(SIDE_JOBS) : 1 )))
+SIDE_JOBS  ?= $(shell echo $$(( $(CORES) / 8 > 1 ? $(CORES) / 8 : 1 )))
+MACRO_JOBS ?= $(shell echo $$(( $(CORES) * 3 / 8 > 1 ? $(CORES) * 3 / 8 : 1 )))
+MAIN_JOBS  ?= $(shell echo $$(( $(CORES) - $(SIDE_JOBS) - $(MACRO_JOBS) > 1 ? $(CORES) - $(SIDE_JOBS) - $(MACRO_JOBS) : 1 )))
 
 test: all
 	python3 -m pytest -q tests
 	@mkdir -p build/logs
 	status=0; \
 	signoff run signoff/perigee.toml -j $(MAIN_JOBS) > build/logs/perigee.log 2>&1 & perigee=$$!; \
+	signoff run signoff/macro.toml -j $(MACRO_JOBS) > build/logs/macro.log 2>&1 & macro=$$!; \
 	$(MAKE) blocks || status=1; \
-	for config in $(filter-out signoff/perigee.toml,$(CONFIGS)); do \
+	for config in $(filter-out signoff/perigee.toml signoff/macro.toml,$(CONFIGS)); do \
 	    signoff run $$config -j $(SIDE_JOBS) || status=1; \
 	done; \
+	wait $$macro || status=1; cat build/logs/macro.log; \
 	wait $$perigee || status=1; cat build/logs/perigee.log; \
 	$(MAKE) -s cpu; exit $$status
 

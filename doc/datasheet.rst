@@ -90,8 +90,8 @@ The blocks are listed in the following table.
 3 Pins
 ======
 
-The macro has the pins below. Logic pins are 1.8 V and referred to DVSS, which
-is joined to AVSS.
+The macro has the pins below. Logic pins are 1.8 V and referred to AVSS, the
+macro's one ground.
 
 .. list-table::
    :header-rows: 1
@@ -103,9 +103,9 @@ is joined to AVSS.
    * - AVDD, AVSS
      - supply
      - 4.5 V to 5.5 V analog supply
-   * - DVDD, DVSS
+   * - DVDD
      - supply
-     - 1.8 V ±10 % logic supply
+     - 1.8 V ±10 % logic supply, referred to AVSS
    * - E1, E2
      - analog
      - electrode pair, 0 V to AVDD

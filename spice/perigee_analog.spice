@@ -43,28 +43,9 @@ xtg1   AVDD AVSS TG1_H E1 CM                                short_switch
 xtg2   AVDD AVSS TG2_H E2 CM                                short_switch
 
 * ------------------------------------------------------------------------------
-* Estimated wire loads, unextracted
+* Wiring of the drawn top
 * ------------------------------------------------------------------------------
-* Routes across the macro of about 300 um on metal 2 to 4, 0.1 fF/um.
-cw_e1     E1     AVSS 60f
-cw_e2     E2     AVSS 60f
-cw_cm     CM     AVSS 80f
-cw_vref   VREF   AVSS 20f
-cw_vg     VG     AVSS 10f
-cw_vs     VS     AVSS 10f
-cw_vbp    VBP    AVSS 30f
-cw_ilad   ILAD   AVSS 30f
-cw_itail1 ITAIL1 AVSS 30f
-cw_itail2 ITAIL2 AVSS 30f
-cw_icm    ICM    AVSS 20f
-cw_idis   IDIS   AVSS 30f
-cw_ios    IOS    AVSS 20f
-cw_hold   HOLD   AVSS 60f
-cw_en     EN_H   AVSS 50f
-cw_cmp_en CMP_EN_H AVSS 40f
-cw_strobe STROBE_H AVSS 40f
-cw_tg1    TG1_H  AVSS 20f
-cw_tg2    TG2_H  AVSS 20f
-cw_sk1    SK1_H  AVSS 20f
-cw_sk2    SK2_H  AVSS 20f
+* Capacitance of the top's own wires, to ground and between nets, written at
+* each build from the extraction of layout/perigee_analog.tcl.
+.include ../build/wiring/perigee_wiring.spice
 .ends perigee_analog

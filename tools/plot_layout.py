@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# plot_layout.py    plots of the drawn comparator and the other analog leaves
+# plot_layout.py    plots of the macro, the comparator and the analog leaves
 # ==============================================================================
 
 import sys
@@ -30,6 +30,13 @@ LEAVES_PNG = ROOT / "doc/plots/analog_leaves.png"
 ROW_UM = 650.0
 GAP_UM = 20.0
 
+# the whole macro, its halves and the analog top's blocks named
+MACRO_GDS = ROOT / "build/layout/perigee.gds"
+MACRO_PNG = ROOT / "doc/plots/macro_layout.png"
+MACRO_TOP = "perigee"
+MACRO_LABEL_UM = 14.0
+MACRO_PIN_UM = 45.0
+
 # GDS layer, datatype, name, colour, dither pattern (KLayout's numbering),
 # frame width in pixels; later entries are drawn over earlier ones
 LAYERS = [
@@ -46,6 +53,9 @@ WIRING = [
     (70, 20, "met3",  0x2ca02c, 1, 2),
     (71, 20, "met4",  0x9467bd, 1, 2),
 ]
+
+# the macro's straps and the sequencer's grid
+TOP_WIRING = WIRING + [(72, 20, "met5", 0xd4a000, 2, 2)]
 
 # frames and names, on a spare layer of the copy in memory
 NOTE_LAYER = (1000, 0)
@@ -182,6 +192,49 @@ def leaves():
     save(view, size.enlarged(MARGIN_UM, 2 * LABEL_UM), LEAVES_PNG)
 
 
+def macro():
+    """The hard macro, with the analog top's blocks and the sequencer framed and named."""
+    if not MACRO_GDS.exists():
+        sys.exit(f"plot_layout: {MACRO_GDS.relative_to(ROOT)} is missing, run make layout")
+    view = new_view()
+    cellview = view.cellview(view.load_layout(str(MACRO_GDS), False))
+    layout = cellview.layout()
+    top = layout.cell(MACRO_TOP)
+    cellview.cell = top
+    size = top.dbbox()
+
+    for instance in top.each_inst():
+        if instance.cell.name == "perigee_analog":
+            # the narrow shifters take their names above and below in turn
+            for index, block in enumerate(sorted(instance.cell.each_inst(), key=lambda b: b.dbbox().left)):
+                box = instance.dcplx_trans * block.dbbox()
+                above = box.center().y > size.center().y and (box.width() > 40 or index % 2 == 0)
+                note(layout, top, box, instance_name(layout, block).removeprefix("xls_"), above)
+        else:
+            box = instance.dbbox()
+            note(layout, top, box, instance.cell.name, True)
+
+    # pin names, outside the edge that each pin lies on
+    notes = top.shapes(layout.layer(*NOTE_LAYER))
+    pins = [shape.dtext for layer in layout.layer_indexes() if layer != layout.layer(*NOTE_LAYER)
+            for shape in top.shapes(layer).each(db.Shapes.STexts)]
+    for pin in pins:
+        at = pin.trans.disp
+        text = db.DText(pin.string, db.DTrans(at.x, at.y))
+        if at.x < size.left + 5:
+            text.halign = db.HAlign.HAlignRight
+        elif at.x > size.right - 5:
+            text.halign = db.HAlign.HAlignLeft
+        else:
+            text.halign = db.HAlign.HAlignCenter
+            text.valign = db.VAlign.VAlignTop
+        notes.insert(text)
+
+    show_layers(view, LAYERS + TOP_WIRING)
+    print(f"{MACRO_TOP}: {size.width():.3f} um x {size.height():.3f} um")
+    save(view, size.enlarged(MACRO_PIN_UM, MACRO_LABEL_UM), MACRO_PNG)
+
+
 def main():
     if not GDS.exists():
         sys.exit(f"plot_layout: {GDS.relative_to(ROOT)} is missing, run make {GDS.relative_to(ROOT)}")
@@ -203,6 +256,7 @@ def main():
           f"{size.width() * size.height():.1f} um2")
     save(view, frame, PNG)
     leaves()
+    macro()
 
 
 if __name__ == "__main__":

@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# macro_window.py    both thresholds of the whole extracted macro
+# ==============================================================================
+
+import numpy as np
+
+import runs
+from runs import measure
+
+# Staircase, one strobe period a trial
+STEP_MV    = 1.0
+LEVELS_MV  = np.arange(37.0, 43.0 + STEP_MV / 2, STEP_MV)
+PERIOD     = 10e-6
+FIRST_EDGE = 25e-6        # the strobe of CHECK, second rising edge after WAKE
+CHANGE     = 5.1e-6       # after an edge, once the strobe has fallen
+RAMP       = 0.1e-6
+READ       = 4.5e-6       # after an edge, before the stimulus changes
+
+# Nets of the flat extraction
+ABOVE = "xmacro.above"
+BELOW = "xmacro.below"
+
+# The pair is forced about AVDD/2 from stiff sources. The first trial lies
+# below the window, so CHECK reads outside and the sequencer stays in SHORT
+# for SHORT_CYCLES = 63 periods, strobing at every rising edge while its
+# decisions are read here and ignored by the logic. The shorting gates then
+# carry equal and opposite currents, and the pins still follow the sources.
+# Gear integration, because trapezoidal steps at a clock edge let the
+# transistor sequencer settle into a false state (design notes, section 25).
+PINS = """.param short_cycles=63 trim=8 twake=14.8u twake_end=1
+.options method=gear
+xmacro avdd 0 dvdd e1 e2 vref clk rst_n wake sc0 sc1 sc2 sc3 sc4 sc5
++ trim0 trim1 trim2 trim3 done timeout perigee
+be1 e1s 0 v={vdd/2} + v(pair)/2
+be2 e2s 0 v={vdd/2} - v(pair)/2
+re1 e1s e1 10
+re2 e2s e2 10
+"""
+
+
+def thresholds(vdl, where):
+    """(upper, lower) threshold in mV, read trial by trial from one stepped run."""
+    trials, points = runs.staircase(LEVELS_MV * 1e-3, FIRST_EDGE, PERIOD, CHANGE, RAMP)
+    edges = FIRST_EDGE + PERIOD * np.arange(len(trials))
+    table = runs.folder() / "macro_window.dat"
+    table.unlink(missing_ok=True)
+    values = " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+    body = (runs.source("benches/include/pins.inc") + PINS
+            + f"vpair pair 0 pwl({values})\n"
+            + ".control\n"
+            + f"save v(e1) v(e2) v({ABOVE}) v({BELOW})\n"
+            + f"tran 50n {edges[-1] + READ + 0.5e-6:.9g}\n"
+            + f"wrdata {table} v(e1) v(e2) v({ABOVE}) v({BELOW})\n"
+            + ".endc\n.end\n")
+    runs.simulate("macro_window", body, where)
+
+    data = measure.read_table(table, ["e1", "e2", "above", "below"])
+    stimulus = data["e1"] - data["e2"]
+    # odd trials test ABOVE, even ones BELOW
+    samples = edges + READ
+    high = measure.threshold(data["time"], stimulus, data["above"], samples[1::2], vdl / 2)
+    low = measure.threshold(data["time"], stimulus, data["below"], samples[2::2], vdl / 2, rising=False)
+    return 1e3 * high, 1e3 * low
+
+
+if __name__ == "__main__":
+    vdd, temp, vdl = runs.corner()
+    high, low = thresholds(vdl, runs.here())
+    print(f"high_mv = {high:.3f}")
+    print(f"low_mv = {low:.3f}")

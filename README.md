@@ -34,12 +34,12 @@ The two shorting gates are the top switches and the two sink switches of dischar
 
 ## 3 Pins
 
-The macro has these pins. Logic pins are 1.8 V and referred to DVSS, which is joined to AVSS.
+The macro has these pins. Logic pins are 1.8 V and referred to AVSS, the macro's one ground.
 
 | Pin | Direction | Function |
 |---|---|---|
 | AVDD, AVSS | supply | 4.5 V to 5.5 V analog supply |
-| DVDD, DVSS | supply | 1.8 V ±10 % logic supply |
+| DVDD | supply | 1.8 V ±10 % logic supply, referred to AVSS |
 | E1, E2 | analog | electrode pair, 0 V to AVDD |
 | VREF | analog in | 1.2 V reference, high impedance |
 | CLK | in | 100 kHz clock, 50 % duty |
