@@ -10,7 +10,7 @@ from runs import measure
 
 # Staircase, one strobe period a trial
 STEP_MV    = 1.0
-LEVELS_MV  = np.arange(37.0, 43.0 + STEP_MV / 2, STEP_MV)
+LEVELS_MV  = np.arange(38.0, 43.0 + STEP_MV / 2, STEP_MV)
 PERIOD     = 10e-6
 FIRST_EDGE = 25e-6        # the strobe of CHECK, second rising edge after WAKE
 CHANGE     = 5.1e-6       # after an edge, once the strobe has fallen
@@ -21,21 +21,20 @@ READ       = 4.5e-6       # after an edge, before the stimulus changes
 ABOVE = "xmacro.above"
 BELOW = "xmacro.below"
 
-# The pair is forced about AVDD/2 from stiff sources. The first trial lies
-# below the window, so CHECK reads outside and the sequencer stays in SHORT
-# for SHORT_CYCLES = 63 periods, strobing at every rising edge while its
-# decisions are read here and ignored by the logic. The shorting gates then
-# carry equal and opposite currents, and the pins still follow the sources.
-# Gear integration, because trapezoidal steps at a clock edge let the
-# transistor sequencer settle into a false state (design notes, section 25).
+# The pair is forced about AVDD/2 by ideal sources on the pins. The first
+# trial lies below the window, so CHECK reads outside and the sequencer stays
+# in SHORT for SHORT_CYCLES = 63 periods, strobing at every rising edge while
+# its decisions are read here and ignored by the logic. The closed shorting
+# gates draw enough current to move pins fed through even 10 ohm by 1 mV,
+# which is why the sources sit on the pins themselves. Gear integration,
+# because trapezoidal steps at a clock edge let the transistor sequencer
+# settle into a false state (design notes, section 25).
 PINS = """.param short_cycles=63 trim=8 twake=14.8u twake_end=1
 .options method=gear
 xmacro avdd 0 dvdd e1 e2 vref clk rst_n wake sc0 sc1 sc2 sc3 sc4 sc5
 + trim0 trim1 trim2 trim3 done timeout perigee
-be1 e1s 0 v={vdd/2} + v(pair)/2
-be2 e2s 0 v={vdd/2} - v(pair)/2
-re1 e1s e1 10
-re2 e2s e2 10
+be1 e1 0 v={vdd/2} + v(pair)/2
+be2 e2 0 v={vdd/2} - v(pair)/2
 """
 
 

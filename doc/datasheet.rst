@@ -943,8 +943,75 @@ hand-written parents until the top level is drawn.
 -------------
 
 The sequencer is placed and routed by the stock OpenROAD-flow-scripts flow on
-sky130hd in an 80 µm × 80 µm die (section 5.5). It is not yet placed beside the
-analog leaves in one layout.
+sky130hd in an 80 µm × 80 µm die (section 5.5). ``make flow`` writes its GDS,
+DEF, gate netlist and abstract into build/flow. flow/pins.tcl puts the nine
+pins that face the analog top on its left edge, 4.08 µm apart, and the others
+on its right edge, all on metal 3. Its power grid's metal 5 stripes carry DVDD
+and AVSS.
+
+7.4 Hard macro
+--------------
+
+The macro is 743.16 µm × 419.09 µm (311,451 µm²): the analog top, 643.16 µm ×
+419.09 µm, and the sequencer's block to its right across a 20 µm gap that holds
+the logic straps (doc/plots/macro_layout.png). It is delivered as
+build/layout/perigee.gds, its LEF build/layout/perigee.lef (pins and
+obstructions, written by Magic) and the Verilog black box
+rtl/perigee_blackbox.v. The macro configuration judges DRC in Magic and
+KLayout, LVS against a netlist of the analog top without estimated loads, the
+leaves and the sequencer's gate netlist as transistors, the LEF and the
+extraction.
+
+The table below gives each pin's layer and place, with x and y in µm from the
+macro's lower left corner. Every pin reaches the macro's edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 20 40
+
+   * - Pin
+     - Layer
+     - Edge
+     - Place
+   * - AVDD
+     - met4
+     - bottom
+     - x 20.5 to 23.5
+   * - AVSS
+     - met3
+     - bottom
+     - x 2.66 to 640.5, the outer ring's lower side
+   * - E1
+     - met4
+     - bottom
+     - x 390.17 to 392.17
+   * - E2
+     - met4
+     - bottom
+     - x 609.56 to 611.56
+   * - DVDD
+     - met3
+     - left
+     - y 355.91 to 356.91
+   * - TRIM[3], TRIM[2], TRIM[1], TRIM[0], VREF
+     - met3
+     - left
+     - y 358.31, 359.11, 359.91, 360.71 and 361.51 (centres), 0.4 µm wide
+   * - SHORT_CYCLES[3], [4], [2], [0], [1]
+     - met3
+     - right
+     - y 322.43, 323.79, 325.15, 326.51 and 327.87 (centres), 0.3 µm wide
+   * - RST_N, SHORT_CYCLES[5], CLK
+     - met3
+     - right
+     - y 329.23, 330.59 and 331.95
+   * - WAKE, DONE, TIMEOUT
+     - met3
+     - right
+     - y 341.47, 342.83 and 349.63
+
+The right edge's pin order is left to the placer, so it can move when the
+sequencer's RTL changes; the pins that face the analog top cannot.
 
 8 Rows not met
 ==============

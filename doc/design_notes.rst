@@ -1294,3 +1294,63 @@ between the two outputs lie inside the preamplifier leaf.
      - 0
      - 0
      - 0
+
+25 Hard macro
+=============
+
+The macro perigee is one layout, layout/perigee.tcl, which reads the analog
+top (layout/perigee_analog.tcl) and the sequencer's routed block from
+``make flow`` (build/flow/sequencer.gds) and places them side by side, the
+sequencer on the right with its analog-facing pins on its left edge
+(flow/pins.tcl) and its other pins on the macro's right edge. Nine logic nets
+cross the 20 µm gap, each on metal 3 from its port, through a metal 4 column
+of its own and on metal 3 into the sequencer's pin. The columns are ordered so
+that no metal 3 run of one net passes another's at a height closer than
+0.7 µm. The sequencer's metal 5 stripes are carried across the gap: DVDD turns
+down onto the analog top's DVDD track, which runs out to its right edge, and
+AVSS lands on the metal 4 side of the analog top's outer ring. Every pin is
+labelled in the top cell over its half's own pin shape on the macro's edge, and
+Magic writes the LEF with ``lef write -hide``.
+
+The analog top places bias_core and the sink in its lower row, cm_buffer, the
+two shorting gates and the window comparator above, bias_amp and dvdd_guard
+over cm_buffer, and the eleven level shifters along its top edge. Two routing
+channels of metal 3 tracks, with metal 4 columns from each leaf's port, carry
+every net; E1, E2 and CM are 2 µm wide. The window comparator is one wired
+block (section 24). The 5 V switching nets run in the upper half of the upper
+channel, at least 35 µm from the comparator; only EN_H, which moves at wake
+and sleep alone, runs under it.
+
+Four faults were found while the macro was brought up, each in a run of the
+macro configuration's drawn group or of the wake bench at typical.
+
+- The first LEF gave the macro as 1336 µm × 664 µm and Magic wrote a
+  tap-density marker (81/14) into the GDS. Procedures that read a label loaded
+  the sequencer's cell, and the supply stripes drawn after them went into that
+  cell. Each label is now read before ``load perigee``. The flow's GDS is also
+  read before the analog top's, because it refines Magic's grid.
+- LVS then found the whole sequencer on a net of its own: the via4 squares were
+  drawn 0.8 µm wide, which Magic takes as a contact area too small for a cut
+  with its 0.19 µm border, so no cut was written. Magic's via4 is now drawn as
+  the 1.18 µm contact area.
+- The macro's wake bench at typical, with the trapezoidal integration of every
+  other bench, raised DONE and TIMEOUT together at the second rising edge
+  after WAKE, with every node of the sequencer jumping in one time step while
+  the clock was still at 0.84 V. The gate netlist passes the logic bench's 988
+  checks in Icarus, and the same deck with Gear integration runs clean, so the
+  two macro benches use Gear. With it the wake bench gave 2 edges, 1.54 µs and
+  5.718 µs at typical (314 s of CPU for 40 µs).
+- The analog top's wiring was first taken from a hierarchical extraction,
+  which gave several picofarads on each logic net from the leaves' geometry
+  in the top cell's interaction areas. tools/wiring_netlist.py now reads the
+  flat extraction of perigee_analog and takes off each leaf's own extraction
+  pair by pair, under the netlist's names: a top port, a leaf's port through
+  its instance, and everything else as AVSS. What is left is the top's wiring,
+  written into build/wiring/perigee_wiring.spice, which
+  spice/perigee_analog.spice includes in place of its estimates. It gives
+  77.9 fF on E1, 87.5 fF on E2 and 116 fF on CM against the estimates of 60 fF,
+  60 fF and 80 fF, and 50 fF between EN_H and CMP_EN_H, whose tracks run side
+  by side; 43 pairs came out at or below zero and are dropped. The window
+  comparator's own wiring inside it is not taken off, so its estimated 5 fF on
+  each output stays in spice/window_comparator.spice, against 1.1 fF to
+  1.2 fF extracted (section 24).

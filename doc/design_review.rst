@@ -208,17 +208,17 @@ not built yet and stands in the pending list.
      - The macro cannot pass LVS with both an AVSS and a DVSS pin.
      - high
      - One ground pin, AVSS, with the gate netlist's supplies tied to DVDD and AVSS.
-     - Not built yet (hard macro, pending).
+     - lvs of the macro configuration (build/macro/perigee.spice, written by tools/macro_netlist.py from tools/gates_to_spice.py's netlist).
    * - R20
      - No row would see top-level coupling into the comparator.
      - medium
      - Shielded preamplifier output pairs and threshold rows on the whole extraction.
-     - Not built yet (hard macro, pending).
+     - macro_threshold_high and macro_threshold_low (benches/macro_window.py) in the macro configuration; the top's wiring extracted at each build for perigee.toml's benches (design notes, section 25).
    * - R21
      - The sequencer's GDS and gate netlist do not exist at build time, and its pins move.
      - medium
      - make flow into build/flow with pin constraints.
-     - Not built yet (hard macro, pending).
+     - drc and lvs of the macro configuration after a clean build in CI; flow/pins.tcl fixes the sequencer's pins.
    * - F9
      - No circuit fault moved a figure of the model in CI, because both circuit faults were planted in layout scripts that only the drawn configurations simulate.
      - high
