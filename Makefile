@@ -7,7 +7,7 @@ CELLS    := bias_amp bias_core ladder preamp latch discharge short_switch \
             cm_buffer level_shifter dvdd_guard
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists rtl layout test logic flow macro blocks cpu crossings threshold200 stopped_clock10 leakage sweep plots clean
+.PHONY: all netlists rtl layout test logic flow macro macro-spec blocks cpu crossings threshold200 stopped_clock10 leakage sweep plots clean
 
 JOBS ?= 4
 
@@ -191,6 +191,10 @@ plots: build/layout/window_comparator.gds
 	$(PYTHON_EXE) tools/plot_layout.py
 	python3 tools/plot_datasheet.py $(RUN) build/sweep.csv
 
+# Every check of the macro, its benches on the whole extraction included.
+macro-spec: all
+	signoff run signoff/macro.toml -j 3
+
 # AVDD leakage of each cell in power-down at fast_hot.
 leakage: all
 	signoff sim signoff/perigee.toml leakage --corner fast_hot \
@@ -205,27 +209,28 @@ sweep: all
 cpu:
 	python3 tools/cpu_table.py $(CPU_RUNS)
 
-# perigee's whole-circuit runs and the macro's runs on its whole extraction
-# set the wall time, so each gets its own share of the cores beside the block
-# benches and the leaves' drawn configurations. The shares add up to the
-# machine, since the CPU table counts each run's wall time and an
-# oversubscribed core stretches every run on it.
+# perigee's whole-circuit runs set the wall time, so the block benches and the
+# drawn configurations run beside it on their own share of the cores; its
+# report is printed once it ends. The two shares add up to the machine, since
+# the CPU table counts each run's wall time and an oversubscribed core
+# stretches every run on it. The macro's configuration runs its lock and
+# drawn checks here; its benches on the whole extraction take about 15 CPU
+# minutes a run with the tolerances that they need, beyond CI's budget, and
+# run in make macro-spec (signoff/pending says so).
 CORES      := $(shell nproc)
-SIDE_JOBS  ?= $(shell echo $$(( $(CORES) / 8 > 1 ? $(CORES) / 8 : 1 )))
-MACRO_JOBS ?= $(shell echo $$(( $(CORES) * 3 / 8 > 1 ? $(CORES) * 3 / 8 : 1 )))
-MAIN_JOBS  ?= $(shell echo $$(( $(CORES) - $(SIDE_JOBS) - $(MACRO_JOBS) > 1 ? $(CORES) - $(SIDE_JOBS) - $(MACRO_JOBS) : 1 )))
+SIDE_JOBS  ?= $(shell echo $$(( $(CORES) / 4 > 1 ? $(CORES) / 4 : 1 )))
+MAIN_JOBS  ?= $(shell echo $$(( $(CORES) - $(SIDE_JOBS) > 1 ? $(CORES) - $(SIDE_JOBS) : 1 )))
 
 test: all
 	python3 -m pytest -q tests
 	@mkdir -p build/logs
 	status=0; \
 	signoff run signoff/perigee.toml -j $(MAIN_JOBS) > build/logs/perigee.log 2>&1 & perigee=$$!; \
-	signoff run signoff/macro.toml -j $(MACRO_JOBS) > build/logs/macro.log 2>&1 & macro=$$!; \
 	$(MAKE) blocks || status=1; \
 	for config in $(filter-out signoff/perigee.toml signoff/macro.toml,$(CONFIGS)); do \
 	    signoff run $$config -j $(SIDE_JOBS) || status=1; \
 	done; \
-	wait $$macro || status=1; cat build/logs/macro.log; \
+	signoff run signoff/macro.toml --only lock,drawn || status=1; \
 	wait $$perigee || status=1; cat build/logs/perigee.log; \
 	$(MAKE) -s cpu; exit $$status
 

@@ -13,9 +13,7 @@ xmacro avdd 0 dvdd e1 e2 vref clk rst_n wake sc0 sc1 sc2 sc3 sc4 sc5
 +   v(xmacro.xanalog_xwin_xlatch_low_lq)=0 v(xmacro.xanalog_xwin_xlatch_low_lqb)={vdd}
 
 .tran 20n 40u 0 20n
-* Gear, because trapezoidal steps at a clock edge let the transistor
-* sequencer settle into a false state (design notes, section 25).
-.options klu method=gear
+.options klu
 .control
 set num_threads=1
 run

@@ -26,11 +26,8 @@ BELOW = "xmacro.below"
 # in SHORT for SHORT_CYCLES = 63 periods, strobing at every rising edge while
 # its decisions are read here and ignored by the logic. The closed shorting
 # gates draw enough current to move pins fed through even 10 ohm by 1 mV,
-# which is why the sources sit on the pins themselves. Gear integration,
-# because trapezoidal steps at a clock edge let the transistor sequencer
-# settle into a false state (design notes, section 25).
+# which is why the sources sit on the pins themselves.
 PINS = """.param short_cycles=63 trim=8 twake=14.8u twake_end=1
-.options method=gear
 xmacro avdd 0 dvdd e1 e2 vref clk rst_n wake sc0 sc1 sc2 sc3 sc4 sc5
 + trim0 trim1 trim2 trim3 done timeout perigee
 be1 e1 0 v={vdd/2} + v(pair)/2

@@ -1013,6 +1013,13 @@ macro's lower left corner. Every pin reaches the macro's edge.
 The right edge's pin order is left to the placer, so it can move when the
 sequencer's RTL changes; the pins that face the analog top cannot.
 
+On the whole extraction, with the sequencer as transistors, WAKE 0.2 µs before
+a rising edge and a pair at +60 mV, the first valid comparison came at the
+second rising edge at every corner, the bias settled within 1.273 µs to
+2.035 µs and the preamplifiers within 5.227 µs to 5.727 µs (benches/macro_wake.sp,
+run outside CI by ``signoff sim``, design notes, section 25). The thresholds
+of the whole extraction have no figure yet (section 8).
+
 8 Rows not met
 ==============
 
@@ -1026,9 +1033,12 @@ Every row of the specification is met with every analog leaf extracted (section
    * - Item
      - Figure
      - Source
-   * - Hard macro
-     - not built: the analog top and the sequencer are not yet in one layout with a LEF and a black box, so the locked rows of the macro configuration are not run
-     - signoff/pending
+   * - Macro rows in CI (macro-spec)
+     - the five locked rows of the whole extraction take about 15 CPU minutes a run with the tolerances that the transistor sequencer needs, so CI runs the macro's lock and drawn checks only; the wake rows were met at every corner outside CI (section 7.4)
+     - ``make macro-spec``, design notes, section 25
+   * - Thresholds of the whole extraction (macro-thresholds)
+     - no figure: the upper comparator read no flip between 38 mV and 52 mV at typical, 4.5 V, with both shorting gates closed during the stepped run
+     - benches/macro_window.py, design notes, section 25
    * - Pair common mode after DONE (cm_excursion_pos, cm_excursion_neg, cm_excursion_short)
      - 150.7 mV to 212.8 mV for ±120 nC and 148.1 mV to 183.5 mV for +15 nC against 50 mV, mostly from the CM line falling to AVSS when EN falls with the pins floating; the move at the DONE edge is a few millivolts at slow_cold, and the differential voltage is unchanged
      - benches/balance.py at slow_cold and fast_hot, six attempts in the design notes (section 10.2)

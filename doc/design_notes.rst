@@ -1333,13 +1333,16 @@ macro configuration's drawn group or of the wake bench at typical.
   drawn 0.8 µm wide, which Magic takes as a contact area too small for a cut
   with its 0.19 µm border, so no cut was written. Magic's via4 is now drawn as
   the 1.18 µm contact area.
-- The macro's wake bench at typical, with the trapezoidal integration of every
-  other bench, raised DONE and TIMEOUT together at the second rising edge
-  after WAKE, with every node of the sequencer jumping in one time step while
-  the clock was still at 0.84 V. The gate netlist passes the logic bench's 988
-  checks in Icarus, and the same deck with Gear integration runs clean, so the
-  two macro benches use Gear. With it the wake bench gave 2 edges, 1.54 µs and
-  5.718 µs at typical (314 s of CPU for 40 µs).
+- The macro's wake bench at typical, with the trapezoidal integration and
+  reltol = 1e-4 of every other bench, raised DONE and TIMEOUT together at the
+  second rising edge after WAKE, with every node of the sequencer jumping in
+  one time step while the clock was still at 0.84 V. The gate netlist passes
+  the logic bench's 988 checks in Icarus, and the same deck with Gear
+  integration ran clean at typical (2 edges, 1.54 µs, 5.718 µs, 314 s of CPU
+  for 40 µs). At fast_hot Gear alone still closed both shorting gates at that
+  rising edge, 5 µs early, and so did a 5 ns step limit, SPARSE in place of
+  KLU, and a kit buffer driving CLK; Gear with reltol = 1e-5 and trtol = 1 ran
+  clean. The macro configuration sets those three options for both benches.
 - The analog top's wiring was first taken from a hierarchical extraction,
   which gave several picofarads on each logic net from the leaves' geometry
   in the top cell's interaction areas. tools/wiring_netlist.py now reads the
@@ -1354,3 +1357,48 @@ macro configuration's drawn group or of the wake bench at typical.
   comparator's own wiring inside it is not taken off, so its estimated 5 fF on
   each output stays in spice/window_comparator.spice, against 1.1 fF to
   1.2 fF extracted (section 24).
+
+The three wake rows of the whole extraction, run with those options by
+``signoff sim signoff/macro.toml macro_wake --corner typical,slow_cold,fast_hot``
+on 8559886's layout, gave the figures below. The three runs took 2,702 s of
+CPU together, about 15 minutes each, against about 5 minutes with the default
+tolerances. The macro configuration's five rows at three corners would
+therefore add some 120 CPU minutes to CI, past its budget of 200 with the
+other configurations' 104, so CI runs the macro configuration's lock and
+drawn checks only and ``make macro-spec`` runs the rows. A finger-merged
+extraction of the macro, as the leaves have, is the way to bring them back.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - macro_first_valid_edge
+     - 2
+     - 2
+     - 2
+     - ≤ 2
+   * - macro_bias_settle, µs
+     - 1.540
+     - 2.035
+     - 1.273
+     - ≤ 10
+   * - macro_preamp_settle, µs
+     - 5.727
+     - 5.227
+     - 5.622
+     - ≤ 10
+
+The threshold bench holds the sequencer in SHORT (SHORT_CYCLES = 63) after
+CHECK, forces the pins from ideal sources and steps the pair by 1 mV between
+strobes. At typical and 4.5 V, with the default tolerances, the lower
+comparator read its priming trial at −43 mV as below, but the upper
+comparator read inside for every trial from 38 mV to 43 mV, and again for
+40 mV to 52 mV in steps of 2 mV, while the wake bench reads the pair at
++60 mV as above. Both shorting gates are closed during these trials and tie
+the pins to CM through about 150 Ω, unlike the window bench of the drawn
+leaves, where one gate holds E2 on CM. The cause is not found yet, and the two
+threshold rows stay without a figure in the pending list.

@@ -28,6 +28,7 @@ The two shorting gates are the top switches and the two sink switches of dischar
 - Shorting gates of 124 Ω to 209 Ω over every corner and crossing (benches/tg_ron.sp, doc/crossings.rst), kept below the specification's 600 Ω on purpose: the short phase's time constant falls from about 160 µs to 113 µs, which leaves more of the 600 µs for pulses at slow_cold, for gate charge that the trim absorbs and 0.66 nA of leakage a gate.
 - A fixed power-down order: at DONE or TIMEOUT both shorting gates close and the comparator stops (CMP_EN, apart from EN), so its channel charge goes into the driven CM line; every switch is open 10 µs after DONE and EN falls 5 µs later.
 - Level shifters that power up low and a DVDD guard with no static current.
+- One hard macro of 743.16 µm × 419.09 µm (doc/plots/macro_layout.png): the analog top with every leaf placed and strapped on a fixed track plan and the sequencer's routed block beside it, one ground pin, a LEF written by Magic and a Verilog black box (rtl/perigee_blackbox.v). It passes DRC in Magic and KLayout, LVS with the sequencer as transistors, and the LEF check in signoff/macro.toml, and the whole-circuit benches take the analog top's wiring from its extraction at each build.
 - Sequencer in SystemVerilog on sky130_fd_sc_hd, co-simulated in ngspice through d_cosim and Icarus in every whole-circuit bench, and placed and routed by the stock OpenROAD-flow-scripts flow (245 cells with taps, 80 µm × 80 µm, no violation, hold slack 0.122 ns at the fast corner with a 5 % derate).
 - Python model (model/perigee.py) that follows the sequencer clock by clock, with its parameters from block runs at each corner, and a SHORT_CYCLES sweep: settings from 6 to 56 meet 600 µs at every corner.
 - Sleep current 17 nA at 5.5 V, 70 °C, fast corner; active current 125 µA at 5 V, typical.
@@ -141,7 +142,7 @@ The tests, as CI runs them (pytest, the block benches and `signoff run` on every
 make test
 ```
 
-Runs too long for CI are make targets whose results are recorded in doc/design_notes.rst, doc/crossings.rst and doc/datasheet.rst: `make crossings` (each block's shortest bench at the crossings of the ranges), `make threshold200` (the window bench over 200 samples), `make leakage` (AVDD leakage of each instance at fast_hot), `make sweep` (the model over SHORT_CYCLES 0 to 63 at three corners, written to build/sweep.txt) and `make plots` (the datasheet's plots, from a sign-off run named by RUN and the sweep's table).
+Runs too long for CI are make targets whose results are recorded in doc/design_notes.rst, doc/crossings.rst and doc/datasheet.rst: `make crossings` (each block's shortest bench at the crossings of the ranges), `make threshold200` (the window bench over 200 samples), `make leakage` (AVDD leakage of each instance at fast_hot), `make sweep` (the model over SHORT_CYCLES 0 to 63 at three corners, written to build/sweep.txt), `make macro-spec` (every check of the macro configuration, its wake and threshold benches on the whole extraction included) and `make plots` (the datasheet's plots, from a sign-off run named by RUN and the sweep's table).
 
 ## 6 Open items
 
@@ -149,7 +150,8 @@ signoff/pending lists every row, part and planted fault that is not met or not b
 
 | Item | Figure | Reason |
 |---|---|---|
-| macro | not built | The hard macro (analog top and sequencer in one layout, its LEF and black box, signoff/macro.toml) comes with a later piece of work, so its locked rows are not run. |
+| macro-spec | wake rows met outside CI | The macro's five locked rows run on its whole extraction with the sequencer as transistors. That needs Gear integration with reltol = 1e-5 and trtol = 1, and about 15 CPU minutes a run, so CI runs the macro configuration's lock and drawn checks only and the rows run in `make macro-spec`. The three wake rows were met at every corner outside CI (doc/design_notes.rst, section 25). |
+| macro-thresholds | no figure | macro_window finds no flip of the upper comparator between 38 mV and 52 mV at typical, 4.5 V, while the sequencer holds SHORT with the pins forced by ideal sources, so the two threshold rows of the whole extraction have no figure yet. |
 | cm_excursion_pos, cm_excursion_neg, cm_excursion_short | 148 mV to 213 mV against 50 mV | The comparator now powers down while both gates hold the pair on CM, which removed the preamplifiers' charge from the pins, but when EN falls the CM buffer's pull-down takes CM to AVSS and about 80 fC couples into the floating pins through the open gates, the preamplifiers' reference pairs and the sink's bias nets. At fast_hot the floating pair also drifts about 30 mV from CM during the last comparison. Six attempts are recorded in doc/design_notes.rst (section 10.2). These are project rows; the differential residual is not affected. |
 
 ## 7 CPU time
