@@ -6,7 +6,6 @@
 import numpy as np
 
 import runs
-from runs import measure
 
 # Staircase, one strobe period a trial
 STEP_MV    = 1.0
@@ -37,27 +36,9 @@ be2 e2 0 v={vdd/2} - v(pair)/2
 
 def thresholds(vdl, where):
     """(upper, lower) threshold in mV, read trial by trial from one stepped run."""
-    trials, points = runs.staircase(LEVELS_MV * 1e-3, FIRST_EDGE, PERIOD, CHANGE, RAMP)
-    edges = FIRST_EDGE + PERIOD * np.arange(len(trials))
-    table = runs.folder() / "macro_window.dat"
-    table.unlink(missing_ok=True)
-    values = " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
-    body = (runs.source("benches/include/pins.inc") + PINS
-            + f"vpair pair 0 pwl({values})\n"
-            + ".control\n"
-            + f"save v(e1) v(e2) v({ABOVE}) v({BELOW})\n"
-            + f"tran 50n {edges[-1] + READ + 0.5e-6:.9g}\n"
-            + f"wrdata {table} v(e1) v(e2) v({ABOVE}) v({BELOW})\n"
-            + ".endc\n.end\n")
-    runs.simulate("macro_window", body, where)
-
-    data = measure.read_table(table, ["e1", "e2", "above", "below"])
-    stimulus = data["e1"] - data["e2"]
-    # odd trials test ABOVE, even ones BELOW
-    samples = edges + READ
-    high = measure.threshold(data["time"], stimulus, data["above"], samples[1::2], vdl / 2)
-    low = measure.threshold(data["time"], stimulus, data["below"], samples[2::2], vdl / 2, rising=False)
-    return 1e3 * high, 1e3 * low
+    return runs.stepped_thresholds("macro_window", runs.source("benches/include/pins.inc") + PINS,
+                                   "vpair pair 0 pwl({values})", ("e1", "e2", ABOVE, BELOW), vdl, where,
+                                   LEVELS_MV * 1e-3, (FIRST_EDGE, PERIOD, CHANGE, RAMP, READ))
 
 
 if __name__ == "__main__":

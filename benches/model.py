@@ -67,28 +67,10 @@ def comparator():
 
 def thresholds(vdl, where):
     """(upper, lower) threshold in mV, read trial by trial from one stepped run."""
-    trials, points = runs.staircase(LEVELS_MV * 1e-3, FIRST_EDGE, PERIOD, CHANGE, RAMP)
-    edges = FIRST_EDGE + PERIOD * np.arange(len(trials))
-    table = runs.folder() / "threshold.dat"
-    table.unlink(missing_ok=True)
-    values = " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
-    body = (comparator()
-            + f"ve1     e1s     cm      pwl({values})\n"
-            + f"vstrobe stb     0       pulse(0 {{vdd}} {FIRST_EDGE:g} 20n 20n 4.98u {PERIOD:g})\n"
-            + ".control\n"
-            + "save v(e1s) v(cm) v(above) v(below)\n"
-            + f"tran 50n {edges[-1] + READ + 0.5e-6:.9g}\n"
-            + f"wrdata {table} v(e1s) v(cm) v(above) v(below)\n"
-            + ".endc\n.end\n")
-    runs.simulate("threshold", body, where)
-
-    data = measure.read_table(table, ["e1", "cm", "above", "below"])
-    stimulus = data["e1"] - data["cm"]
-    # odd trials test ABOVE, even ones BELOW
-    samples = edges + READ
-    high = measure.threshold(data["time"], stimulus, data["above"], samples[1::2], vdl / 2)
-    low = measure.threshold(data["time"], stimulus, data["below"], samples[2::2], vdl / 2, rising=False)
-    return 1e3 * high, 1e3 * low
+    strobe = f"vstrobe stb     0       pulse(0 {{vdd}} {FIRST_EDGE:g} 20n 20n 4.98u {PERIOD:g})\n"
+    return runs.stepped_thresholds("threshold", comparator() + strobe, "ve1     e1s     cm      pwl({values})",
+                                   ("e1s", "cm", "above", "below"), vdl, where, LEVELS_MV * 1e-3,
+                                   (FIRST_EDGE, PERIOD, CHANGE, RAMP, READ))
 
 
 # ------------------------------------------------------------------------------

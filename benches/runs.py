@@ -92,6 +92,36 @@ def staircase(levels, first_edge, period, change, ramp):
     return trials, points
 
 
+def stepped_thresholds(tag, circuit, source, nodes, vdl, where, levels, timing):
+    """(upper, lower) threshold in mV, read trial by trial from one stepped run.
+
+    circuit holds the comparator and its strobe, source the stimulus's line
+    with {values} for its PWL points, and nodes the stimulus's two ends and the
+    two decisions. timing is (first edge, period, change, ramp, read)."""
+    first_edge, period, change, ramp, read = timing
+    trials, points = staircase(levels, first_edge, period, change, ramp)
+    edges = first_edge + period * np.arange(len(trials))
+    table = folder() / f"{tag}.dat"
+    table.unlink(missing_ok=True)
+    values = " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+    probes = " ".join(f"v({node})" for node in nodes)
+    body = (circuit + source.format(values=values) + "\n"
+            + ".control\n"
+            + f"save {probes}\n"
+            + f"tran 50n {edges[-1] + read + 0.5e-6:.9g}\n"
+            + f"wrdata {table} {probes}\n"
+            + ".endc\n.end\n")
+    simulate(tag, body, where)
+
+    data = measure.read_table(table, ["plus", "minus", "above", "below"])
+    stimulus = data["plus"] - data["minus"]
+    # odd trials test ABOVE, even ones BELOW
+    samples = edges + read
+    high = measure.threshold(data["time"], stimulus, data["above"], samples[1::2], vdl / 2)
+    low = measure.threshold(data["time"], stimulus, data["below"], samples[2::2], vdl / 2, rising=False)
+    return 1e3 * high, 1e3 * low
+
+
 def simulate(tag, body, where, header=None):
     """Run one deck under the corner's models; where sets supply and temperature.
 

@@ -7,6 +7,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from gates_to_spice import wrapped  # noqa: E402
+
 MACRO_PORTS = (["AVDD", "AVSS", "DVDD", "E1", "E2", "VREF", "CLK", "RST_N", "WAKE"]
                + [f"SHORT_CYCLES[{bit}]" for bit in range(6)]
                + [f"TRIM[{bit}]" for bit in range(4)]
@@ -97,18 +100,8 @@ def macro_net(port, owner):
     return name
 
 
-def wrapped(first, words):
-    lines, line = [], first
-    for word in words:
-        if len(line) + len(word) + 1 > 100:
-            lines.append(line)
-            line = "+"
-        line += " " + word
-    return lines + [line]
-
-
 def instance(name, cell, ports):
-    return wrapped(name, [macro_net(port, cell) for port in ports] + [cell])
+    return wrapped([macro_net(port, cell) for port in ports] + [cell], name)
 
 
 def main(argv):
@@ -134,7 +127,7 @@ def main(argv):
 
     header = ("* perigee hard macro: perigee_analog and the routed sequencer, "
               "the sequencer's cells from the kit's sky130_fd_sc_hd.spice")
-    top = wrapped(".subckt perigee", MACRO_PORTS)
+    top = wrapped(MACRO_PORTS, ".subckt perigee")
     top += instance("xanalog", "perigee_analog", ports["perigee_analog"])
     top += instance("xsequencer", "sequencer", ports["sequencer"])
     top += [".ends perigee"]

@@ -153,6 +153,18 @@ def save(view, frame, png):
     print(f"wrote {png.relative_to(ROOT)}, {WIDTH_PX} x {height_px} px, {png.stat().st_size / 1024:.0f} kB")
 
 
+def opened(gds, name):
+    """A view of one built GDS, its layout and its top cell."""
+    if not gds.exists():
+        sys.exit(f"plot_layout: {gds.relative_to(ROOT)} is missing, run make layout")
+    view = new_view()
+    cellview = view.cellview(view.load_layout(str(gds), False))
+    layout = cellview.layout()
+    top = layout.cell(name)
+    cellview.cell = top
+    return view, layout, top
+
+
 def leaves():
     """Each drawn leaf copied into one layout, in rows, with its name and size."""
     view = new_view()
@@ -194,13 +206,7 @@ def leaves():
 
 def macro():
     """The hard macro, with the analog top's blocks and the sequencer framed and named."""
-    if not MACRO_GDS.exists():
-        sys.exit(f"plot_layout: {MACRO_GDS.relative_to(ROOT)} is missing, run make layout")
-    view = new_view()
-    cellview = view.cellview(view.load_layout(str(MACRO_GDS), False))
-    layout = cellview.layout()
-    top = layout.cell(MACRO_TOP)
-    cellview.cell = top
+    view, layout, top = opened(MACRO_GDS, MACRO_TOP)
     size = top.dbbox()
 
     for instance in top.each_inst():
@@ -236,15 +242,7 @@ def macro():
 
 
 def main():
-    if not GDS.exists():
-        sys.exit(f"plot_layout: {GDS.relative_to(ROOT)} is missing, run make {GDS.relative_to(ROOT)}")
-
-    view = new_view()
-    cellview = view.cellview(view.load_layout(str(GDS), False))
-    layout = cellview.layout()
-    top = layout.cell(TOP)
-    cellview.cell = top
-
+    view, layout, top = opened(GDS, TOP)
     size = top.dbbox()
     instances = label_instances(layout, top, size)
     detail = add_detail(layout, top, size, instances[DETAIL_INSTANCE])
