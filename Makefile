@@ -156,7 +156,10 @@ blocks: all
 	signoff sim signoff/perigee.toml $(BLOCK_BENCHES) -j $(SIDE_JOBS) --out build/signoff/blocks
 	signoff sim signoff/perigee.toml cosim_smoke --corner typical -j 1 --out build/signoff/cosim
 
-CPU_RUNS = $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) build/signoff/blocks build/signoff/cosim
+# The macro's configuration runs no simulation in make test (its rows run in
+# make macro-spec), so it has no runs to count here.
+CPU_RUNS = $(patsubst signoff/%.toml,build/signoff/%,$(filter-out signoff/macro.toml,$(CONFIGS))) \
+           build/signoff/blocks build/signoff/cosim
 
 # ------------------------------------------------------------------------------
 # Runs outside CI
@@ -232,7 +235,7 @@ test: all
 	done; \
 	signoff run signoff/macro.toml --only lock,drawn || status=1; \
 	wait $$perigee || status=1; cat build/logs/perigee.log; \
-	$(MAKE) -s cpu; exit $$status
+	$(MAKE) -s cpu || status=1; exit $$status
 
 clean:
 	rm -rf build

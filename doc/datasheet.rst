@@ -1037,7 +1037,7 @@ Every row of the specification is met with every analog leaf extracted (section
      - the five locked rows of the whole extraction take about 15 CPU minutes a run with the tolerances that the transistor sequencer needs, so CI runs the macro's lock and drawn checks only; the wake rows were met at every corner outside CI (section 7.4)
      - ``make macro-spec``, design notes, section 25
    * - Thresholds of the whole extraction (macro-thresholds)
-     - no figure: the upper comparator read no flip between 38 mV and 52 mV at typical, 4.5 V, with both shorting gates closed during the stepped run
+     - no figure: the upper comparator read no flip between 38 mV and 52 mV at typical, 4.5 V, with both shorting gates closed during the stepped run and the default tolerances; with the tighter ones a run did not finish within 30 minutes
      - benches/macro_window.py, design notes, section 25
    * - Pair common mode after DONE (cm_excursion_pos, cm_excursion_neg, cm_excursion_short)
      - 150.7 mV to 212.8 mV for ±120 nC and 148.1 mV to 183.5 mV for +15 nC against 50 mV, mostly from the CM line falling to AVSS when EN falls with the pins floating; the move at the DONE edge is a few millivolts at slow_cold, and the differential voltage is unchanged

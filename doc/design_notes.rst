@@ -1400,5 +1400,8 @@ comparator read inside for every trial from 38 mV to 43 mV, and again for
 40 mV to 52 mV in steps of 2 mV, while the wake bench reads the pair at
 +60 mV as above. Both shorting gates are closed during these trials and tie
 the pins to CM through about 150 Ω, unlike the window bench of the drawn
-leaves, where one gate holds E2 on CM. The cause is not found yet, and the two
+leaves, where one gate holds E2 on CM. The same run with Gear, reltol = 1e-5
+and trtol = 1, the options that cured the wake bench, did not finish within
+signoff's 30-minute limit for one run, so whether the missing flip is the
+same numerical fault is not known yet. The cause is not found, and the two
 threshold rows stay without a figure in the pending list.
