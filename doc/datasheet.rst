@@ -276,7 +276,13 @@ Every figure in this section is from one run of .ci/run on commit 828322a in a
 fresh clone with an empty HOME (`make test`, which runs pytest, the block
 benches and `signoff run` on every configuration in signoff/), unless its note
 names another run; figures whose row did not move since the run of 1550cf7
-were checked against it and kept. Every row of the specification was met in
+were checked against it and kept. In the run of 3c5ee54 the nets between the
+leaves carry the analog top's wiring as the build extracts it, in place of
+estimated loads. That run gave the same DONE times and thresholds to the
+digits printed here, residuals within 0.03 mV of them, bias and preamplifier
+settling after WAKE of 1.27 µs to 2.01 µs and 5.23 µs to 5.73 µs, and pulse
+charges of 2.950 nC to 3.113 nC; the common-mode rows moved as section 8
+gives. Every row of the specification was met in
 it; the rows not met and the open items are in section 8. A balance of
 +15 nC, which the short alone brings inside, reached DONE 294.8 µs after WAKE
 with no pulse and a residual of 26.7 mV to 28.3 mV at slow_cold and fast_hot. The corners are typical (tt,
@@ -1040,7 +1046,7 @@ Every row of the specification is met with every analog leaf extracted (section
      - no figure: the upper comparator read no flip between 38 mV and 52 mV at typical, 4.5 V, with both shorting gates closed during the stepped run and the default tolerances; with the tighter ones a run did not finish within 30 minutes
      - benches/macro_window.py, design notes, section 25
    * - Pair common mode after DONE (cm_excursion_pos, cm_excursion_neg, cm_excursion_short)
-     - 150.7 mV to 212.8 mV for ±120 nC and 148.1 mV to 183.5 mV for +15 nC against 50 mV, mostly from the CM line falling to AVSS when EN falls with the pins floating; the move at the DONE edge is a few millivolts at slow_cold, and the differential voltage is unchanged
+     - 187.1 mV to 261.1 mV for ±120 nC and 184.7 mV to 232.2 mV for +15 nC against 50 mV in the run of 3c5ee54 (150.7 mV to 212.8 mV and 148.1 mV to 183.5 mV with the estimated loads), mostly from the CM line falling to AVSS when EN falls with the pins floating; the move at the DONE edge is a few millivolts at slow_cold, and the differential voltage is unchanged
      - benches/balance.py at slow_cold and fast_hot, six attempts in the design notes (section 10.2)
    * - Shorting gate resistance
      - 124 Ω to 205 Ω against about 600 Ω in the plan, kept on purpose (section 5.6, note 13)

@@ -1356,7 +1356,12 @@ macro configuration's drawn group or of the wake bench at typical.
   by side; 43 pairs came out at or below zero and are dropped. The window
   comparator's own wiring inside it is not taken off, so its estimated 5 fF on
   each output stays in spice/window_comparator.spice, against 1.1 fF to
-  1.2 fF extracted (section 24).
+  1.2 fF extracted (section 24). In the CI run of 3c5ee54 every row of the
+  specification still held with the extracted wiring, and the common-mode
+  rows of section 10.2 rose from 150.7 mV to 212.8 mV (±120 nC) and from
+  148.1 mV to 183.5 mV (+15 nC) to 187.1 mV to 261.1 mV and 184.7 mV to
+  232.2 mV, because the pins now see the top's coupling to CM, EN_H and the
+  sink's bias nets as the floating pair's common mode moves.
 
 The three wake rows of the whole extraction, run with those options by
 ``signoff sim signoff/macro.toml macro_wake --corner typical,slow_cold,fast_hot``

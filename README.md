@@ -53,24 +53,24 @@ The macro has these pins. Logic pins are 1.8 V and referred to AVSS, the macro's
 
 ## 4 Results
 
-The table below gives every row of the specification, of the drawn configurations and of the design review's mode changes. Unless a note names another run, every figure is from one run of .ci/run (`make test`, which runs `signoff run` on every configuration in signoff/) in a fresh clone of commit 828322a with ../shared beside it, an empty HOME and CI=true, at the corners typical (tt, 5.0 V, 27 °C), slow_cold (ss, 4.5 V, 0 °C, resistors and capacitors high) and fast_hot (ff, 5.5 V, 70 °C, resistors and capacitors low). In that run every row of the specification was met; bias, cm_path, discharge and window_comparator ended SIGNOFF PASS, and perigee ended SIGNOFF OPEN, because its only failures are the three common-mode rows of the pending list (section 6). All four planted faults were caught. The later commits change documents and one comment, and the final run of .ci/run is named in section 7. The Netlist column says what was simulated. "Extracted" means that all ten analog leaves were simulated from their Magic extraction (capacitance only, parallel fingers merged) while the nets between leaves keep the estimated loads of the hand-written parents; signoff prints the perigee rows as met "on the schematic" because each whole-circuit bench also holds the kit's buffer cells, while each run's cells.spice shows every analog leaf as extracted by the project. "Model" means a figure of model/perigee.py from the block runs of its bench. Only SIGNOFF PASS is a sign-off. The datasheet (doc/datasheet.rst) gives the layout and the rows not met.
+The table below gives every row of the specification, of the drawn configurations and of the design review's mode changes. Unless a note names another run, every figure is from one run of .ci/run (`make test`, which runs `signoff run` on every configuration in signoff/) in a fresh clone of commit 3c5ee54 with ../shared beside it, an empty HOME and CI=true, at the corners typical (tt, 5.0 V, 27 °C), slow_cold (ss, 4.5 V, 0 °C, resistors and capacitors high) and fast_hot (ff, 5.5 V, 70 °C, resistors and capacitors low). In that run every row of the specification was met; bias, cm_path, discharge and window_comparator ended SIGNOFF PASS, perigee ended SIGNOFF OPEN, because its only failures are the three common-mode rows of the pending list (section 6), and macro ended SIGNOFF PARTIAL with its lock, DRC, LVS, LEF and extraction passed, because CI runs only those (section 6). All four planted faults were caught. The final run of .ci/run is named in section 7. The Netlist column says what was simulated. "Extracted" means that all ten analog leaves were simulated from their Magic extraction (capacitance only, parallel fingers merged) and the nets between them with the analog top's wiring as the build extracts it (tools/wiring_netlist.py), while the window comparator's own four output nets keep their estimated 5 fF; signoff prints the perigee rows as met "on the schematic" because each whole-circuit bench also holds the kit's buffer cells, while each run's cells.spice shows every analog leaf as extracted by the project. "Model" means a figure of model/perigee.py from the block runs of its bench. Only SIGNOFF PASS is a sign-off. The datasheet (doc/datasheet.rst) gives the layout and the rows not met.
 
 | Parameter | Min | Typ | Max | Limit | Unit | Netlist | Note |
 |---|---|---|---|---|---|---|---|
-| Residual after +120 nC | −4.16 | −3.36 | 3.69 | −50 to 50 | mV | extracted | [1] |
-| Residual after −120 nC | −3.69 | 3.33 | 4.12 | −50 to 50 | mV | extracted | [1] |
+| Residual after +120 nC | −4.16 | −3.36 | 3.67 | −50 to 50 | mV | extracted | [1] |
+| Residual after −120 nC | −3.72 | 3.32 | 4.12 | −50 to 50 | mV | extracted | [1] |
 | DONE after wake, ±120 nC | 374.8 | 374.8 | 374.8 | ≤ 600 | µs | extracted | [1] |
 | Balance of +15 nC without a pulse: DONE, residual, slow_cold and fast_hot | | 294.8, 26.7 to 28.3 | | ≤ 600, −50 to 50 | µs, mV | extracted | [1] |
-| Pair common mode, largest move in the 50 µs after DONE, ±120 nC, slow_cold and fast_hot | 150.7 | | 212.8 | ≤ 50 (project row, not met) | mV | extracted | [1] |
-| Pair common mode, largest move in the 50 µs after DONE, +15 nC, slow_cold and fast_hot | 148.1 | | 183.5 | ≤ 50 (project row, not met) | mV | extracted | [1] |
+| Pair common mode, largest move in the 50 µs after DONE, ±120 nC, slow_cold and fast_hot | 187.1 | | 261.1 | ≤ 50 (project row, not met) | mV | extracted | [1] |
+| Pair common mode, largest move in the 50 µs after DONE, +15 nC, slow_cold and fast_hot | 184.7 | | 232.2 | ≤ 50 (project row, not met) | mV | extracted | [1] |
 | Upper threshold, mean ± 3σ, 50 samples | 37.66 | 40.45 | 43.25 | 35 to 45 | mV | extracted | [2] |
 | Lower threshold, mean ± 3σ, 50 samples | −43.56 | −40.46 | −37.35 | −45 to −35 | mV | extracted | [2] |
 | Window width less pulse step, every sample | 17.7 | 20.7 | 24.5 | ≥ 5 (stretch) | mV | extracted | [2] |
 | Upper threshold of the drawn comparator alone, 4.5 V | 39.88 | 39.88 | 39.96 | 35 to 45 | mV | extracted, bias schematic | [3] |
 | Charge per pulse, both directions, after trim | 2.950 | 3.066 | 3.113 | 2.82 to 3.18 | nC | extracted | [4] |
 | First valid comparison after WAKE | | 2 | 2 | ≤ 2 | edge | extracted | [5] |
-| Bias settled after WAKE | 1.24 | 1.49 | 1.96 | ≤ 10 | µs | extracted | [5] |
-| Preamplifiers settled after WAKE | 5.22 | 5.68 | 5.68 | ≤ 10 | µs | extracted | [5] |
+| Bias settled after WAKE | 1.27 | 1.54 | 2.01 | ≤ 10 | µs | extracted | [5] |
+| Preamplifiers settled after WAKE | 5.23 | 5.73 | 5.73 | ≤ 10 | µs | extracted | [5] |
 | AVDD current in power-down, 5.5 V, 70 °C, ff | | | 16.8 | ≤ 200 | nA | extracted | [6] |
 | AVDD current while balancing, 5 V, 27 °C, tt | | 125.4 | | ≤ 300 | µA | extracted | [7] |
 | CM buffer phase margin, three load cases | 89.9 | 90.2 | 91.5 | ≥ 45 | ° | extracted | [8] |
@@ -87,8 +87,8 @@ The table below gives every row of the specification, of the drawn configuration
 | Model balance yield, 100,000 parts, 4.5 V, ss, 0 °C | | 100 | | ≥ 99.9 (stretch) | % | model | [11] |
 | Sequencer bench: failures, unknowns after reset, checks | | 0, 0, 988 | | 0, 0, ≥ 20 | | RTL | [12] |
 | Sequencer flow: routing and antenna violations | | 0, 0 | | 0, 0 | | routed | [13] |
-| Sequencer flow: setup slack, slow and fast library | | 995.71, 998.58 | | ≥ 0 | ns | routed | [13] |
-| Sequencer flow: hold slack, slow and fast library | | 0.275, 0.122 | | ≥ 0 | ns | routed | [13] |
+| Sequencer flow: setup slack, slow and fast library | | 995.52, 998.52 | | ≥ 0 | ns | routed | [13] |
+| Sequencer flow: hold slack, slow and fast library | | 0.351, 0.146 | | ≥ 0 | ns | routed | [13] |
 | Sequencer flow: derate | | 5 | | ≥ 5 | % | routed | [13] |
 | Far pair (3.8 V, 3.3 V): residual, DONE, slow_cold | | −8.7, 314.8 | | −50 to 50, ≤ 600 | mV, µs | extracted | [14] |
 | Supply order: charge into the pair, AVDD before DVDD and DVDD lost in a pulse, slow_cold | | 0.000, 2.33 | | ≤ 4.5 | nC | extracted | [14] |
@@ -96,6 +96,11 @@ The table below gives every row of the specification, of the drawn configuration
 | Stopped clock, high and low: charge of the stopped pulse, slow_cold | | 4.260, 4.260 | | ≤ 4.5 | nC | extracted | [14] |
 | Late pulse into a pair at +0.1 V and −0.1 V, 4.5 V, slow_cold | | 3.061, 3.061 | | 2.82 to 3.18 | nC | extracted | [14] |
 | Back-to-back wakes: second DONE, residual, slow_cold | | 210.0, −7.9 | | ≤ 600, −50 to 50 | µs, mV | extracted | [14] |
+| Whole macro: first valid comparison after WAKE, sequencer as transistors | | 2 | 2 | ≤ 2 | edge | whole extraction | [20] |
+| Whole macro: bias settled after WAKE | 1.273 | 1.540 | 2.035 | ≤ 10 | µs | whole extraction | [20] |
+| Whole macro: preamplifiers settled after WAKE | 5.227 | 5.727 | 5.727 | ≤ 10 | µs | whole extraction | [20] |
+| Whole macro: upper and lower threshold, 4.5 V | | no figure | | 35 to 45, −45 to −35 | mV | whole extraction | [20] |
+| Macro area (743.16 µm × 419.09 µm), analog top 643.16 µm × 419.09 µm | | 311,451 | | | µm² | layout | [21] |
 | Window comparator area (assembly of five leaves) | | 33,749 | | | µm² | layout | [15] |
 | Leaf areas: bias_core, discharge, cm_buffer, preamp, bias_amp | | 46,333, 37,294, 11,728, 12,203, 4,820 | | | µm² | layout | [15] |
 | Leaf areas: dvdd_guard, short_switch, latch, level_shifter, ladder | | 2,197, 1,330, 877, 710, 354 | | | µm² | layout | [15] |
@@ -121,6 +126,9 @@ Notes, each naming its bench:
 17. benches/sink_pulse.py in signoff/discharge.toml: the drawn discharge, level shifters and DVDD guard from Magic's own extraction, bias cells as schematic subcircuits, the corner's trim code found at 5 V and 27 °C, SK1 or SK2 commanded for 10 µs at 1.8 V through the drawn shifters, the sunk pin fed as in a pulse into a pair at 1.2 V. The fault sink_mirror_count is caught there.
 18. benches/cm_path_loop.sp and benches/tg_drawn.sp in signoff/cm_path.toml, from Magic's own extraction: Tian's probe with one drawn gate on to the electrode model while the sink (schematic subcircuit, its trim searched to 300 µA ± 1 %) draws 300 µA through the other electrode; the gate's resistance over AVDD/2 ± 1.2 V. The fault cmbuf_input_swap is caught there.
 19. benches/tail_enable.sp in signoff/bias.toml: the drawn bias_amp and bias_core with EN high and CMP_EN stepped low and high through 1 kΩ, each tail into four diode units of the preamplifier's mirror; the time from CMP_EN's fall until both tails are below 1 % of their current.
+
+20. benches/macro_wake.sp with benches/wake_post.py and benches/macro_window.py in signoff/macro.toml, on signoff's extraction of the whole macro with the sequencer as transistors (every finger and its wiring), Gear integration with reltol = 1e-5 and trtol = 1. These rows run in `make macro-spec`, not in CI (section 6); the wake figures are from `signoff sim signoff/macro.toml macro_wake --corner typical,slow_cold,fast_hot` on the layout of 8559886, which CI's run of 3c5ee54 builds unchanged. The threshold bench has given no figure yet (doc/design_notes.rst, section 25).
+21. `make layout`, layout/perigee.tcl and layout/perigee_analog.tcl; the macro configuration's drawn checks in CI (DRC in Magic and KLayout, LVS of 2,699 devices and 21 ports, the LEF with 21 pins). doc/datasheet.rst section 7.4 gives the pin places.
 
 Block benches that no row uses run in `make blocks`, all on the extracted leaves: tg_ron (shorting gate 116 Ω to 194 Ω), shifter (shifters and guard through supply events), discharge_block (sink 300 µA, one-shot 11.6 µs at fast_hot to 14.2 µs at slow_cold), latch_decide (2.41 ns to 2.69 ns on 1 mV), bias_block (every bias current and the trim codes), cmbuf_step (CM droop 106 mV to 128 mV on a 300 µA step) and cosim_smoke. The comparator bench runs in the window_comparator configuration with its row. doc/crossings.rst gives each block's shortest bench at the crossings of the ranges, run on the schematics before the leaves were drawn.
 
@@ -152,35 +160,36 @@ signoff/pending lists every row, part and planted fault that is not met or not b
 |---|---|---|
 | macro-spec | wake rows met outside CI | The macro's five locked rows run on its whole extraction with the sequencer as transistors. That needs Gear integration with reltol = 1e-5 and trtol = 1, and about 15 CPU minutes a run, so CI runs the macro configuration's lock and drawn checks only and the rows run in `make macro-spec`. The three wake rows were met at every corner outside CI (doc/design_notes.rst, section 25). |
 | macro-thresholds | no figure | macro_window finds no flip of the upper comparator between 38 mV and 52 mV at typical, 4.5 V, while the sequencer holds SHORT with the pins forced by ideal sources, with the default tolerances. With the wake bench's tighter ones a run did not finish within signoff's 30 minutes, so the two threshold rows of the whole extraction have no figure yet. |
-| cm_excursion_pos, cm_excursion_neg, cm_excursion_short | 148 mV to 213 mV against 50 mV | The comparator now powers down while both gates hold the pair on CM, which removed the preamplifiers' charge from the pins, but when EN falls the CM buffer's pull-down takes CM to AVSS and about 80 fC couples into the floating pins through the open gates, the preamplifiers' reference pairs and the sink's bias nets. At fast_hot the floating pair also drifts about 30 mV from CM during the last comparison. Six attempts are recorded in doc/design_notes.rst (section 10.2). These are project rows; the differential residual is not affected. |
+| cm_excursion_pos, cm_excursion_neg, cm_excursion_short | 185 mV to 261 mV against 50 mV (148 mV to 213 mV with the estimated wire loads) | The comparator now powers down while both gates hold the pair on CM, which removed the preamplifiers' charge from the pins, but when EN falls the CM buffer's pull-down takes CM to AVSS and about 80 fC couples into the floating pins through the open gates, the preamplifiers' reference pairs and the sink's bias nets. At fast_hot the floating pair also drifts about 30 mV from CM during the last comparison. Six attempts are recorded in doc/design_notes.rst (section 10.2). These are project rows; the differential residual is not affected. |
 
 ## 7 CPU time
 
-CI must finish in 30 minutes on 8 cores, and the table must stay within 200 CPU minutes with the hard macro still to come, so this change holds it to 170 and the user CPU of the whole .ci/run to 110 minutes. `make test` runs perigee's configuration on three quarters of the cores (`-j 6` on 8) and the block benches and the four drawn configurations on the rest (`-j 2`), at least one core each, so that no core runs two simulations. `make test` prints the table at the end of every run (`make cpu`, tools/cpu_table.py, which takes each single-threaded simulation's time from its command file to its last log write, planted-fault runs included). Rows named after a planted fault in parentheses are that fault's reruns. The table below is from the run of .ci/run on commit 828322a in a fresh clone with ../shared beside it and an empty HOME, which took 18.1 minutes of wall time and 91.6 minutes of user CPU (`/usr/bin/time`). The run of 690a539 before this change took 25.7 minutes, 218.8 CPU minutes by its table and 180 minutes of user CPU. The final run of .ci/run, on commit 5adb967 (the sources of 828322a with these documents), gave the same verdicts and figures in 21.7 minutes, 108.4 CPU minutes by its table and 108.3 minutes of user CPU; every bench took 15 % to 20 % longer than in the run of 828322a on the same machine, so the user CPU of one .ci/run varies by that much from run to run and keeps little margin under 110 minutes when the machine is slow. doc/design_notes.rst (sections 8.6 and 22) says what changed: the window bench at 0.4 CPU minutes a sample, a shorter trim search, no duplicate comparator run, KLU with one thread, and the cores shared without oversubscription.
+CI must finish in 30 minutes on 8 cores, and the table must stay within 200 CPU minutes. `make test` runs perigee's configuration on three quarters of the cores (`-j 6` on 8) and the block benches and the drawn configurations on the rest (`-j 2`), at least one core each, so that no core runs two simulations; the macro's configuration runs its lock and drawn checks only, which simulate nothing (section 6). `make test` prints the table at the end of every run (`make cpu`, tools/cpu_table.py, which takes each single-threaded simulation's time from its command file to its last log write, planted-fault runs included), and a table that cannot be made fails the run. Rows named after a planted fault in parentheses are that fault's reruns. The table below is from the run of .ci/run on commit 3c5ee54 in a fresh clone with ../shared beside it and an empty HOME, which took 27.6 minutes of wall time and 126.6 minutes of user CPU (`/usr/bin/time`); its table was printed from that clone's build after the run, because the run's own `make cpu` stopped at the macro's configuration, which holds no simulation. One run of the macro's threshold bench outside CI shared the machine for the first 14 minutes. The run of 098a273 before the macro took 20.2 minutes, 103.6 CPU minutes by its table and 103.2 minutes of user CPU; the whole-circuit benches now also carry the analog top's extracted wiring. The final run of .ci/run is named below the table.
 
 | Bench | Runs | CPU min |
 |---|---|---|
-| window | 50 | 19.9 |
-| model | 3 | 10.7 |
-| balance_neg | 3 | 8.4 |
-| balance_pos | 3 | 8.4 |
-| pulse | 12 | 8.2 |
-| balance_short | 2 | 4.7 |
-| comparator (window_comparator) | 3 | 3.8 |
-| sink_pulse (discharge) | 3 | 3.4 |
-| sink_pulse (sink_mirror_count) | 3 | 3.0 |
-| back_to_back | 1 | 3.0 |
-| late_pulse (sink_reference_swap) | 1 | 2.7 |
-| far_pair | 1 | 2.1 |
-| flow | 1 | 2.1 |
-| startup | 3 | 1.7 |
-| late_pulse | 1 | 1.3 |
-| active | 1 | 1.3 |
-| supply_order | 1 | 1.2 |
+| window | 50 | 26.0 |
+| pulse | 12 | 13.1 |
+| model | 3 | 12.8 |
+| balance_neg | 3 | 12.3 |
+| balance_pos | 3 | 11.6 |
+| sink_pulse (sink_mirror_count) | 3 | 5.6 |
+| balance_short | 2 | 5.2 |
+| comparator (window_comparator) | 3 | 5.2 |
+| sink_pulse (discharge) | 3 | 5.1 |
+| back_to_back | 1 | 4.0 |
+| late_pulse (sink_reference_swap) | 1 | 3.9 |
+| startup | 3 | 2.7 |
+| far_pair | 1 | 2.7 |
+| flow | 1 | 2.4 |
+| active | 1 | 2.1 |
+| supply_order | 1 | 1.8 |
+| wake | 3 | 1.8 |
+| late_pulse | 1 | 1.7 |
 | stopped_clock | 1 | 1.1 |
-| wake | 3 | 1.0 |
-| cm_path_loop, sleep, tail_enable, cmbuf_step, bias_wake, cm_path_loop (cmbuf_input_swap), bias_block, latch_decide, shifter, discharge_block, cmbuf_loop, cosim_smoke, bias_loop, tg_ron, tg_drawn, logic (wake_two_flops), logic | 43 | 3.3 |
-| total | | 91.5 |
+| sleep | 1 | 1.0 |
+| cmbuf_step, tail_enable, cm_path_loop, bias_wake, cm_path_loop (cmbuf_input_swap), bias_block, shifter, latch_decide, discharge_block, cmbuf_loop, cosim_smoke, bias_loop, tg_drawn, tg_ron, logic, logic (wake_two_flops) | 42 | 4.0 |
+| total | | 126.3 |
 
 ## 8 Repository
 
