@@ -1360,9 +1360,9 @@ macro configuration's drawn group or of the wake bench at typical.
   specification still held with the extracted wiring, and the common-mode
   rows of section 10.2 rose from 150.7 mV to 212.8 mV (±120 nC) and from
   148.1 mV to 183.5 mV (+15 nC) to 187.1 mV to 261.1 mV and 184.7 mV to
-  232.2 mV. The extracted wiring couples E1 and E2 to CM, AVDD and the
-  bias nets more than the estimated loads, which only went to ground; which
-  of these couplings raised the move was not traced.
+  232.2 mV. The extracted wiring couples E2 to CM by 19.6 fF and E1 to ILAD
+  by 19.7 fF, where the estimated loads went to ground only; which coupling
+  raised the move was not traced.
 
 The three wake rows of the whole extraction, run with those options by
 ``signoff sim signoff/macro.toml macro_wake --corner typical,slow_cold,fast_hot``
