@@ -164,32 +164,31 @@ signoff/pending lists every row, part and planted fault that is not met or not b
 
 ## 7 CPU time
 
-CI must finish in 30 minutes on 8 cores, and the table must stay within 200 CPU minutes. `make test` runs perigee's configuration on three quarters of the cores (`-j 6` on 8) and the block benches and the drawn configurations on the rest (`-j 2`), at least one core each, so that no core runs two simulations; the macro's configuration runs its lock and drawn checks only, which simulate nothing (section 6). `make test` prints the table at the end of every run (`make cpu`, tools/cpu_table.py, which takes each single-threaded simulation's time from its command file to its last log write, planted-fault runs included), and a table that cannot be made fails the run. Rows named after a planted fault in parentheses are that fault's reruns. The table below is from the run of .ci/run on commit 3c5ee54 in a fresh clone with ../shared beside it and an empty HOME, which took 27.6 minutes of wall time and 126.6 minutes of user CPU (`/usr/bin/time`); its table was printed from that clone's build after the run, because the run's own `make cpu` stopped at the macro's configuration, which holds no simulation. One run of the macro's threshold bench outside CI shared the machine for the first 14 minutes. The run of 098a273 before the macro took 20.2 minutes, 103.6 CPU minutes by its table and 103.2 minutes of user CPU; the whole-circuit benches now also carry the analog top's extracted wiring. The final run of .ci/run is named below the table.
+CI must finish in 30 minutes on 8 cores, and the table must stay within 200 CPU minutes. `make test` runs perigee's configuration on three quarters of the cores (`-j 6` on 8) and the block benches and the drawn configurations on the rest (`-j 2`), at least one core each, so that no core runs two simulations; the macro's configuration runs its lock and drawn checks only, which simulate nothing (section 6). `make test` prints the table at the end of every run (`make cpu`, tools/cpu_table.py, which takes each single-threaded simulation's time from its command file to its last log write, planted-fault runs included), and a table that cannot be made fails the run. Rows named after a planted fault in parentheses are that fault's reruns. The table below is from the final run of .ci/run, on commit dbc38cb (the sources of 3c5ee54 with the CPU table's fix and these documents), in a fresh clone with ../shared beside it and an empty HOME: every configuration gave the verdict of section 4's run, in 24.2 minutes of wall time and 116.2 minutes of user CPU (`/usr/bin/time`). The run of 3c5ee54 took 27.6 minutes and 126.3 CPU minutes by a table printed from its build afterwards, because its own `make cpu` stopped at the macro's configuration, which holds no simulation, and one run of the macro's threshold bench outside CI shared the machine for its first 14 minutes. The run of 098a273 before the macro took 20.2 minutes, 103.6 CPU minutes by its table and 103.2 minutes of user CPU; the whole-circuit benches now also carry the analog top's extracted wiring.
 
 | Bench | Runs | CPU min |
 |---|---|---|
-| window | 50 | 26.0 |
-| pulse | 12 | 13.1 |
-| model | 3 | 12.8 |
-| balance_neg | 3 | 12.3 |
-| balance_pos | 3 | 11.6 |
-| sink_pulse (sink_mirror_count) | 3 | 5.6 |
-| balance_short | 2 | 5.2 |
-| comparator (window_comparator) | 3 | 5.2 |
-| sink_pulse (discharge) | 3 | 5.1 |
-| back_to_back | 1 | 4.0 |
-| late_pulse (sink_reference_swap) | 1 | 3.9 |
-| startup | 3 | 2.7 |
-| far_pair | 1 | 2.7 |
-| flow | 1 | 2.4 |
-| active | 1 | 2.1 |
+| window | 50 | 22.1 |
+| model | 3 | 12.6 |
+| balance_pos | 3 | 11.2 |
+| pulse | 12 | 10.9 |
+| balance_neg | 3 | 10.5 |
+| balance_short | 2 | 5.7 |
+| sink_pulse (discharge) | 3 | 4.8 |
+| comparator (window_comparator) | 3 | 4.2 |
+| sink_pulse (sink_mirror_count) | 3 | 4.0 |
+| late_pulse (sink_reference_swap) | 1 | 3.3 |
+| far_pair | 1 | 2.8 |
+| back_to_back | 1 | 2.5 |
+| flow | 1 | 2.3 |
+| startup | 3 | 1.9 |
 | supply_order | 1 | 1.8 |
-| wake | 3 | 1.8 |
-| late_pulse | 1 | 1.7 |
-| stopped_clock | 1 | 1.1 |
-| sleep | 1 | 1.0 |
-| cmbuf_step, tail_enable, cm_path_loop, bias_wake, cm_path_loop (cmbuf_input_swap), bias_block, shifter, latch_decide, discharge_block, cmbuf_loop, cosim_smoke, bias_loop, tg_drawn, tg_ron, logic, logic (wake_two_flops) | 42 | 4.0 |
-| total | | 126.3 |
+| active | 1 | 1.7 |
+| wake | 3 | 1.6 |
+| late_pulse | 1 | 1.6 |
+| stopped_clock | 1 | 1.3 |
+| sleep, tail_enable, cmbuf_step, cm_path_loop, bias_wake, cm_path_loop (cmbuf_input_swap), bias_block, shifter, discharge_block, latch_decide, cmbuf_loop, cosim_smoke, bias_loop, tg_ron, tg_drawn, logic (wake_two_flops), logic | 42 | 3.9 |
+| total | | 110.6 |
 
 ## 8 Repository
 
