@@ -28,16 +28,8 @@ set die        80.0
 set gap        20.0
 set seq_left   [expr {$analog_width + $gap}]
 
-proc label_box {cell name} {
-    load $cell
-    box values 0 0 0 0
-    findlabel $name
-    lmap value [box values] {expr {$value * $::scale}}
-}
-
 proc centre_y {cell name} {
-    lassign [label_box $cell $name] - y0 - y1
-    expr {($y0 + $y1) / 2}
+    lindex [label_at $cell $name] 1
 }
 
 # The sequencer's band of logic pins is centred on the analog top's
