@@ -22,7 +22,7 @@ from collections import defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from merge_fingers import number  # noqa: E402
+from compare_extraction import read  # noqa: E402
 
 TOP = "perigee_analog"
 COMPARATOR = "window_comparator"
@@ -57,10 +57,7 @@ def instances(cells, cell):
 
 
 def capacitors(path):
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if words and words[0][0] in "Cc" and len(words) >= 4:
-            yield words[1], words[2], number(words[3])
+    return read(path)[2]
 
 
 def add(pairs, a, b, farad, sign=1.0):
@@ -110,5 +107,5 @@ def main(flat, out, top, comparator, leaf_folder, merged_folder):
 
 if __name__ == "__main__":
     if len(sys.argv) != 7:
-        sys.exit(__doc__ or "usage: wiring_netlist.py FLAT OUT TOP COMPARATOR LEAVES MERGED")
+        sys.exit("usage: wiring_netlist.py FLAT OUT TOP COMPARATOR LEAVES MERGED")
     main(*sys.argv[1:7])

@@ -160,6 +160,7 @@ signoff/pending lists every row, part and planted fault that is not met or not b
 |---|---|---|
 | macro-spec | wake rows met outside CI | The macro's five locked rows run on its whole extraction with the sequencer as transistors. That needs Gear integration with reltol = 1e-5 and trtol = 1, and about 15 CPU minutes a run, so CI runs the macro configuration's lock and drawn checks only and the rows run in `make macro-spec`. The three wake rows were met at every corner outside CI (doc/design_notes.rst, section 25). |
 | macro-thresholds | no figure | macro_window finds no flip of the upper comparator between 38 mV and 52 mV at typical, 4.5 V, while the sequencer holds SHORT with the pins forced by ideal sources, with the default tolerances. With the wake bench's tighter ones a run did not finish within signoff's 30 minutes, so the two threshold rows of the whole extraction have no figure yet. |
+| perigee16 | not built | The sixteen-contact variant (model mode, scan sequencer, contact cells, benches and its macro) is later work after the pair's hard macro. |
 | cm_excursion_pos, cm_excursion_neg, cm_excursion_short | 185 mV to 261 mV against 50 mV (148 mV to 213 mV with the estimated wire loads) | The comparator now powers down while both gates hold the pair on CM, which removed the preamplifiers' charge from the pins, but when EN falls the CM buffer's pull-down takes CM to AVSS and about 80 fC couples into the floating pins through the open gates, the preamplifiers' reference pairs and the sink's bias nets. At fast_hot the floating pair also drifts about 30 mV from CM during the last comparison. Six attempts are recorded in doc/design_notes.rst (section 10.2). These are project rows; the differential residual is not affected. |
 
 ## 7 CPU time
