@@ -78,6 +78,11 @@ def whole_circuit(pair_state=None):
             + (pair_state or source("benches/include/whole_circuit.inc")))
 
 
+def pwl_values(points):
+    """(time, value) points as the value list of a PWL source."""
+    return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+
+
 def staircase(levels, first_edge, period, change, ramp):
     """(trial voltages, PWL points) of alternating +v and -v trials after one priming -v trial.
 
@@ -103,7 +108,7 @@ def stepped_thresholds(tag, circuit, source, nodes, vdl, where, levels, timing):
     edges = first_edge + period * np.arange(len(trials))
     table = folder() / f"{tag}.dat"
     table.unlink(missing_ok=True)
-    values = " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+    values = pwl_values(points)
     probes = " ".join(f"v({node})" for node in nodes)
     body = (circuit + source.format(values=values) + "\n"
             + ".control\n"
@@ -302,8 +307,7 @@ def pair_at(e1, e2):
 
 def alter_pwl(name, points):
     """Control line that makes a bench source piecewise linear through (time, value) points."""
-    values = " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
-    return f"alter @{name}[pwl] = [ {values} ]\n"
+    return f"alter @{name}[pwl] = [ {pwl_values(points)} ]\n"
 
 
 def clock_through(last_edge, vdl):
