@@ -296,7 +296,12 @@ estimated wire loads of the hand-written parents; signoff prints these rows as
 met on the schematic because each whole-circuit bench also holds the kit's
 buffer cells. Model means a figure computed by model/perigee.py from the block
 runs of the same bench. The plots are from the CI run of c091a23, with only
-the comparator's leaves extracted, and were not drawn again.
+the comparator's leaves extracted, and were not drawn again. Every bench of
+the leaves and of the analog top runs ngspice at reltol = 1e-4 (the [spice]
+options of each sign-off configuration), and the whole-macro benches with Gear
+integration, reltol = 1e-5 and trtol = 1; at ngspice's default reltol of 1e-3
+the latch's decision on a mismatch sample need not follow its input, so the
+comparator's figures hold only at the tighter tolerance.
 
 5.2 Balance, window and pulse
 -----------------------------

@@ -162,7 +162,7 @@ the landed design. The table below lists the seven findings in the same form.
 The landed corners, layout, model and flow were read as at a design review,
 and a reviewer read the plans for the drawn analog core and the hard macro
 against the netlists, the configurations and the flow's results. The table
-below lists the eleven findings. R19 to R21 concern the hard macro, which is
+below lists the nineteen findings. R19 to R21 concern the hard macro, which is
 not built yet and stands in the pending list.
 
 .. list-table::
@@ -264,3 +264,8 @@ not built yet and stands in the pending list.
      - medium
      - ACTIVE registered at the edge that synchronises WAKE and held until SLEEP.
      - Not built yet (sixteen-contact variant).
+   * - F13
+     - At ngspice's default reltol of 1e-3 a mismatch sample's latch decided without regard to its input.
+     - medium
+     - The datasheet and README name the tolerances the figures need; the circuit is unchanged.
+     - Datasheet, section 5.1; README, section 4.

@@ -53,7 +53,7 @@ The macro has these pins. Logic pins are 1.8 V and referred to AVSS, the macro's
 
 ## 4 Results
 
-The table below gives every row of the specification, of the drawn configurations and of the design review's mode changes. Unless a note names another run, every figure is from one run of .ci/run (`make test`, which runs `signoff run` on every configuration in signoff/) in a fresh clone of commit 3c5ee54 with ../shared beside it, an empty HOME and CI=true, at the corners typical (tt, 5.0 V, 27 °C), slow_cold (ss, 4.5 V, 0 °C, resistors and capacitors high) and fast_hot (ff, 5.5 V, 70 °C, resistors and capacitors low). In that run every row of the specification was met; bias, cm_path, discharge and window_comparator ended SIGNOFF PASS, perigee ended SIGNOFF OPEN, because its only failures are the three common-mode rows of the pending list (section 6), and macro ended SIGNOFF PARTIAL with its lock, DRC, LVS, LEF and extraction passed, because CI runs only those (section 6). All four planted faults were caught. The final run of .ci/run is named in section 7. The Netlist column says what was simulated. "Extracted" means that all ten analog leaves were simulated from their Magic extraction (capacitance only, parallel fingers merged) and the nets between them with the analog top's wiring as the build extracts it (tools/wiring_netlist.py), while the window comparator's own four output nets keep their estimated 5 fF; signoff prints the perigee rows as met "on the schematic" because each whole-circuit bench also holds the kit's buffer cells, while each run's cells.spice shows every analog leaf as extracted by the project. "Model" means a figure of model/perigee.py from the block runs of its bench. Only SIGNOFF PASS is a sign-off. The datasheet (doc/datasheet.rst) gives the layout and the rows not met.
+The table below gives every row of the specification, of the drawn configurations and of the design review's mode changes. Unless a note names another run, every figure is from one run of .ci/run (`make test`, which runs `signoff run` on every configuration in signoff/) in a fresh clone of commit 3c5ee54 with ../shared beside it, an empty HOME and CI=true, at the corners typical (tt, 5.0 V, 27 °C), slow_cold (ss, 4.5 V, 0 °C, resistors and capacitors high) and fast_hot (ff, 5.5 V, 70 °C, resistors and capacitors low). In that run every row of the specification was met; bias, cm_path, discharge and window_comparator ended SIGNOFF PASS, perigee ended SIGNOFF OPEN, because its only failures are the three common-mode rows of the pending list (section 6), and macro ended SIGNOFF PARTIAL with its lock, DRC, LVS, LEF and extraction passed, because CI runs only those (section 6). All four planted faults were caught. The final run of .ci/run is named in section 7. The Netlist column says what was simulated. "Extracted" means that all ten analog leaves were simulated from their Magic extraction (capacitance only, parallel fingers merged) and the nets between them with the analog top's wiring as the build extracts it (tools/wiring_netlist.py), while the window comparator's own four output nets keep their estimated 5 fF; signoff prints the perigee rows as met "on the schematic" because each whole-circuit bench also holds the kit's buffer cells, while each run's cells.spice shows every analog leaf as extracted by the project. "Model" means a figure of model/perigee.py from the block runs of its bench. Every bench of the leaves and of the analog top runs ngspice at reltol = 1e-4, and the whole-macro benches with Gear integration, reltol = 1e-5 and trtol = 1; at ngspice's default reltol of 1e-3 the latch's decision on a mismatch sample need not follow its input, so the comparator's figures hold only at the tighter tolerance. Only SIGNOFF PASS is a sign-off. The datasheet (doc/datasheet.rst) gives the layout and the rows not met.
 
 | Parameter | Min | Typ | Max | Limit | Unit | Netlist | Note |
 |---|---|---|---|---|---|---|---|
